@@ -75,6 +75,17 @@ Rising threshold measured on ripple tops
    so the detector bench figure is a lower bound. The threshold bench on the whole receiver is
    the figure that counts.
 
+Receiver
+--------
+
+False wake at power-up
+   With the board's vcm bias of 10 kohm into 100 nF (1 ms), vcm had not settled when data
+   started, and at sf, 1.62 V, 0 C the filter sat above the falling threshold, so wake was high
+   with no field for the whole 500 us before the first bit (decode bench, 1 false wake-up and 1 bit
+   error at 0.3 and 0.8 V). The fixture is now 1 kohm into 100 nF (0.1 ms), and the same run
+   shows no false wake-up and no bit error. The decode bench counts each wake-up with no field
+   from 0.5 ms to the first bit as one bit error.
+
 Hysteresis comparator
 ---------------------
 
@@ -120,9 +131,9 @@ gm against common mode, rework
 
 Attenuation
    The source-follower divider gives A = 1 - 1/n, about 0.20 at tt, rather than the 1/8 of the
-   plan. The larger A lowers the share of the pair and mirror in the input offset. Offset sigma
-   at 0.6 V is 8.4 mV against 10.8 mV for the first cut on the same seeds (a follower bench of
-   30 samples at tt, outside the repository).
+   plan. The larger A lowers the share of the pair and mirror in the input offset. No bench in
+   the repository prints the OTA offset on its own. The figure that counts is the threshold
+   sigma of the whole receiver (threshold bench, tt, 30 samples).
 
 Pair headroom
    An nfet_01v8 pair needs about 0.46 V of Vgs, but the divider outputs sit at 0.30 to 0.54 V at

@@ -8,12 +8,13 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from waveform import (MeasurementError, carrier_peak_before, column, decode,  # noqa: E402
-                      first_crossing, peak_amplitude, read_table)
+                      false_wakes, first_crossing, peak_amplitude, read_table)
 
 PATTERN = "10110010"
 DATA_START = 1.0e-3
 BIT_TIME = 500e-6
 SAMPLE_DELAY = 375e-6
+QUIET_START = 0.5e-3
 CARRIER_PERIOD = 8e-6
 IREF_DESIGN = 20e-9
 IREF_WINDOW = (0.5, 2.0)
@@ -35,6 +36,12 @@ def measure_decode(table, vdd):
     iref, good = reference_ok(table, DATA_START)
     print(f"iref_na = {iref * 1e9:.3f}")
     errors, rise, fall = decode(time, wake, PATTERN, DATA_START, BIT_TIME, SAMPLE_DELAY, vdd)
+
+    # count wake-ups with no field as errors
+    wakes, high = false_wakes(time, wake, QUIET_START, DATA_START, vdd)
+    print(f"false_wakes = {wakes}")
+    print(f"false_wake_us = {high * 1e6:.2f}")
+    errors += wakes
     if not good:
         print("reference current outside 0.5x to 2x of 20 nA, so every bit is counted wrong")
         errors = len(PATTERN)
@@ -42,17 +49,14 @@ def measure_decode(table, vdd):
     print(f"pin_peak_v = {peak_amplitude(time, rfin, vcm, DATA_START, stop):.4f}")
     print(f"bit_errors = {errors}")
 
-    # print delays only when every edge was found
+    # print delays only when every edge was found, else a whole bit
     wanted_rise = sum(1 for a, b in zip("0" + PATTERN, PATTERN) if a == "0" and b == "1")
     wanted_fall = sum(1 for a, b in zip("0" + PATTERN, PATTERN) if a == "1" and b == "0")
-    if len(rise) == wanted_rise and rise:
-        print(f"rise_us = {max(rise) * 1e6:.2f}")
-    else:
-        print(f"rise_us = {BIT_TIME * 1e6:.2f}")
-    if len(fall) == wanted_fall and fall:
-        print(f"fall_us = {max(fall) * 1e6:.2f}")
-    else:
-        print(f"fall_us = {BIT_TIME * 1e6:.2f}")
+    rise_worst = max(rise) if len(rise) == wanted_rise and rise else BIT_TIME
+    fall_worst = max(fall) if len(fall) == wanted_fall and fall else BIT_TIME
+    print(f"rise_us = {rise_worst * 1e6:.2f}")
+    print(f"fall_us = {fall_worst * 1e6:.2f}")
+    print(f"margin_us = {(SAMPLE_DELAY - max(rise_worst, fall_worst)) * 1e6:.2f}")
 
 
 def measure_threshold(table, vdd, turn):

@@ -98,6 +98,19 @@ def decode(time, wake, pattern, start, bit_time, sample_delay, vdd):
     return errors, rise, fall
 
 
+def false_wakes(time, wake, start, stop, vdd):
+    """Wake-ups with no field in [start, stop): (count, time high in s).
+
+    Each separate stretch of the pin above vdd/2 is one wake-up, including one already high at start.
+    """
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasurementError(f"no-field window {start:g} to {stop:g} s lies outside the run")
+    grid = np.linspace(start, stop, 2001)
+    high = np.interp(grid, time, wake) > vdd / 2
+    count = int(high[0]) + int(np.count_nonzero(high[1:] & ~high[:-1]))
+    return count, float(np.count_nonzero(high[:-1]) * (grid[1] - grid[0]))
+
+
 def peak_amplitude(time, signal, centre, start, stop):
     """Largest excursion of signal from centre within [start, stop]."""
     window = (time >= start) & (time <= stop)

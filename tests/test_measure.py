@@ -19,13 +19,18 @@ def write_record(path, wake, level=0.3, iref=20e-9, step=0.5e-6, stop=5.2e-3):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def follow(pattern, delay):
+def follow(pattern, rise, fall=None):
+    fall = rise if fall is None else fall
+    sent = "0" + pattern + "0"
+
     def wake(time):
         level = np.zeros_like(time)
         for index, bit in enumerate(pattern):
-            begin = 1e-3 + index * 500e-6 + delay
-            if bit == "1":
-                level[(time >= begin) & (time < begin + 500e-6)] = VDD
+            if bit != "1":
+                continue
+            begin = 1e-3 + index * 500e-6 + (rise if sent[index] == "0" else 0)
+            end = 1e-3 + (index + 1) * 500e-6 + (fall if sent[index + 2] == "0" else 0)
+            level[(time >= begin) & (time < end)] = VDD
         return level
     return wake
 
@@ -51,6 +56,47 @@ def test_decode_clean(tmp_path, capsys):
     assert values["fall_us"] == pytest.approx(90, abs=1)
     assert values["pin_peak_v"] == pytest.approx(0.3, rel=0.01)
     assert values["iref_na"] == pytest.approx(20, rel=1e-3)
+    assert values["false_wakes"] == 0
+    assert values["margin_us"] == pytest.approx(285, abs=1)
+
+
+@pytest.mark.parametrize("rise,fall", [(60e-6, 210e-6), (210e-6, 60e-6)])
+def test_decode_margin_takes_the_later_edge(tmp_path, capsys, rise, fall):
+    path = tmp_path / "decode.txt"
+    write_record(path, follow("10110010", rise, fall))
+    code, values = run(capsys, ["decode", "--wave", str(path), "--vdd", str(VDD)])
+    assert code == 0 and values["bit_errors"] == 0
+    assert values["rise_us"] == pytest.approx(rise * 1e6, abs=1)
+    assert values["fall_us"] == pytest.approx(fall * 1e6, abs=1)
+    assert values["margin_us"] == pytest.approx(165, abs=1)
+
+
+def test_decode_counts_false_wake(tmp_path, capsys):
+    path = tmp_path / "decode.txt"
+    clean = follow("10110010", 90e-6)
+
+    def glitch(time):
+        level = clean(time)
+        level[(time >= 0.6e-3) & (time < 0.7e-3)] = VDD
+        return level
+
+    write_record(path, glitch)
+    code, values = run(capsys, ["decode", "--wave", str(path), "--vdd", str(VDD)])
+    assert code == 0
+    assert values["false_wakes"] == 1
+    assert values["false_wake_us"] == pytest.approx(100, abs=2)
+    assert values["bit_errors"] == 1
+
+    def stuck_high(time):
+        level = clean(time)
+        level[time < 1e-3] = VDD
+        return level
+
+    write_record(path, stuck_high)
+    code, values = run(capsys, ["decode", "--wave", str(path), "--vdd", str(VDD)])
+    assert values["false_wakes"] == 1
+    assert values["false_wake_us"] == pytest.approx(500, abs=2)
+    assert values["bit_errors"] >= 1
 
 
 def test_decode_stuck_and_wrong_reference(tmp_path, capsys):
@@ -59,6 +105,7 @@ def test_decode_stuck_and_wrong_reference(tmp_path, capsys):
     code, values = run(capsys, ["decode", "--wave", str(path), "--vdd", str(VDD)])
     assert code == 0 and values["bit_errors"] == 4
     assert values["rise_us"] == 500
+    assert values["margin_us"] == -125
 
     write_record(path, follow("10110010", 90e-6), iref=5e-9)
     code, values = run(capsys, ["decode", "--wave", str(path), "--vdd", str(VDD)])
@@ -74,8 +121,8 @@ def test_decode_missing_and_garbled(tmp_path, capsys):
 
 def ramp_record(path, up_trip, down_trip, iref=20e-9):
     step = 0.2e-6
-    time = np.arange(0, 2.3e-3, step)
-    level = np.interp(time, [0, 0.3e-3, 1.3e-3, 2.3e-3], [0.1, 0.1, 0.35, 0.1])
+    time = np.arange(0, 2.8e-3, step)
+    level = np.interp(time, [0, 0.3e-3, 1.3e-3, 2.3e-3, 2.8e-3], [0.1, 0.1, 0.35, 0.0, 0.0])
     vcm = np.full_like(time, VDD / 2)
     rfin = vcm + level * np.sin(2 * math.pi * 125e3 * time)
     wake = np.zeros_like(time)

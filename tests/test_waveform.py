@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from waveform import (MeasurementError, crossings, decode, first_crossing, peak_amplitude,
-                      read_table, thd_db)
+from waveform import (MeasurementError, crossings, decode, false_wakes, first_crossing,
+                      peak_amplitude, read_table, thd_db)
 
 VDD = 1.8
 BIT = 500e-6
@@ -152,3 +152,19 @@ def test_read_table_rejects_garbled_input(tmp_path, text):
 def test_read_table_missing_file(tmp_path):
     with pytest.raises(MeasurementError):
         read_table(tmp_path / "absent.txt")
+
+
+def test_false_wakes_counts_each_stretch():
+    time = np.linspace(0, 1e-3, 1001)
+    wake = np.where(((time > 0.2e-3) & (time < 0.3e-3)) | (time > 0.6e-3), 1.8, 0.0)
+    count, high = false_wakes(time, wake, 0.1e-3, 0.9e-3, 1.8)
+    assert count == 2
+    assert high == pytest.approx(0.4e-3, abs=5e-6)
+    assert false_wakes(time, wake, 0.65e-3, 0.9e-3, 1.8)[0] == 1
+    assert false_wakes(time, wake, 0.35e-3, 0.55e-3, 1.8) == (0, 0.0)
+
+
+def test_false_wakes_window_outside_the_run():
+    time = np.linspace(0, 1e-3, 101)
+    with pytest.raises(MeasurementError):
+        false_wakes(time, np.zeros_like(time), 0.5e-3, 2e-3, 1.8)

@@ -73,4 +73,4 @@ make test
 
 ## Trim
 
-The trim code is binary, with trim4 as the MSB, and the corner rises with the code. The search sets each bit from the MSB down and keeps it while the corner measured from env to filt stays at or below 4 kHz, then takes whichever of the final code and the next is closer to 4 kHz. That takes six AC runs at 27 C and 1.8 V. The code is then held at every temperature and supply. Note that ngspice 45 leaves out the body temperature coefficient of res_xhigh_po, so the trim and THD benches put back the kit's tc1 and tc2 on every res_xhigh_po body and say so in their log.
+The trim code is binary, with trim4 as the MSB, and the corner rises with the code. The search sets each bit from the MSB down and keeps it while the corner measured from env to filt stays at or below 4 kHz, then takes whichever of the final code and the next is closer to 4 kHz. That takes six AC runs at 27 C and 1.8 V. The code is then held at every temperature and supply. Note that ngspice 45 leaves out the body temperature coefficient of res_xhigh_po. The trim, THD and decode benches put back the kit's tc1 and tc2 on every res_xhigh_po body and say so in their log. The other benches (supply, threshold, startup, step, dac and the block benches) run without it, so their reference current is about 1.1 % high at 0 C and 1.8 % low at 70 C against the kit's coefficients (reference bench, tt, which prints both: `signoff sim signoff/lfwake.toml reference --corner tt`).
