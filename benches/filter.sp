@@ -11,12 +11,16 @@ cwire_in in 0 5f
 .include cells/gmc_lowpass.spice
 xfilter vdd 0 in out ibias gmc_lowpass
 
+* current probes on n1 and out for their admittances
+iprobe1 0 xfilter.n1 dc 0 ac 0
+iprobe2 0 out dc 0 ac 0
+
 * load with the comparator input and a wire
 XCL out 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 cwire_out out 0 5f
 
 .option reltol=1e-4
-.save v(out) v(in) v(vdd) i(vdd)
+.save v(out) v(in) v(vdd) i(vdd) v(xfilter.n1)
 .control
 set num_threads=1
 op
@@ -55,6 +59,31 @@ let fc_mid_khz = fc/1000
 let q_mid = h90/h0
 let dc_gain_mid_db = 20*log10(h0)
 print fc_mid_khz q_mid dc_gain_mid_db
+
+* find the capacitance on n1 and out at 4 kHz, at the carrier-off level
+* Each node's current is a v1 + b vout, so inject at n1 and at out in turn and solve both runs.
+* OTA2 feeds out from out itself, so its excess phase at 4 kHz is counted in c_out.
+alter vin dc = 0.6
+alter vin ac = 0
+alter iprobe1 ac = 1
+ac lin 1 4k 4k
+let v1a = v(xfilter.n1)
+let voa = v(out)
+set first = $curplot
+alter iprobe1 ac = 0
+alter iprobe2 ac = 1
+ac lin 1 4k 4k
+let v1b = v(xfilter.n1)
+let vob = v(out)
+let v1a = {$first}.v1a
+let voa = {$first}.voa
+let det = v1a*vob - v1b*voa
+let y1 = vob/det
+let yout = v1a/det
+let c_n1_ff = 1e15*imag(y1)/(2*pi*4k)
+let c_out_ff = 1e15*imag(yout)/(2*pi*4k)
+print c_n1_ff c_out_ff
+alter iprobe2 ac = 0
 
 * take THD over two whole periods after 2 ms of settling
 tran 2u 6m 0 2u
