@@ -8,18 +8,26 @@ CORNER ?= tt
 TEMP ?= 27
 VDD ?= 1.8
 
-.PHONY: sim corners trim test pytest signoff layout extract model datasheet
+.PHONY: sim corners crossings mismatch trim test pytest signoff layout extract model datasheet
 
 # run the whole receiver at one corner
-sim:
+sim: layout
 	$(SIGNOFF) sim $(CONFIG) decode --corner $(CORNER)
 
 # run every row at every corner, with mismatch where a row asks for it
-corners:
+corners: layout
 	$(SIGNOFF) run $(CONFIG) --only spec
 
+# run the block, trim and decode benches once at each crossing
+crossings: layout
+	$(SIGNOFF) run verify/crossings.toml --only spec -j 4 --out build/crossings
+
+# run the fixed-seed mismatch rows of decode, startup and thd
+mismatch: layout
+	$(SIGNOFF) run verify/mismatch.toml --only spec -j 4 --out build/mismatch
+
 # search the trim code at 27 C and 1.8 V, then hold it at TEMP and VDD
-trim:
+trim: layout
 	$(SIGNOFF) sim $(CONFIG) trim --corner $(CORNER) --at temp=$(TEMP) --at vdd=$(VDD)
 
 test: pytest signoff
@@ -27,11 +35,20 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-layout extract model datasheet:
+# draw linear_ota into build/layout/
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/linear_ota.tcl
+
+# match the drawn OTA and write its extracted netlist
+extract: layout
+	$(SIGNOFF) extract signoff/linear_ota.toml
+
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
