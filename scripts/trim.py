@@ -23,7 +23,7 @@ THD_FREQUENCY = 500.0
 THD_AMPLITUDE = 0.4
 IREF_WINDOW_NA = tuple(ratio * IREF_DESIGN * 1e9 for ratio in IREF_WINDOW)
 RECEIVER_PROBE = "@m.xdut.xreference.xm5.msky130_fd_pr__pfet_01v8[id]"
-FILTER_PROBE = "@m.xref.xm5.msky130_fd_pr__pfet_01v8[id]"
+FILTER_PROBE = "@m.xreference.xm5.msky130_fd_pr__pfet_01v8[id]"
 
 # res_xhigh_po body coefficients from the kit's model card
 XHIGH_TNOM = 25.0
@@ -143,8 +143,19 @@ xtank vdd emf rfin vcm reader_tank
 vemf emf 0 dc 0 ac 1
 xdut vdd 0 rfin vcm trim0 trim1 trim2 trim3 trim4 wake lfwake
 cwake wake 0 10p
+{string_nodeset("xdut.xreference")}
 .end
 """
+
+
+def string_nodeset(reference):
+    """Start the reference string near its 20 nA level.
+
+    The kit's res_xhigh_po body falls to zero resistance near a kilovolt across it, and from a
+    cold start at some codes the operating point lands there, with the string node at thousands of
+    volts. A nodeset keeps Newton away from that branch.
+    """
+    return f".nodeset v({reference}.nr)=0.085 v({reference}.nx)=0.07"
 
 
 def trim_sources():
@@ -163,17 +174,21 @@ def thd_deck(header_text, netlist, vdd):
 .include {ROOT}/cells/gmc_lowpass.spice
 vsupply vdd 0 {{vdd}}
 {trim_sources()}
-xref vdd 0 iref_dac iref_det iref_cmp ptat_reference
+
+* blocks in the order of lfwake, so that a mismatch sample draws the same devices as the search
+xreference vdd 0 iref_dac iref_det iref_cmp ptat_reference
 xdac vdd 0 iref_dac ibias trim0 trim1 trim2 trim3 trim4 trim_dac
+xdetector vdd 0 vcm vcm iref_det envdummy thrdummy envelope_detector
 xfilter vdd 0 in filt ibias gmc_lowpass
 xcomparator vdd 0 filt thr iref_cmp wake hysteresis_comparator
+
 vthr thrsrc 0 dc {centre:.4f}
 rthr thrsrc thr 1meg
-xdetector vdd 0 vcm vcm iref_det envdummy thrdummy envelope_detector
 vcm vcm 0 dc {{vdd/2}}
 cwake wake 0 10p
 vsine src 0 dc {centre:.4f} sin({centre:.4f} {THD_AMPLITUDE} {THD_FREQUENCY:g})
 rsource src in 10k
+{string_nodeset("xreference")}
 .end
 """
 
@@ -192,7 +207,9 @@ def reference_na(session, probe):
 
 
 def corner_khz(session, code, vdd):
-    commands = set_code(code, vdd) + [
+    session.step(set_code(code, vdd))
+    reference_na(session, RECEIVER_PROBE)
+    commands = [
         "ac dec 50 100 100k",
         "let gain = vdb(xdut.filt) - vdb(xdut.env)",
         "meas ac gain_dc find gain at=100",
@@ -228,7 +245,6 @@ def search(folder, header, netlist):
     with open(deck, "w") as handle:
         handle.write(trim_deck(header_at(header, TRIM_TEMP, TRIM_VDD), netlist))
     with Session(deck, folder, os.path.join(folder, "search.log")) as session:
-        reference_na(session, RECEIVER_PROBE)
         code, corner = successive_approximation(lambda c: corner_khz(session, c, TRIM_VDD))
     return code, corner
 
@@ -238,7 +254,6 @@ def held_corner(folder, header, netlist, code, vdd):
     with open(deck, "w") as handle:
         handle.write(trim_deck(open(header).read(), netlist))
     with Session(deck, folder, os.path.join(folder, "held.log")) as session:
-        reference_na(session, RECEIVER_PROBE)
         return corner_khz(session, code, vdd)
 
 
@@ -248,13 +263,14 @@ def distortion(folder, header, netlist, code, vdd):
         handle.write(thd_deck(open(header).read(), netlist, vdd))
     periods = 4
     stop = (periods + 2) / THD_FREQUENCY
-    commands = set_code(code, vdd) + [
+    commands = [
         f"tran 1u {stop:g} 0 1u",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata thd.txt v(in) v(filt)",
     ]
     with Session(deck, folder, os.path.join(folder, "thd.log")) as session:
+        session.step(set_code(code, vdd))
         reference_na(session, FILTER_PROBE)
         session.step(commands)
     table = read_table(os.path.join(folder, "thd.txt"))
