@@ -9,9 +9,10 @@ vsource vdd 0 {vdd}
 * trim pins at code 16
 xpins vdd 0 trim0 trim1 trim2 trim3 trim4 trim_pins_code16
 
-* carrier peak 0.1 V, up to 0.35 V over 1 ms from 0.3 ms, down to zero, then hold
-* Hold at zero for 0.5 ms, so a part that only releases with no field still prints its release level.
-vlevel level 0 pwl(0 0.1 0.3m 0.1 1.3m 0.35 2.3m 0 2.8m 0)
+* carrier peak 0.1 V, up to 0.25 V from 0.3 ms, down from 0.17 V to zero, then hold
+* The ramps move 0.1 mV/us through the trip levels, so the 70 us delay through the detector, filter
+* and comparator adds only about 7 mV to each trip reading. The zero hold catches a late release.
+vlevel level 0 pwl(0 0.1 0.3m 0.1 1.8m 0.25 1.9m 0.17 3.3m 0.03 3.4m 0 3.9m 0)
 bemf emf 0 v = v(level)/20 * sin(2*3.14159265*125e3*time)
 xtank vdd emf rfin vcm reader_tank
 
@@ -21,7 +22,7 @@ cload wake 0 10p
 .control
 set num_threads=1
 save v(wake) v(rfin) v(vcm) @m.xdut.xreference.xm5.msky130_fd_pr__pfet_01v8[id]
-tran 0.2u 2.8m 0 0.2u
+tran 0.2u 3.9m 0 0.2u
 let wake = v(wake)
 let rfin = v(rfin)
 let vcm = v(vcm)

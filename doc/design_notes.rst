@@ -69,6 +69,13 @@ Measurements inside ``.control``
    control language. Levels are now taken from ``v(vdd)[0]``, and every figure is preset to a
    failing value before its ``meas``, so a failed measurement never leaves a stale figure.
 
+Rising trip at 0 C
+   With the threshold bench's slower ramps, the rising trip at the crossings read 142.8 to
+   180.6 mV (``make crossings``), below the 150 mV floor at the three 0 C crossings. The trip
+   is PTAT, because the replica shift n UT ln K is, so it spans about 1.26 times from 0 to 70 C,
+   and the whole span had to move up. A fourth replica follower raises the density ratio K from
+   9 to 12, and the trip reads 153.9 to 194.2 mV at the crossings.
+
 Rising threshold measured on ripple tops
    Without the filter, the comparator trips on the tops of the env ripple, so the direct trip at
    slow_cold reads 146 mV of carrier peak, under the 150 mV floor. The filter removes the ripple,
@@ -77,6 +84,29 @@ Rising threshold measured on ripple tops
 
 Receiver
 --------
+
+False operating point in the trim search
+   One THD mismatch sample at tt (``make mismatch``, sample 10) stopped in the trim search at code
+   8. From a cold start the operating point had landed with the reference string node at 4923 V
+   and the reference at 18.3 uA, where the kit's res_xhigh_po body, whose resistance falls with
+   the voltage across it, reaches zero. The DC gain from env to filt then read -18.4 dB. The trim
+   and THD decks now give the string nodes a nodeset near their 20 nA level, and the search
+   checks the reference current at every code before its AC run, so a false point stops the run.
+   The same sample now passes (-45.32 dB at code 14).
+
+THD deck drew another filter under mismatch
+   The THD deck placed its blocks in another order than lfwake, and a mismatch sample draws its
+   devices in netlist order, so the THD run measured a filter other than the one the code was
+   searched on. The THD deck now places the blocks in the order of lfwake. In sample 10 of the run
+   above, one device each of the filter, the comparator and the detector then reads the same
+   threshold voltage in the search and THD decks.
+
+Threshold bench ramp
+   The threshold bench ramped the carrier at about 0.25 mV/us up and 0.35 mV/us down at the pin,
+   against about 70 us of delay through the detector, filter and comparator, so it read the rising
+   trip about 18 mV high and the release about 24 mV low (slower ramps at tt, sf 1.62 V 0 C,
+   ff 1.62 V 70 C and fast_hot, run outside the repository). The ramps now move 0.1 mV/us through
+   the trip levels.
 
 False wake at power-up
    With the board's vcm bias of 10 kohm into 100 nF (1 ms), vcm had not settled when data
@@ -162,6 +192,17 @@ Mismatch of short mirrors
    In the first cut, three mismatch samples gave corners of 3.8 to 13.8 kHz and Q up to 1.24,
    because short, narrow nfet mirrors mismatch badly in weak inversion. The rework has no short
    device in a mirror.
+
+Junction bias at sf, 1.62 V, 0 C
+   The OTA bench read 307 mV of p+ to n-well forward bias at the bottom of the input range at the
+   sf, 1.62 V, 0 C crossing (``signoff sim verify/crossings.toml ota --corner sf_1v62_0c``),
+   against the 200 mV budget. The follower XMB1 needs more source-to-gate voltage than the nfet
+   tie XR1 gives it, because the sf section makes the lvt pfet slow and the nfet fast, so the
+   source rises above the well until the forward bias lowers the pfet threshold enough. The input
+   current stays at 0.0013 nA at 0 C. Attempt 1 tripled the tie current (three XRS units), which
+   raises the tie's Vgs by n UT ln 3. The bias fell only to 232 mV, and gm over the input range
+   worsened from 10.1 % to 11.9 % of its centre value at ss, 1.62 V, 70 C, so the change was not
+   kept. The budget stays missed at that crossing and is listed in ``signoff/pending``.
 
 Singular matrix at slow_cold
    The trim bench stopped with a singular matrix at the internal source node of the minimum

@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design work began, by reviewers who worked concrete cases through
 it by hand and with small numpy integrations. A second review of the plan and the specification
 followed, and its cases are listed after the first. Each case names the run or test that covers it
-and that run's result. Every figure below is from
+and that run's result. The figures of the first two reviews are from
 ``signoff sim signoff/lfwake.toml BENCH --corner CORNER`` (with ``--at`` where stated) or from the
-whole ``signoff run signoff/lfwake.toml``, on the schematic netlists, unless stated otherwise.
+whole ``signoff run signoff/lfwake.toml`` on the first schematic, unless stated otherwise. The
+later sections state their runs, which use the extracted OTA.
 
 First review
 ------------
@@ -61,11 +62,12 @@ First review
      - With the follower body on vss, the detector gain near threshold is 0.68, and the rising
        trip reaches 300 to 325 mV at fast_hot, so a 0.3 V carrier fails.
      - serious
-     - Followers in isolated p-wells with body tied to source. The replica runs at a ninth of the
-       follower's current density.
-     - Threshold bench without mismatch (``--samples 0``): rising trip 169.7 mV (tt), 157.7 mV
-       (slow_cold), 190.6 mV (fast_hot). Decode at 0.3 V carrier: 0 bit errors at fast_hot and
-       at ff 1.62 V 70 C (``--corner fast_hot --at vdd=1.62 --at carrier=0.3``).
+     - Followers in isolated p-wells with body tied to source. The replica runs at a twelfth of
+       the follower's current density (a ninth at first, see the crossings below).
+     - Threshold bench without mismatch, extracted OTA
+       (``signoff sim verify/crossings.toml threshold --corner tt,slow_cold,fast_hot``): rising
+       trip 169.5 mV (tt), 154.7 mV (slow_cold), 193.8 mV (fast_hot). Decode at 0.3 V carrier: 0
+       bit errors at every corner and crossing.
    * - R5
      - A start-up bench that measures t90 against its own final current passes a reference stuck
        at zero, and passes a start-up branch that never turns off.
@@ -145,3 +147,231 @@ Second review
      - The trim bench runs the whole receiver and measures the corner from env to filt, so the
        filter sits at the detector's carrier-off level at every temperature and supply.
      - Trim bench at the three corners, as in R1.
+
+Review of the first schematic
+-----------------------------
+
+The netlists and the decode, threshold and start-up waveforms of the first schematic were read and
+run again at the three corners and at the crossings. The cases below came out of that. Figures of
+the rows are from ``signoff run signoff/lfwake.toml`` with the extracted OTA unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 28 31
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - V1
+     - The reader-tank fixture biased vcm through 10 kohm into 100 nF (1 ms), so vcm was still
+       settling when data started, and at sf, 1.62 V, 0 C wake was high with no field before the
+       first bit.
+     - serious
+     - The fixture is 1 kohm into 100 nF (0.1 ms). The decode bench counts each wake-up with no
+       field from 0.5 ms to the first bit as a bit error and prints ``false_wakes``.
+     - Decode at sf, 1.62 V, 0 C on the schematic OTA, run once with each fixture from a copy of
+       the project (the bench and corner of
+       ``signoff sim verify/crossings.toml decode --corner sf_1v62_0c``). With 10 kohm, 1 false
+       wake-up, wake high for the whole 500 us window and 1 bit error at 0.3 V and at 0.8 V. With
+       1 kohm, no false wake-up and no bit error at either carrier. ``false_wakes`` is 0 at every
+       corner of the whole run and at every crossing.
+   * - V2
+     - Decode ran at code 16, not at the code that the trim finds, so its margins were not those of
+       a shipped part.
+     - moderate
+     - Decode is a command bench (``scripts/decode.py``). It runs the trim search at 27 C and 1.8 V
+       on the corner's process and passives, then the pattern at the found code at the corner's own
+       supply and temperature, and prints ``rise_us``, ``fall_us`` and ``margin_us``. The row
+       ``decode_margin`` prints the margin, and a goal holds it at 75 us or more.
+     - Codes 13 (tt), 18 (slow_cold) and 7 (fast_hot). 0 bit errors at every corner and carrier.
+       The least margin is 128.0 us, at slow_cold with 0.8 V carrier, where the fall takes
+       247.0 us. At the crossings the least margin is 127.4 us (sf, 1.62 V, 0 C, 0.8 V).
+   * - V3
+     - The threshold bench's down-ramp ended at 0.05 V at the end of the record, so a sample that
+       released only near zero carrier printed a 1000 mV hysteresis.
+     - minor
+     - The carrier ramps down to zero and holds there for 0.5 ms.
+     - Threshold bench, tt, 30 samples: every sample printed its release level, and the sigma of
+       the rising trip is 12.7 mV. The bench's ramps were also slowed (``doc/design_notes.rst``,
+       Threshold bench ramp).
+   * - V4
+     - Only the trim and THD benches restored the res_xhigh_po coefficient, and the other benches
+       moved the reference current without saying so.
+     - minor
+     - The trim, THD and decode benches restore it, and the README states how far the others
+       move.
+     - Reference bench, tt (``signoff sim signoff/lfwake.toml reference --corner tt``), which
+       prints the current with and without the coefficient: 18.47 against 18.26 nA at 0 C
+       (+1.1 %) and 22.36 against 22.78 nA at 70 C (-1.8 %).
+   * - V5
+     - The pulse width of wake shrinks at 0.8 V carrier, because the fall after a long burst is
+       slow.
+     - minor
+     - None in the circuit. The margin row prints the worst edge at each corner and carrier.
+     - Decode at 0.8 V, three corners and eight crossings: rise 78.7 to 90.2 us and fall 206.2 to
+       247.6 us, so a pulse is up to 167 us short, with at least 127 us left before the sample. The record of delays against carrier
+       level waits for the model, which is not built yet (``signoff/pending``, ``model``).
+
+Layout
+------
+
+linear_ota is drawn by ``layout/linear_ota.tcl`` (``make layout``) and is 61.1 by 97.5 um. The
+pair and its cascodes are common-centroid (ABBA) with dummies at the row ends, the two
+bulk-driven followers sit in their own n-wells side by side and mirrored, the divider sources form
+a cross-quad, and the mirror load is interleaved. ``signoff run signoff/linear_ota.toml`` finds
+zero DRC errors in both decks, matches LVS, and meets its own row (gm at 20 nA of bias, 45 to
+100 nS) at the three corners. The planted fault ``ota_cascode_gate_miswired`` fails lvs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - OTA gm, schematic and extracted (nS)
+     - 68.90, 68.85
+     - 84.36, 84.34
+     - 55.89, 55.84
+   * - OTA input capacitance at 4 kHz, schematic and extracted (fF)
+     - 124, 148
+     - 132, 156
+     - 138, 163
+   * - OTA output capacitance at 4 kHz, schematic and extracted (fF)
+     - 77, 94
+     - 83, 99
+     - 71, 90
+   * - Capacitance on n1 at 4 kHz, schematic and extracted (fF)
+     - 4048, 4089
+     - 4502, 4540
+     - 3595, 3638
+   * - Capacitance on out at 4 kHz, schematic and extracted (fF)
+     - 1876, 1924
+     - 2022, 2065
+     - 1687, 1738
+   * - Code-16 corner at 27 C and 1.8 V, schematic and extracted (kHz)
+     - 4.465, 4.440
+     - 3.795, 3.783
+     - 5.517, 5.473
+   * - Trimmed code, schematic and extracted
+     - 13, 13
+     - 18, 18
+     - 7, 7
+
+The OTA and capacitance figures are from ``signoff sim signoff/lfwake.toml ota filter``, with and
+without ``--schematic``. The capacitance on out is the imaginary part of its admittance, so it
+also counts the excess phase of OTA2, which closes its loop on out (about 0.1 pF). The code-16
+corner and the codes are from the trim bench at 27 C and 1.8 V
+(``signoff sim signoff/lfwake.toml trim --at temp=27 --at vdd=1.8``). The extraction moves the
+code-16 corner by -0.3 to -0.8 %, which the trim takes up.
+
+Crossings and mismatch
+----------------------
+
+``make crossings`` runs each block's shortest bench, the trim, THD and decode benches and the
+receiver's threshold bench once at the three corners and at eight crossings, with the extracted
+OTA (``verify/crossings.toml``, kept out of CI). Its rows hold each point to the specification's
+limits and to the plan's budgets. The crossings are ss at 1.62 V and 70 C with high passives, ff at
+1.62 V and 70 C with low passives, sf and fs at 1.62 V and 0 C and at 1.98 V and 70 C with typical
+passives, ss at 1.62 V and 0 C with low passives, and ff at 1.98 V and 70 C with high passives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Figure (bound)
+     - Range over the eight crossings
+     - Result
+   * - Bit errors at 0.3 and 0.8 V, false wake-ups (0)
+     - 0 and 0 at every crossing
+     - met
+   * - Sample margin (at least 75 us)
+     - 127.4 us (sf, 1.62 V, 0 C, 0.8 V) to 231.8 us
+     - met
+   * - Trimmed code (1 to 30)
+     - 4 (ss, low passives) to 24 (ff, high passives)
+     - met
+   * - Trimmed corner held at the crossing (3.6 to 4.4 kHz)
+     - 3.671 kHz (sf, 1.98 V, 70 C) to 4.285 kHz
+     - met
+   * - Corner drift from 27 C and 1.8 V (+/-6 %)
+     - -7.1 % (sf, 1.98 V, 70 C) to +5.1 %
+     - missed at one crossing, listed
+   * - THD (at most -36 dB, stretch -42 dB)
+     - -46.1 to -40.3 dB (fs, 1.62 V, 0 C)
+     - met, stretch missed at three crossings
+   * - Start-up t90 (at most 200 us)
+     - 44.2 to 66.1 us
+     - met
+   * - Step overshoot (at most 10 %)
+     - 6.1 to 7.4 %
+     - met
+   * - DAC smallest step (above 0 LSB)
+     - 0.998 to 0.999 LSB
+     - met
+   * - OTA p+ to n-well forward bias (at most 200 mV)
+     - -183 to 307 mV (sf, 1.62 V, 0 C)
+     - missed at one crossing, listed
+   * - OTA gm over 0.8 Vpp, half span over mean (at most 10 %)
+     - 4.6 to 8.9 %
+     - met
+   * - OTA divider pole (at least 80 kHz)
+     - 85.9 to 97.7 kHz
+     - met
+   * - Code-16 corner at 80 nA (3.0 to 7.5 kHz)
+     - 3.14 to 6.18 kHz
+     - met
+   * - Detector droop (6 to 8 mV/us) and ripple (at most 70 mVpp)
+     - 6.13 to 7.63 mV/us, 49.9 to 63.0 mVpp
+     - met
+   * - Rising trip at the pin (150 to 200 mV)
+     - 153.9 to 194.2 mV
+     - met after the replica change
+   * - Release level at the pin (50 to 100 mV)
+     - 109.5 to 147.9 mV
+     - missed at every crossing, listed
+   * - Reference current (10 to 40 nA)
+     - 18.4 to 25.6 nA
+     - met
+   * - Supply current (at most 2.2 uA)
+     - 0.380 to 0.532 uA
+     - met
+
+Three cases were mended. The rising trip read 142.8 to 143.2 mV at the three 0 C crossings once
+the threshold bench ramped slowly enough, and a fourth replica follower raised it
+(``doc/design_notes.rst``, Rising trip at 0 C). The trim search could land on a false operating
+point of the reference, and the THD deck drew another filter under mismatch (both in
+``doc/design_notes.rst``, Receiver).
+
+Three budgets are missed and stand in ``signoff/pending`` under ``crossings:spec``. The forward
+bias at sf, 1.62 V, 0 C comes from the lvt pfet follower being slow against the nfet tie, and
+draws 0.0013 nA at 0 C. One attempt to mend it is recorded in ``doc/design_notes.rst``. The
+release level and the rising trip cannot both hold with the present comparator, because the
+window between them is only 38 to 53 mV at the pin, and the budgets need at least 50 mV at 0 C
+and more at 70 C. A higher release only lets a reader key less deeply than 100 %, so decode is not
+affected. The corner drift at sf, 1.98 V, 70 C comes from gm falling as the detector's idle level
+rises with the supply, and the corner still lies 71 Hz inside the filter-corner row. The same
+budgets at the three corners read 122 mV of forward bias at worst, rising trips of 154.7 to
+193.8 mV and releases of 109.9 to 147.5 mV.
+
+``make mismatch`` runs ten fixed-seed mismatch samples of each of the following, with the extracted
+OTA (``verify/mismatch.toml``). Every sample met its row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Worst sample
+   * - Decode at 0.3 V, slow_cold and fast_hot
+     - 0 bit errors in every sample. Least margin 208.6 us (fast_hot, sample 8, code 6, rise
+       166.4 us). Codes 16 to 21 at slow_cold and 6 to 9 at fast_hot.
+   * - Start-up at tt, slow_cold and fast_hot
+     - 64.1 us (slow_cold, sample 7)
+   * - THD at tt
+     - -44.86 dB (sample 7)
+
+``make crossings`` took about 6 minutes of wall time and 20 CPU-minutes on 4 cores, and
+``make mismatch`` about 4 minutes and 15 CPU-minutes, before the three corners were added to the
+crossings.

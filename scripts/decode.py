@@ -9,8 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import BIT_TIME, DATA_START, PATTERN, measure_decode  # noqa: E402
 from spice import SimulationError  # noqa: E402
-from trim import (BITS, ROOT, TRIM_TEMP, coefficient_dropped, netlist_at,  # noqa: E402
-                  search)
+from trim import BITS, ROOT, Run  # noqa: E402
 from waveform import MeasurementError, read_table  # noqa: E402
 
 EDGE = 2e-6
@@ -83,39 +82,29 @@ wrdata decode.txt wake rfin vcm iref
 
 def main():
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-        carrier = float(os.environ["SIGNOFF_CARRIER"])
-        res = os.environ.get("SIGNOFF_RES", "typ")
+        run = Run(extra=["carrier"])
     except KeyError as error:
         print(f"run this under signoff, with a carrier level: {error} is not set", file=sys.stderr)
         return 2
+    carrier = run.values["carrier"]
 
     try:
-        # find the code as the tester would
-        restore = coefficient_dropped(folder, header)
-        print(f"searching the code at {TRIM_TEMP:g} C and 1.8 V", file=sys.stderr)
-        code, corner = search(folder, header, netlist_at(folder, netlist, TRIM_TEMP, restore, res))
-        print(f"code = {code}")
-        print(f"fc27_khz = {corner:.4f}")
+        code, _ = run.trimmed_code()
 
         # run the pattern at the corner's own supply and temperature
-        print(f"decoding at code {code}, {carrier:g} V carrier, {temp:g} C and {vdd:g} V", file=sys.stderr)
-        deck = os.path.join(folder, "decode.sp")
+        print(f"decoding at code {code}, {carrier:g} V carrier, {run.temp:g} C and {run.vdd:g} V",
+              file=sys.stderr)
+        deck = os.path.join(run.folder, "decode.sp")
         with open(deck, "w") as handle:
-            handle.write(decode_deck(open(header).read(), netlist_at(folder, netlist, temp, restore, res),
-                                     code, carrier))
-        wave = os.path.join(folder, "decode.txt")
+            handle.write(decode_deck(open(run.header).read(), run.held_netlist(), code, carrier))
+        wave = os.path.join(run.folder, "decode.txt")
         if os.path.exists(wave):
             os.remove(wave)
-        with open(os.path.join(folder, "decode.log"), "w") as log:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        with open(os.path.join(run.folder, "decode.log"), "w") as log:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=run.folder, stdout=log, stderr=subprocess.STDOUT)
         if result.returncode != 0:
             raise SimulationError(f"ngspice exited with {result.returncode}; see decode.log")
-        measure_decode(read_table(wave), vdd)
+        measure_decode(read_table(wave), run.vdd)
     except (SimulationError, MeasurementError, OSError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1

@@ -91,7 +91,7 @@ def main(argv=None):
     parser.add_argument("kind", choices=["decode", "threshold"])
     parser.add_argument("--wave", help="wrdata file (default: KIND.txt in $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, help="supply (default: $SIGNOFF_VDD)")
-    parser.add_argument("--turn", type=float, default=1.3e-3, help="end of the up ramp, s")
+    parser.add_argument("--turn", type=float, default=1.8e-3, help="end of the up ramp, s")
     options = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR", ".")

@@ -277,39 +277,59 @@ def distortion(folder, header, netlist, code, vdd):
     return thd_db(table["time"], table["v(filt)"], THD_FREQUENCY, periods)
 
 
+class Run:
+    """A signoff run's folder, files, supply, temperature and resistor corner."""
+
+    def __init__(self, extra=()):
+        self.folder = os.environ["SIGNOFF_DIR"]
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.res = os.environ.get("SIGNOFF_RES", "typ")
+        self.values = {name: float(os.environ[f"SIGNOFF_{name.upper()}"]) for name in extra}
+        self.restore = False
+
+    def trimmed_code(self):
+        """Search the code at 27 C and 1.8 V as the tester would, and print it."""
+        self.restore = coefficient_dropped(self.folder, self.header)
+        if self.restore:
+            print("ngspice leaves out the res_xhigh_po body coefficient, so this bench restores it",
+                  file=sys.stderr)
+        print(f"searching the code at {TRIM_TEMP:g} C and {TRIM_VDD:g} V", file=sys.stderr)
+        code, corner = search(self.folder, self.header,
+                              netlist_at(self.folder, self.netlist, TRIM_TEMP, self.restore, self.res))
+        print(f"code = {code}")
+        print(f"fc27_khz = {corner:.4f}")
+        return code, corner
+
+    def held_netlist(self):
+        """The cell netlist at the run's own temperature."""
+        return netlist_at(self.folder, self.netlist, self.temp, self.restore, self.res)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bench", choices=["trim", "thd"], default="trim")
     options = parser.parse_args(argv)
 
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-        res = os.environ.get("SIGNOFF_RES", "typ")
+        run = Run()
     except KeyError as error:
         print(f"run this under signoff: {error} is not set", file=sys.stderr)
         return 2
 
     try:
-        restore = coefficient_dropped(folder, header)
-        if restore:
-            print("ngspice leaves out the res_xhigh_po body coefficient, so this bench restores it",
-                  file=sys.stderr)
-        print(f"searching the code at {TRIM_TEMP:g} C and {TRIM_VDD:g} V", file=sys.stderr)
-        code, corner = search(folder, header, netlist_at(folder, netlist, TRIM_TEMP, restore, res))
-        print(f"code = {code}")
-        print(f"fc27_khz = {corner:.4f}")
+        code, corner = run.trimmed_code()
         if options.bench == "trim":
-            print(f"holding code {code} at {temp:g} C and {vdd:g} V", file=sys.stderr)
-            held = netlist_at(folder, netlist, temp, restore, res)
-            print(f"fc_khz = {held_corner(folder, header, held, code, vdd):.4f}")
+            print(f"holding code {code} at {run.temp:g} C and {run.vdd:g} V", file=sys.stderr)
+            corner_held = held_corner(run.folder, run.header, run.held_netlist(), code, run.vdd)
+            print(f"fc_khz = {corner_held:.4f}")
+            print(f"drift_pct = {100 * (corner_held / corner - 1):.2f}")
         else:
-            print(f"distortion at code {code}, {temp:g} C and {vdd:g} V", file=sys.stderr)
-            held = netlist_at(folder, netlist, temp, restore, res)
-            print(f"thd_db = {distortion(folder, header, held, code, vdd):.2f}")
+            print(f"distortion at code {code}, {run.temp:g} C and {run.vdd:g} V", file=sys.stderr)
+            thd = distortion(run.folder, run.header, run.held_netlist(), code, run.vdd)
+            print(f"thd_db = {thd:.2f}")
     except (SimulationError, MeasurementError, OSError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1

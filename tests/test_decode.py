@@ -16,3 +16,12 @@ def test_pin_ties():
     lines = decode.pin_ties(0b10010).splitlines()
     assert lines == ["rtrim0 0 trim0 1k", "rtrim1 vdd trim1 1k", "rtrim2 0 trim2 1k",
                      "rtrim3 0 trim3 1k", "rtrim4 vdd trim4 1k"]
+
+
+def test_refuses_to_run_without_a_carrier(monkeypatch, tmp_path):
+    for name in ("DIR", "HEADER", "NETLIST"):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.delenv("SIGNOFF_CARRIER", raising=False)
+    assert decode.main() == 2

@@ -121,14 +121,15 @@ def test_decode_missing_and_garbled(tmp_path, capsys):
 
 def ramp_record(path, up_trip, down_trip, iref=20e-9):
     step = 0.2e-6
-    time = np.arange(0, 2.8e-3, step)
-    level = np.interp(time, [0, 0.3e-3, 1.3e-3, 2.3e-3, 2.8e-3], [0.1, 0.1, 0.35, 0.0, 0.0])
+    time = np.arange(0, 3.9e-3, step)
+    level = np.interp(time, [0, 0.3e-3, 1.8e-3, 1.9e-3, 3.3e-3, 3.4e-3, 3.9e-3],
+                      [0.1, 0.1, 0.25, 0.17, 0.03, 0.0, 0.0])
     vcm = np.full_like(time, VDD / 2)
     rfin = vcm + level * np.sin(2 * math.pi * 125e3 * time)
     wake = np.zeros_like(time)
-    on = (time > 0.3e-3) & (level >= up_trip) & (time <= 1.3e-3)
+    on = (time > 0.3e-3) & (level >= up_trip) & (time <= 1.8e-3)
     start = time[on][0] if on.any() else time[-1] + 1
-    stay = (time >= start) & ((time <= 1.3e-3) | (level > down_trip))
+    stay = (time >= start) & ((time <= 1.8e-3) | (level > down_trip))
     wake[stay] = VDD
     with open(path, "w") as handle:
         handle.write(" time wake rfin vcm iref\n")
@@ -142,7 +143,16 @@ def test_threshold_known_trips(tmp_path, capsys):
     code, values = run(capsys, ["threshold", "--wave", str(path), "--vdd", str(VDD)])
     assert code == 0
     assert values["vth_mv"] == pytest.approx(180, abs=1.5)
+    assert values["vtl_mv"] == pytest.approx(150, abs=1.5)
     assert values["hyst_mv"] == pytest.approx(30, abs=3)
+
+
+def test_threshold_release_only_at_zero(tmp_path, capsys):
+    path = tmp_path / "threshold.txt"
+    ramp_record(path, 0.180, 0.0)
+    code, values = run(capsys, ["threshold", "--wave", str(path), "--vdd", str(VDD)])
+    assert code == 0
+    assert values["vtl_mv"] == pytest.approx(0, abs=2)
 
 
 def test_threshold_never_rises(tmp_path, capsys):

@@ -2,7 +2,7 @@
 
 lfwake is a 125 kHz on-off-keyed wake-up receiver for a wearable patch chip on SKY130. It slices the field of a reader into data on the `wake` pin, from a weak field of 300 mV carrier peak at the pin to a reader against the skin at 0.8 V, and draws about 0.42 uA from a 1.8 V supply. A parallel LC tank (2 mH, Q 20, 810 pF) sits between `rfin` and the mid-supply return `vcm`. A MOS envelope detector turns the carrier into a baseband level, a second-order gm-C low-pass of wide-linear-range subthreshold OTAs cleans it, and a hysteresis comparator slices it against a threshold taken from a replica of the detector. A PTAT beta-multiplier reference biases every block, and a 5-bit current DAC trims the filter corner once at 27 C.
 
-The OTA is the design's core. Each input drives the n-well of a bulk-driven pfet_01v8_lvt in a pseudo-resistive divider of pfets, so a large input swing reaches a weak-inversion nfet pair as a few tens of millivolts, and gm stays within 9 % over a 0.8 Vpp input range.
+The OTA is the design's core. Each input drives the n-well of a bulk-driven pfet_01v8_lvt in a pseudo-resistive divider of pfets, so a large input swing reaches a weak-inversion nfet pair as a few tens of millivolts, and gm stays within 10 % of its centre value over a 0.8 Vpp input range (9.8 % at worst, ota bench on the extracted OTA at fast_hot, `signoff sim signoff/lfwake.toml ota --corner fast_hot`).
 
 ```
             tank to vcm
@@ -16,26 +16,37 @@ The OTA is the design's core. Each input drives the n-well of a bulk-driven pfet
 
 ## Results
 
-Every figure is from `signoff run signoff/lfwake.toml` on the schematic netlists, with the worst value over the corners and conditions that the row names. No figure is yet from an extracted layout or from the model.
+Every figure is from `signoff run signoff/lfwake.toml`, with the worst value over the corners and conditions that the row names. linear_ota is drawn ([layout](#layout)), and every row that holds it simulates its extracted netlist (capacitance only). The other four blocks are simulated from their schematics with estimated wire loads. No figure is yet from the model.
 
 | Row | Limit | Figure | Worst at | Source | Command |
 |---|---|---|---|---|---|
-| Supply current, 1.8 V, 27 C | at most 2.2 uA (stretch 1 uA) | 0.425 uA | tt | schematic | `signoff sim signoff/lfwake.toml supply --corner tt` |
-| Filter corner, trimmed at 27 C, held at 0 and 70 C, 1.62 and 1.98 V | 3.6 to 4.4 kHz | 3.81 to 4.24 kHz | slow_cold 70 C 1.98 V, tt 0 C 1.62 V | schematic (the row asks for the extracted OTA, which is not drawn yet) | `make trim CORNER=slow_cold TEMP=70 VDD=1.98` |
-| Filter THD, 0.8 Vpp, 500 Hz | at most -36 dB (stretch -42 dB) | -42.2 dB | fast_hot | schematic | `signoff sim signoff/lfwake.toml thd --corner fast_hot` |
-| Decode 10110010 at 2 kb/s, 0.3 and 0.8 V, typical | 0 bit errors | 0 | tt | schematic | `make sim CORNER=tt` |
-| Decode, every corner | 0 bit errors | 0 | all | schematic | `make sim CORNER=slow_cold` |
-| Threshold sigma at the carrier, 30 samples | at most 30 mV | 12.2 mV | tt | schematic | `signoff sim signoff/lfwake.toml threshold --corner tt --samples 30` |
-| Bias start-up, 90 % within | at most 200 us | 64.1 us | slow_cold | schematic | `signoff sim signoff/lfwake.toml startup --corner slow_cold` |
-| Filter step overshoot | at most 10 % | 6.7 % | fast_hot | schematic | `signoff sim signoff/lfwake.toml step --corner fast_hot` |
-| DAC smallest step, 20 samples | above 0 LSB | 0.81 LSB | slow_cold | schematic | `signoff sim signoff/lfwake.toml dac --corner slow_cold` |
+| Supply current, 1.8 V, 27 C | at most 2.2 uA (stretch 1 uA) | 0.427 uA | tt | extracted OTA | `signoff sim signoff/lfwake.toml supply --corner tt` |
+| Filter corner, trimmed at 27 C, held at 0 and 70 C, 1.62 and 1.98 V | 3.6 to 4.4 kHz | 3.79 to 4.22 kHz | fast_hot 70 C 1.98 V, tt 0 C 1.62 V | extracted OTA | `make trim CORNER=fast_hot TEMP=70 VDD=1.98` |
+| Filter THD, 0.8 Vpp, 500 Hz | at most -36 dB (stretch -42 dB) | -42.1 dB | fast_hot | extracted OTA | `signoff sim signoff/lfwake.toml thd --corner fast_hot` |
+| Decode 10110010 at 2 kb/s, 0.3 and 0.8 V, typical | 0 bit errors | 0 | tt | extracted OTA | `make sim CORNER=tt` |
+| Decode, every corner | 0 bit errors | 0 | all | extracted OTA | `make sim CORNER=slow_cold` |
+| Decode sample margin, at the trimmed code (project goal) | at least 75 us | 128 us | slow_cold, 0.8 V | extracted OTA | `make sim CORNER=slow_cold` |
+| Threshold sigma at the carrier, 30 samples | at most 30 mV | 12.7 mV | tt | extracted OTA | `signoff sim signoff/lfwake.toml threshold --corner tt --samples 30` |
+| Bias start-up, 90 % within | at most 200 us | 64.1 us | slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml startup --corner slow_cold` |
+| Filter step overshoot | at most 10 % | 7.3 % | fast_hot | extracted OTA | `signoff sim signoff/lfwake.toml step --corner fast_hot` |
+| DAC smallest step, 20 samples | above 0 LSB | 0.81 LSB | slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml dac --corner slow_cold` |
 | Model against transistors, filter corner | within 5 % | not measured | | | the model is not built yet |
 
-What is not built yet stands in [signoff/pending](signoff/pending), which CI prints: the Verilog-A model and its agreement row, the drawn OTA, two of the planted faults, the datasheet, a trim through the pins, and the runs at the crossings.
+The decode bench searches the trim code first, as the tester would, and then runs the pattern at that code and at the corner's own supply and temperature. It counts each wake-up with no field between 0.5 ms and the first bit as a bit error, and prints the rise and fall delays of `wake` and the time left before the bit sample by the later of them.
+
+Outside CI, `make crossings` holds the same rows and the design budgets at eight crossings of process, supply, temperature and passives and at the three corners, and `make mismatch` runs ten mismatch samples of decode, start-up and THD. Every binding row holds there. Three design budgets are missed at some crossings (OTA junction bias, carrier release level and corner drift), and [doc/design_review.rst](doc/design_review.rst) gives the figures.
+
+What is not built yet or not met stands in [signoff/pending](signoff/pending), which CI prints: the Verilog-A model and its agreement row, the model's planted fault, the datasheet, a trim through the pins, and the three budgets missed at the crossings.
+
+## Layout
+
+![linear_ota layout](doc/linear_ota.png)
+
+`make layout` draws linear_ota into `build/layout/linear_ota.gds` from the kit's device generators, by the Magic script `layout/linear_ota.tcl` (61.1 by 97.5 um). Every device sits in its own guard ring. From the top, the rows hold the interleaved mirror load, the divider sources as a cross-quad, the two bulk-driven followers in their own n-wells (mirrored), the common-mode followers, the cascodes and the input pair (each ABBA with dummies at the ends), the tail units, and the bias units. `signoff run signoff/linear_ota.toml` checks DRC in the kit's KLayout deck and Magic's full rules, LVS in netgen, and the OTA's gm at 20 nA of bias on the extracted netlist at the three corners (68.9 nS at tt). The picture is made by `$PYTHON_EXE scripts/layout_png.py`.
 
 ## Set-up and use
 
-The project needs `ngspice` 45, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`, the sign-off command that judges every row against the locked limits in `signoff/lfwake.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `ngspice` 45, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`, the sign-off command that judges every row against the locked limits in `signoff/lfwake.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
 python3 -m pip install numpy scipy pytest matplotlib
@@ -47,8 +58,12 @@ make test
 | `make sim CORNER=tt` | Runs the whole receiver on the decode bench at one corner |
 | `make corners` | Runs every row at the three corners, with mismatch where a row asks for it |
 | `make trim CORNER=tt TEMP=27 VDD=1.8` | Searches the trim code at 27 C and 1.8 V, then prints the code and the corner held at TEMP and VDD |
-| `make test` | Runs the pytest suite, then `signoff run` on each configuration in `signoff/` |
-| `make layout`, `extract`, `model`, `datasheet` | Not built yet. They stop with an error |
+| `make crossings` | Runs the block, trim and decode benches once at each crossing of process, supply, temperature and passives (`verify/crossings.toml`, outside CI) |
+| `make mismatch` | Runs the short fixed-seed mismatch runs of decode, startup and THD (`verify/mismatch.toml`, outside CI) |
+| `make layout` | Draws linear_ota into `build/layout/` |
+| `make extract` | Matches the drawn OTA and writes its extracted netlist (`signoff extract`) |
+| `make test` | Runs the pytest suite, draws the layout, then `signoff run` on each configuration in `signoff/` |
+| `make model`, `datasheet` | Not built yet. They stop with an error |
 
 `.ci/run` installs what the tests use and calls `make test`.
 
@@ -66,10 +81,12 @@ make test
 |---|---|
 | `cells/` | One subcircuit a file: the five blocks, the filter level `gmc_lowpass` and the top `lfwake` |
 | `benches/` | ngspice testbenches, one a figure group, and the reader tank model |
-| `scripts/` | Trim search, THD and the waveform measurements (Python) |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `scripts/` | Trim search, THD, decode and the waveform measurements, and the layout picture (Python) |
+| `layout/` | Magic script of the drawn linear_ota |
+| `signoff/` | The sign-off configurations (`lfwake.toml` for the receiver, `linear_ota.toml` for the drawn OTA), the locked limits and the pending list |
+| `verify/` | Configurations of the crossings and mismatch runs, kept out of CI |
 | `tests/` | pytest tests of the scripts, and planted faults in `tests/faults/` |
-| `doc/` | Design review and design notes |
+| `doc/` | Design review, design notes and the layout picture |
 
 ## Trim
 
