@@ -372,6 +372,5 @@ OTA (``verify/mismatch.toml``). Every sample met its row.
    * - THD at tt
      - -44.86 dB (sample 7)
 
-``make crossings`` took about 6 minutes of wall time and 20 CPU-minutes on 4 cores, and
-``make mismatch`` about 4 minutes and 15 CPU-minutes, before the three corners were added to the
-crossings.
+On 4 cores the simulations of ``make crossings`` took 418 s and those of ``make mismatch`` 235 s.
+``make crossings`` ends in SIGNOFF PARTIAL, with the three missed budgets open.
