@@ -41,10 +41,15 @@ signoff: layout
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-# draw linear_ota into build/layout/
+# draw linear_ota into build/layout/, keeping Magic's chatter in its log
 layout:
-	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/linear_ota.tcl
+	@mkdir -p build/layout
+	@rm -f build/layout/linear_ota.gds
+	@echo "drawing linear_ota (log in build/layout/magic.log)"
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/linear_ota.tcl \
+	  < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/linear_ota.gds || { tail -20 build/layout/magic.log; echo "no GDS written"; exit 1; }
+	@grep "^linear_ota:" build/layout/magic.log
 
 # match the drawn OTA and write its extracted netlist
 extract: layout
