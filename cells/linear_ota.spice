@@ -16,7 +16,7 @@ XPSB2 x2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=
 * Its gate sits at r, which follows the divider outputs at about half their common-mode swing.
 * That holds the gate-to-well voltage, and with it n, steadier over the input range (gm within 10 % of its
 * centre value at tt, 11 % at worst over the corners and supply, against 12 to 17 % with the gate on vss). r sits near vss at 0.45 V, which keeps the junctions safe.
-XMB1 vss r x1 inp sky130_fd_pr__pfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 98 um2 for offset, x1 at most 0.13 V above its well
+XMB1 vss r x1 inp sky130_fd_pr__pfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 98 um2 for offset, x1 at most 0.13 V above its well at the corners, 0.31 V at sf 1.62 V 0 C
 XMB2 vss r x2 inn sky130_fd_pr__pfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * follow the divider common mode
