@@ -50,25 +50,12 @@ let vdrain = vector(32)
 let code = 0
 while code < 32
   let rest = code
-  let bit = rest - 2*floor(rest/2)
-  let level = bit*vhigh
-  alter vt0 dc = $&level
-  let rest = floor(rest/2)
-  let bit = rest - 2*floor(rest/2)
-  let level = bit*vhigh
-  alter vt1 dc = $&level
-  let rest = floor(rest/2)
-  let bit = rest - 2*floor(rest/2)
-  let level = bit*vhigh
-  alter vt2 dc = $&level
-  let rest = floor(rest/2)
-  let bit = rest - 2*floor(rest/2)
-  let level = bit*vhigh
-  alter vt3 dc = $&level
-  let rest = floor(rest/2)
-  let bit = rest - 2*floor(rest/2)
-  let level = bit*vhigh
-  alter vt4 dc = $&level
+  foreach pin vt0 vt1 vt2 vt3 vt4
+    let bit = rest - 2*floor(rest/2)
+    let level = bit*vhigh
+    alter $pin dc = $&level
+    let rest = floor(rest/2)
+  end
   op
   set point = $curplot
   setplot $sweep

@@ -27,5 +27,5 @@ XMT3 vdd vcm thr thr sky130_fd_pr__nfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60
 XMT4 vdd vcm thr thr sky130_fd_pr__nfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * hold the peak
-XCH env vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2.05 pF with the 0.13 pF filter input holds droop under 8 mV/us and ripple under 70 mVpp at fast_hot with 20 nA of bias
+XCH env vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2.05 pF with the 0.15 pF filter input holds droop under 8 mV/us and ripple under 70 mVpp at fast_hot with 20 nA of bias
 .ends

@@ -63,6 +63,9 @@ Hold capacitor against the real filter load
    with 0.13 pF, and with that load the detector bench read 70.9 mVpp of ripple and 8.4 mV/us of
    droop at fast_hot, both over budget. The MIM is now 32 x 32 um (2.05 pF), and ripple is 49 to
    63 mVpp and droop 6.1 to 7.7 mV/us (detector bench with a 0.13 pF load, all three corners).
+   The drawn OTA's input reads 148 to 163 fF extracted, so the bench now loads env with 0.15 pF,
+   and ripple is 49 to 65 mVpp and droop 6.1 to 7.6 mV/us at the three corners
+   (``signoff sim verify/crossings.toml detector --corner tt,slow_cold,fast_hot``).
 
 Measurements inside ``.control``
    A ``meas`` threshold written as ``{vdd/2}`` failed, because parameters are not vectors in the

@@ -324,7 +324,8 @@ passives, ss at 1.62 V and 0 C with low passives, and ff at 1.98 V and 70 C with
      - 3.14 to 6.18 kHz
      - met
    * - Detector droop (6 to 8 mV/us) and ripple (at most 70 mVpp)
-     - 6.13 to 7.63 mV/us, 49.9 to 63.0 mVpp
+     - 6.07 to 7.56 mV/us, 49.3 to 62.4 mVpp (detector bench with the extracted OTA's 0.15 pF
+       on env)
      - met
    * - Rising trip at the pin (150 to 200 mV)
      - 153.9 to 194.2 mV
