@@ -20,7 +20,7 @@ cload wake 0 10p
 
 .control
 set num_threads=1
-save @m.xdut.xreference.xm5.msky130_fd_pr__pfet_01v8[id] @m.xdut.xreference.xms1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xreference.xms3.msky130_fd_pr__nfet_01v8[id]
+save v(vdd) @m.xdut.xreference.xm5.msky130_fd_pr__pfet_01v8[id] @m.xdut.xreference.xms1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xreference.xms3.msky130_fd_pr__nfet_01v8[id]
 tran 0.5u 400u 0 1u
 let run_us = 400
 let iref = abs(@m.xdut.xreference.xm5.msky130_fd_pr__pfet_01v8[id])
@@ -38,6 +38,13 @@ if iref_na < 10 | iref_na > 40 | startup_na >= 1
   let t90_us = run_us
 end
 print iref_na startup_na
+
+* keep the current for the datasheet's start-up curve
+let vdd_v = v(vdd)
+let iref_a = iref
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt vdd_v iref_a
 print t90_us
 .endc
 .end
