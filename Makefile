@@ -8,14 +8,14 @@ CORNER ?= tt
 TEMP ?= 27
 VDD ?= 1.8
 
-.PHONY: sim corners crossings mismatch trim test pytest signoff layout extract model datasheet
+.PHONY: sim corners crossings mismatch trim pin-ratio test pytest signoff layout extract model datasheet
 
 # run the whole receiver at one corner
-sim: layout
+sim: layout model-build
 	$(SIGNOFF) sim $(CONFIG) decode --corner $(CORNER)
 
 # run every row at every corner, with mismatch where a row asks for it
-corners: layout
+corners: layout model-build
 	$(SIGNOFF) run $(CONFIG) --only spec
 
 # run the block, trim and decode benches once at each crossing
@@ -27,15 +27,19 @@ mismatch: layout
 	$(SIGNOFF) run verify/mismatch.toml --only spec -j 4 --out build/mismatch
 
 # search the trim code at 27 C and 1.8 V, then hold it at TEMP and VDD
-trim: layout
+trim: layout model-build
 	$(SIGNOFF) sim $(CONFIG) trim --corner $(CORNER) --at temp=$(TEMP) --at vdd=$(VDD)
+
+# characterise the pin trim's 4 kHz to 200 Hz toggling ratio at the typical corner
+pin-ratio: layout model-build
+	$(SIGNOFF) sim $(CONFIG) pin_ratio --corner tt --out build/pin_ratio
 
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model-build
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -55,5 +59,23 @@ layout:
 extract: layout
 	$(SIGNOFF) extract signoff/linear_ota.toml
 
-model datasheet:
+# compile the Verilog-A model on every run, so that no stale build is ever loaded
+.PHONY: model-build
+model-build:
+	@mkdir -p build/model
+	openvaf model/lfwake.va -o build/model/lfwake.osdi
+
+model: model-build
+	@mkdir -p build/model_records
+	@pids=""; for corner in tt slow_cold fast_hot; do \
+	  echo "model_records at $$corner (log in build/model_records/$$corner.log)"; \
+	  $(SIGNOFF) sim $(CONFIG) model_records --corner $$corner --out build/model_records/$$corner \
+	    > build/model_records/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in tt slow_cold fast_hot; do grep -h "^model_records $$corner:" build/model_records/$$corner.log; done; \
+	if [ $$status -ne 0 ]; then tail -n 20 build/model_records/*.log; exit 1; fi
+	$(PYTHON) scripts/model_records.py --combine build/model_records
+
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

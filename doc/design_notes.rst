@@ -210,3 +210,38 @@ Junction bias at sf, 1.62 V, 0 C
 Singular matrix at slow_cold
    The trim bench stopped with a singular matrix at the internal source node of the minimum
    width (W0.42) common-mode follower. It is W0.5 now.
+
+Verilog-A model
+---------------
+
+Closed-loop DC sweeps
+   Every point of a DC sweep of the filter deck fell back to gmin stepping, even with the OTA
+   taken out, because of the closed gm-C loop, and one model bench run took about 80 s. The
+   model bench now ramps the OTA inputs slowly in a transient instead, and a run takes about
+   30 s of CPU.
+
+Parameters refused on the instance line
+   ngspice reported an unknown parameter for each value on an ``N`` line, because OpenVAF makes
+   every parameter a model parameter unless it is marked otherwise. The parameters carry
+   ``(* type="instance" *)``.
+
+Spare reference output
+   The model bench first read 0 nA from the reference output that it probed, because that
+   output (``xm5``) is left open in the block deck. It probes ``xm7``, the output that biases
+   the comparator under test.
+
+Excess phase counted twice in C2
+   The filter bench's c_out includes the phase term of OTA2 on its own output (about -217 fF
+   at tt). The model carries that phase in its internal pole node, so C2 is solved with the
+   model's own transconductor taken out.
+
+Slow model edges
+   With the output drive written as tanh(3x) of the bistable state, the model's ``wake`` edges
+   took about 13 us on a slow ramp, set by the state and not by the output resistance. The drive
+   is tanh(300x), and the edge into 10 pF is 0.45 us against the transistors' 0.43 us.
+
+Trips moved on a ramp
+   On the comparator deck's 40 mV/ms ramp the model tripped at 15.1 mV where the transistors
+   tripped at 12.6 mV, because the bistable state moves slowly near its fold. The static
+   half-width and the time constant are now fitted through the state equation to the measured
+   ramp trips and step delay (10.3 mV and 7.5 us at tt).

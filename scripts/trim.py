@@ -277,6 +277,14 @@ def distortion(folder, header, netlist, code, vdd):
     return thd_db(table["time"], table["v(filt)"], THD_FREQUENCY, periods)
 
 
+def resistor_corner(header_text):
+    """The kit's resistor corner (typ, high or low) that a signoff header includes."""
+    found = set(re.findall(r"parameters_res_(nom|high|low)\.spice", header_text))
+    if len(found) != 1:
+        raise SimulationError("the header names no single resistor corner")
+    return {"nom": "typ", "high": "high", "low": "low"}[found.pop()]
+
+
 class Run:
     """A signoff run's folder, files, supply, temperature and resistor corner."""
 
@@ -286,8 +294,9 @@ class Run:
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.temp = float(os.environ["SIGNOFF_TEMP"])
-        self.res = os.environ.get("SIGNOFF_RES", "typ")
         self.values = {name: float(os.environ[f"SIGNOFF_{name.upper()}"]) for name in extra}
+        with open(self.header) as handle:
+            self.res = resistor_corner(handle.read())
         self.restore = False
 
     def trimmed_code(self):

@@ -117,3 +117,16 @@ def test_set_code_drives_each_pin_source():
     commands = trim.set_code(0b00011, 1.62)
     assert commands == ["alter vtrim0 dc=1.62", "alter vtrim1 dc=1.62", "alter vtrim2 dc=0",
                         "alter vtrim3 dc=0", "alter vtrim4 dc=0"]
+
+
+@pytest.mark.parametrize("name,corner", [("nom", "typ"), ("high", "high"), ("low", "low")])
+def test_resistor_corner_from_the_header(name, corner):
+    header = f"* x\n.include /kit/continuous/parameters_res_{name}.spice\n.include /kit/models.spice\n"
+    assert trim.resistor_corner(header) == corner
+
+
+def test_resistor_corner_must_be_named_once():
+    with pytest.raises(SimulationError):
+        trim.resistor_corner("* x\n.include /kit/models.spice\n")
+    with pytest.raises(SimulationError):
+        trim.resistor_corner("parameters_res_high.spice\nparameters_res_low.spice\n")

@@ -1,0 +1,315 @@
+import math
+import os
+import re
+
+import numpy as np
+import pytest
+
+import model
+import model_measure as mm
+from model_blocks import Blocks
+from waveform import MeasurementError, read_table
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+VDD = 1.8
+
+
+def second_order_step(q, f0=4e3, start=0.5e-3, stop=2e-3, size=50e-3, points=30001):
+    time = np.linspace(0, stop, points)
+    zeta = 1 / (2 * q)
+    omega = 2 * math.pi * f0
+    damped = omega * math.sqrt(1 - zeta ** 2)
+    t = np.clip(time - start, 0, None)
+    phase = math.acos(zeta)
+    response = 1 - np.exp(-zeta * omega * t) * np.sin(damped * t + phase) / math.sqrt(1 - zeta ** 2)
+    return time, 0.6 + size * response
+
+
+def second_order_gain(frequency, q, f0=4e3):
+    x = frequency / f0
+    return 1 / np.sqrt((1 - x ** 2) ** 2 + (x / q) ** 2)
+
+
+# Q from overshoot and step
+
+@pytest.mark.parametrize("q", [0.6, 0.7071, 0.77, 1.09])
+def test_q_from_overshoot_known(q):
+    zeta = 1 / (2 * q)
+    overshoot = math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+    assert mm.q_from_overshoot(overshoot) == pytest.approx(q, rel=1e-6)
+
+
+@pytest.mark.parametrize("overshoot", [0.0, -0.05, 1.2])
+def test_q_from_overshoot_refuses(overshoot):
+    with pytest.raises(MeasurementError):
+        mm.q_from_overshoot(overshoot)
+
+
+@pytest.mark.parametrize("q,size", [(0.77, 50e-3), (1.09, 50e-3), (0.77, -50e-3)])
+def test_step_gives_q(q, size):
+    time, signal = second_order_step(q, size=size)
+    assert mm.q_from_overshoot(mm.step_overshoot(time, signal, 0.5e-3)) == pytest.approx(q, rel=0.01)
+
+
+def test_step_refuses_unsettled_and_flat():
+    time, signal = second_order_step(0.77, stop=0.7e-3)
+    with pytest.raises(MeasurementError):
+        mm.step_overshoot(time, signal, 0.5e-3)
+    with pytest.raises(MeasurementError):
+        mm.step_overshoot(time, np.full_like(time, 0.6), 0.5e-3)
+    with pytest.raises(MeasurementError):
+        mm.step_overshoot([], [], 0.5e-3)
+
+
+# corner from a response
+
+@pytest.mark.parametrize("q", [0.7071, 0.77])
+def test_corner_of_second_order(q):
+    frequency = np.geomspace(100, 1e5, 151)
+    x2 = (1 - 1 / (2 * q * q)) + math.sqrt((1 - 1 / (2 * q * q)) ** 2 + 1)
+    expected = 4e3 * math.sqrt(x2)
+    assert mm.corner_hz(frequency, second_order_gain(frequency, q)) == pytest.approx(expected, rel=2e-3)
+
+
+def test_corner_refuses_flat_and_garbled():
+    frequency = np.geomspace(100, 1e5, 151)
+    with pytest.raises(MeasurementError):
+        mm.corner_hz(frequency, np.ones_like(frequency))
+    with pytest.raises(MeasurementError):
+        mm.corner_hz(frequency[::-1], second_order_gain(frequency, 0.77))
+    with pytest.raises(MeasurementError):
+        mm.corner_hz(frequency[:2], [1.0, 0.5])
+
+
+# capacitance solve
+
+def injections(c1, c2, g1, g2, frequency=4e3, loss=0.5e-9):
+    omega = 2 * math.pi * frequency
+    matrix = np.array([[1j * omega * c1 + loss, g1], [-g2, 1j * omega * c2 + g2]])
+    impedance = np.linalg.inv(matrix)
+    return (impedance[0, 0], impedance[1, 0]), (impedance[0, 1], impedance[1, 1])
+
+
+def test_capacitance_solve_known():
+    transadmittance = 67e-9 / complex(1, 4 / 48.0)
+    first, second = injections(4.08e-12, 2.15e-12, transadmittance, transadmittance)
+    c1, c2, c_out = mm.filter_capacitance(mm.admittance_matrix(first, second), 4e3, transadmittance)
+    assert c1 == pytest.approx(4.08e-12, rel=1e-6)
+    assert c2 == pytest.approx(2.15e-12, rel=1e-6)
+    assert c_out == pytest.approx(2.15e-12 + transadmittance.imag / (2 * math.pi * 4e3), rel=1e-6)
+    assert c_out < c2
+
+
+def test_capacitance_solve_moves_with_a_unit():
+    transadmittance = 67e-9 / complex(1, 4 / 48.0)
+    first, second = injections(2.8e-12, 3.4e-12, transadmittance, transadmittance)
+    c1, c2, _ = mm.filter_capacitance(mm.admittance_matrix(first, second), 4e3, transadmittance)
+    assert c1 == pytest.approx(2.8e-12, rel=1e-6)
+    assert c2 == pytest.approx(3.4e-12, rel=1e-6)
+
+
+def test_capacitance_solve_swapped_injections_read_wrong():
+    transadmittance = 67e-9 / complex(1, 4 / 48.0)
+    first, second = injections(4.08e-12, 2.15e-12, transadmittance, transadmittance)
+    try:
+        c1, c2, _ = mm.filter_capacitance(mm.admittance_matrix(second, first), 4e3, transadmittance)
+    except MeasurementError:
+        return
+    assert c1 != pytest.approx(4.08e-12, rel=0.05) or c2 != pytest.approx(2.15e-12, rel=0.05)
+
+
+def test_capacitance_solve_refuses_singular():
+    with pytest.raises(MeasurementError):
+        mm.admittance_matrix((1 + 1j, 2 + 2j), (1 + 1j, 2 + 2j))
+    with pytest.raises(MeasurementError):
+        mm.admittance_matrix((complex("nan"), 1), (1, 2))
+
+
+# transconductor
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_excess_pole_known(sign):
+    high = 67e-9 / complex(1, 4e3 / 48e3)
+    assert mm.excess_pole(sign * 67e-9, sign * high, 4e3) == pytest.approx(48e3, rel=1e-6)
+
+
+def test_excess_pole_refuses_lead():
+    with pytest.raises(MeasurementError):
+        mm.excess_pole(67e-9, 67e-9 * complex(1, 0.05), 4e3)
+
+
+@pytest.mark.parametrize("vlin", [0.17, 0.34, 0.68])
+def test_tanh_range_known(vlin):
+    difference = np.linspace(-0.8, 0.8, 161)
+    current = 67e-9 * vlin * np.tanh(difference / vlin)
+    assert mm.tanh_range(difference, current, 67e-9) == pytest.approx(vlin, rel=0.01)
+
+
+def test_tanh_range_refuses_garbled():
+    difference = np.linspace(-0.8, 0.8, 161)
+    current = 67e-9 * 0.34 * np.tanh(difference / 0.34)
+    current[40] = np.nan
+    with pytest.raises(MeasurementError):
+        mm.tanh_range(difference, current, 67e-9)
+    with pytest.raises(MeasurementError):
+        mm.tanh_range(difference[:3], current[:3], 67e-9)
+
+
+# detector
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_follower_slope_known(order):
+    slope = 35.4e-3
+    points = [(0.67 - slope * math.log(current / 15e-9), current) for current in (15e-9, 30e-9)]
+    assert mm.follower_slope(*points[::order]) == pytest.approx(slope, rel=1e-6)
+
+
+def test_follower_slope_refuses_wrong_sign_and_zero():
+    with pytest.raises(MeasurementError):
+        mm.follower_slope((0.67, 15e-9), (0.69, 30e-9))
+    with pytest.raises(MeasurementError):
+        mm.follower_slope((0.67, 0.0), (0.64, 30e-9))
+
+
+def test_droop_known():
+    time = np.linspace(0, 200e-6, 401)
+    env = np.where(time < 120e-6, 1.17, 1.17 - 7.15e3 * (time - 120e-6))
+    assert mm.droop_rate(time, env, 130e-6, 160e-6) == pytest.approx(7.15e3, rel=1e-6)
+
+
+def test_droop_refuses_rise_and_empty_window():
+    time = np.linspace(0, 200e-6, 401)
+    with pytest.raises(MeasurementError):
+        mm.droop_rate(time, 0.67 + 7e3 * time, 130e-6, 160e-6)
+    with pytest.raises(MeasurementError):
+        mm.droop_rate(time, 0.67 - 7e3 * time, 300e-6, 400e-6)
+
+
+# comparator
+
+def test_comparator_trips_from_case():
+    table = read_table(os.path.join(CASES, "model_triangle.txt"))
+    offset, half = mm.comparator_trips(table["time"], table["difference"], table["trip"], VDD)
+    assert offset == pytest.approx(0.8e-3, abs=0.2e-3)
+    assert half == pytest.approx(12.4e-3, abs=0.2e-3)
+
+
+def test_comparator_trips_refuse_swapped_and_stuck():
+    table = read_table(os.path.join(CASES, "model_triangle.txt"))
+    with pytest.raises(MeasurementError):
+        mm.comparator_trips(table["time"], table["difference"], VDD - table["trip"], VDD)
+    with pytest.raises(MeasurementError):
+        mm.comparator_trips(table["time"], table["difference"], np.zeros_like(table["time"]), VDD)
+
+
+def test_garbled_case_fails():
+    with pytest.raises(MeasurementError):
+        read_table(os.path.join(CASES, "model_garbled.txt"))
+
+
+def test_edge_and_delay_of_rc():
+    time = np.linspace(0, 20e-6, 20001)
+    tau = 0.2e-6
+    start = 5e-6
+    out = np.where(time < start, 0.0, VDD * (1 - np.exp(-(time - start) / tau)))
+    assert mm.edge_time(time, out, VDD, +1) == pytest.approx(tau * math.log(9), rel=1e-3)
+    assert mm.switch_delay(time, out, VDD, +1, 4e-6) == pytest.approx(1e-6 + tau * math.log(2), rel=1e-3)
+    with pytest.raises(MeasurementError):
+        mm.edge_time(time, out, VDD, -1)
+    with pytest.raises(MeasurementError):
+        mm.switch_delay(time, out, VDD, -1, 0.0)
+
+
+def test_bistable_time_matches_state_equation():
+    tau, half, offset = 7e-6, 10e-3, 0.0
+    crossing = mm.bistable_crossing(lambda t: -40e-3 if t <= 0 else 40e-3, 1e-3, tau, half, offset)
+    assert crossing == pytest.approx(tau * mm.bistable_time(-4.0, 4.0), rel=1e-3)
+    with pytest.raises(MeasurementError):
+        mm.bistable_time(-4.0, 0.5)
+
+
+@pytest.mark.parametrize("offset", [1.5e-3, -1.5e-3])
+def test_comparator_fit_recovers_state(offset):
+    tau, half = 7.5e-6, 10.3e-3
+    swing, rate, edge, lag = 40e-3, 40.0, 1e-6, 0.136e-6
+    rise, fall, up, down = mm.comparator_response(tau, half, offset, swing, rate, edge, lag)
+    assert rise > offset + half and fall < offset - half
+    fitted = mm.fit_comparator((rise + fall) / 2, (rise - fall) / 2, (up + down) / 2, swing, rate, edge, lag)
+    assert fitted == pytest.approx((offset, half, tau), rel=1e-3)
+
+
+def test_comparator_fit_refuses_swapped_trips():
+    with pytest.raises(MeasurementError):
+        mm.fit_comparator(0.0, -12e-3, 8e-6, 40e-3, 40.0, 1e-6, 0.136e-6)
+
+
+# model decks and figures
+
+def test_decode_figures_without_reference(tmp_path):
+    time = np.arange(0, 5.2e-3, 0.5e-6)
+    sent = "0" + "10110010" + "0"
+    wake = np.zeros_like(time)
+    for index, bit in enumerate("10110010"):
+        if bit == "1":
+            begin = 1e-3 + index * 500e-6 + (120e-6 if sent[index] == "0" else 0)
+            end = 1e-3 + (index + 1) * 500e-6 + (200e-6 if sent[index + 2] == "0" else 0)
+            wake[(time >= begin) & (time < end)] = VDD
+    vcm = np.full_like(time, VDD / 2)
+    rfin = vcm + 0.3 * np.sin(2 * math.pi * 125e3 * time)
+    result = model.decode_figures({"time": time, "wake": wake, "rfin": rfin, "vcm": vcm}, VDD)
+    assert result["bit_errors"] == 0
+    assert result["rise_us"] == pytest.approx(120, abs=1)
+    assert result["fall_us"] == pytest.approx(200, abs=1)
+    with pytest.raises(MeasurementError):
+        model.decode_figures({"wake": wake}, VDD)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_combine_carriers_takes_worst(swap):
+    low = {"bit_errors": 0, "rise_us": 130.0, "fall_us": 140.0}
+    high = {"bit_errors": 1, "rise_us": 85.0, "fall_us": 225.0}
+    if swap:
+        low, high = dict(low, rise_us=85.0), dict(high, rise_us=130.0)
+    result = model.combine_carriers({0.3: low, 0.8: high})
+    assert result["model_bit_errors"] == 1
+    assert result["rise_us"] == 130.0
+    assert result["fall_us"] == 225.0
+    assert result["fall_0v3_us"] == 140.0 and result["fall_0v8_us"] == 225.0
+    with pytest.raises(MeasurementError):
+        model.combine_carriers({})
+
+
+def test_mim_area_follows_the_netlist():
+    text = open(os.path.join(CASES, "model_filter_cell.spice")).read()
+    assert model.mim_area_ff(text, "n1") == pytest.approx(2 * 25 * 25.05 * 2, rel=1e-9)
+    assert model.mim_area_ff(text, "out") == pytest.approx((25 * 25.05 + 2 * 25 * 16.15) * 2, rel=1e-9)
+    with pytest.raises(MeasurementError):
+        model.mim_area_ff(text, "in")
+
+
+def test_model_parameters_carry_the_figures():
+    figures = dict(code=13, temp=27.0, vdd=1.8, gm=66.7e-9, vlin=0.338, pole=48.5e3, c1=4.08e-12, c2=2.15e-12,
+                   c_out_read=1.93e-12, env_off=0.6726, vcm=0.9, isink=15.5e-9, hold=2.17e-12, slope=35.4e-3,
+                   thr_offset=87e-3, ramp_offset=0.1e-3, ramp_half=12.6e-3, cmp_offset=0.1e-3, cmp_half=10.3e-3,
+                   cmp_tau=7.5e-6, rout=19.6e3, edge=0.43e-6, delay=8.3e-6, fc_transistor=4.03e3,
+                   q_transistor=0.766)
+    lines = model.model_parameters(Blocks(**figures))
+    assert "c1=4.08e-12" in lines["filter"] and "c2=2.15e-12" in lines["filter"]
+    assert "vgs=0.2274" in lines["detector"] and "offset=0.087" in lines["detector"]
+    assert "half=0.0103" in lines["comparator"] and "tau=7.5e-06" in lines["comparator"]
+
+
+def test_verilog_a_keeps_to_continuous_time():
+    source = open(os.path.join(ROOT, "model", "lfwake.va")).read()
+    code = re.sub(r"//.*", "", source)
+    for banned in ("cross", "timer", "transition", "idtmod", "absdelay", "last_crossing", "above"):
+        assert not re.search(rf"\b{banned}\s*\(", code), banned
+    modules = re.findall(r"\bmodule\s+(\w+)", code)
+    assert sorted(modules) == ["lfwake_comparator", "lfwake_detector", "lfwake_filter"]
+
+
+def test_bench_refuses_to_run_outside_signoff(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert model.main() == 2
