@@ -1,3 +1,5 @@
+"""Long records of the Verilog-A model"""
+
 import os
 import shutil
 
