@@ -77,5 +77,7 @@ model: model-build
 	if [ $$status -ne 0 ]; then tail -n 20 build/model_records/*.log; exit 1; fi
 	$(PYTHON) scripts/model_records.py --combine build/model_records
 
-datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# run every row at the three corners, then write the datasheet's tables and curves from that run
+datasheet: layout model-build
+	$(SIGNOFF) run $(CONFIG) --only spec -j 4 --out build/datasheet/signoff
+	$(PYTHON) scripts/datasheet.py --run build/datasheet/signoff

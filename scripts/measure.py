@@ -97,7 +97,7 @@ def main(argv=None):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     wave = options.wave or os.path.join(folder, f"{options.kind}.txt")
     vdd = options.vdd if options.vdd is not None else float(os.environ["SIGNOFF_VDD"])
-    print(f"measuring {options.kind} from {wave} at vdd = {vdd} V", file=sys.stderr)
+    print(f"measuring {options.kind} from {wave} at vdd {vdd} V", file=sys.stderr)
     try:
         table = read_table(wave)
         if options.kind == "decode":

@@ -199,7 +199,7 @@ def reference_na(session, probe):
     if "iref_na" not in values:
         raise SimulationError("no reference current at the operating point")
     current = values["iref_na"]
-    print(f"iref_na = {current:.3f}", file=sys.stderr)
+    print(f"reference output {current:.3f} nA", file=sys.stderr)
     low, high = IREF_WINDOW_NA
     if not low <= current <= high:
         raise SimulationError(f"reference current {current:.3f} nA lies outside {low:g} to {high:g} nA")
