@@ -1,16 +1,22 @@
-hysteresis comparator alone, slow triangle and steps around a fixed inn
+hysteresis comparator alone, slow triangle and steps past the trips
 
 .param vinn=0.6
+.param high_step=0.08
+.param low_step=-0.08
 
 * power the comparator and stand in for the reference
 vsup vdd 0 {vdd}
 ibias vdd ibias 20n
 
 * drive inn through the replica's impedance and inp through the filter's
+* The triangle spans +/-100 mV at 0.06 mV/us and holds 0.3 ms at each end. The steps follow from
+* 7.5 ms, and their levels are set 40 mV past the trips once the first run has measured them.
 vinn innx 0 {vinn}
 rinn innx inn 6.8meg
 cinn inn 0 5f
-vinp inpx 0 pwl(0 {vinn-0.06} 2m {vinn+0.06} 4m {vinn-0.06} 4.5m {vinn-0.06} 4.501m {vinn+0.04} 5m {vinn+0.04} 5.001m {vinn-0.04} 5.6m {vinn-0.04})
+vinp inpx 0 pwl(0 {vinn-0.1} 3.333m {vinn+0.1} 3.633m {vinn+0.1} 6.967m {vinn-0.1} 7.5m {vinn-0.1}
++ 7.501m {vinn+low_step} 8m {vinn+low_step} 8.001m {vinn+high_step} 8.5m {vinn+high_step}
++ 8.501m {vinn+low_step} 9.1m {vinn+low_step})
 rinp inpx inp 1meg
 cinp inp 0 5f
 
@@ -21,7 +27,7 @@ cpin out 0 10p
 .control
 set num_threads=1
 save v(vdd) v(inpx) v(innx) v(out) i(vsup) v(xc.slice)
-tran 0.1u 5.6m 0 0.5u
+tran 0.1u 7.5m 0 0.5u
 
 let supply = v(vdd)[0]
 let level = v(innx)[0]
@@ -43,11 +49,11 @@ echo "rise_trip_mv = $&rise_trip_mv"
 echo "fall_trip_mv = $&fall_trip_mv"
 echo "hyst_mv = $&hyst_mv"
 
-* average the rest current with out high and low, 20 nA bias included
+* average the rest current at the triangle ends, 20 nA bias included
 let high_rest = -1
 let low_rest = -1
-meas tran high_rest avg i(vsup) from=1.6m to=1.9m
-meas tran low_rest avg i(vsup) from=3.7m to=4.0m
+meas tran high_rest avg i(vsup) from=3.4m to=3.6m
+meas tran low_rest avg i(vsup) from=7.1m to=7.5m
 let idd_high_na = -1e9*high_rest
 let idd_low_na = -1e9*low_rest
 echo "idd_high_na = $&idd_high_na"
@@ -75,7 +81,26 @@ let slice_fall_us = 1e6*slice_fall
 echo "slice_rise_us = $&slice_rise_us"
 echo "slice_fall_us = $&slice_fall_us"
 
-* time the delay from inp crossing inn to out at half supply, 40 mV steps
+* rerun with the steps 40 mV past each trip
+let high_level = rise_trip + 0.04
+let low_level = fall_trip - 0.04
+alterparam high_step = $&high_level
+alterparam low_step = $&low_level
+reset
+tran 0.1u 9.1m 0 0.5u
+
+* time the delay from the step to out at half supply
+* The new run's vectors sit in a new plot, so the levels are taken again.
+let level = v(innx)[0]
+let half = 0.5*v(vdd)[0]
+let step_high = 1
+let step_low = -1
+meas tran step_high find v(inpx) at=8.4m
+meas tran step_low find v(inpx) at=9m
+let step_high_mv = 1000*(step_high - level)
+let step_low_mv = 1000*(step_low - level)
+echo "step_high_mv = $&step_high_mv"
+echo "step_low_mv = $&step_low_mv"
 let rise_delay = 1
 let fall_delay = 1
 meas tran rise_delay trig v(inpx) val=$&level rise=2 targ v(out) val=$&half rise=2

@@ -21,10 +21,8 @@ XMF vdd rfin env env sky130_fd_pr__nfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60
 * Four copies of the follower at a third of its current give a density ratio of 12, so thr sits
 * n*UT*ln(12) above env_off. With a ratio of 9 the rising trip fell to 143 mV at 0 C.
 * Body tied to source as above.
-XMT1 vdd vcm thr thr sky130_fd_pr__nfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMT2 vdd vcm thr thr sky130_fd_pr__nfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMT3 vdd vcm thr thr sky130_fd_pr__nfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMT4 vdd vcm thr thr sky130_fd_pr__nfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMT1 vdd vcm thr thr sky130_fd_pr__nfet_01v8_lvt w=33 l=0.35 ad=9.57 as=9.57 pd=66.58 ps=66.58
+XMT2 vdd vcm thr thr sky130_fd_pr__nfet_01v8_lvt w=33 l=0.35 ad=9.57 as=9.57 pd=66.58 ps=66.58
 
 * hold the peak
 XCH env vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2.05 pF with the 0.15 pF filter input holds droop under 8 mV/us and ripple under 70 mVpp at fast_hot with 20 nA of bias
