@@ -18,10 +18,11 @@ XMR1 thr ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 XMF vdd rfin env env sky130_fd_pr__nfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ Vgs 0.29 V at 15 nA, ss 0 C
 
 * replicate the carrier-off level
-* Four copies of the follower at a third of its current give a density ratio of 12, so thr sits
-* n*UT*ln(12) above env_off. With a ratio of 9 the rising trip fell to 143 mV at 0 C.
+* Two replicas at a third of the follower's current give a density ratio of 6.6, so thr sits
+* n*UT*ln(6.6) above env_off. The comparator hysteresis adds to that offset on the rising edge
+* and takes it away on the falling one.
 * Body tied to source as above.
-XMT1 vdd vcm thr thr sky130_fd_pr__nfet_01v8_lvt w=33 l=0.35 ad=9.57 as=9.57 pd=66.58 ps=66.58
+XMT1 vdd vcm thr thr sky130_fd_pr__nfet_01v8_lvt w=33 l=0.35 ad=9.57 as=9.57 pd=66.58 ps=66.58 $ W33, not W35, keeps the 70 C rising trip clear of 200 mV
 XMT2 vdd vcm thr thr sky130_fd_pr__nfet_01v8_lvt w=33 l=0.35 ad=9.57 as=9.57 pd=66.58 ps=66.58
 
 * hold the peak

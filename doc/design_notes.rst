@@ -132,6 +132,56 @@ Kickback on the trip reading
    6.8 Mohm source of inn in the comparator bench. Trips and delays are read at the source
    voltages instead.
 
+Release level
+   With a 3:2 cross-coupled load (hysteresis +/- n UT ln 1.5) and a replica density ratio of 12,
+   wake fell at a carrier peak of 109.5 to 147.9 mV, against the 50 to 100 mV that 100 % OOK
+   keying needs, while the rising trip read 153.9 to 194.2 mV. Both edges are set by the
+   detector's Bessel law, I0(a/(n UT)) = K H on the way up and K/H on the way down, where K is
+   the replica density ratio and H the cross-coupled ratio. The rising trip stays where it is as
+   long as K H stays near 18, and the release falls as H grows. Three steps were run at the
+   three corners and the eight crossings, or at fs and sf 1.62 V 0 C, ff 1.62 V 70 C and fast_hot
+   where stated (``signoff sim verify/crossings.toml threshold --corner CORNER``).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Load (H)
+        - Replicas (K)
+        - Rising trip (mV)
+        - Release (mV)
+        - Result
+      * - 6:2 (3)
+        - 2 of W30 (6)
+        - 152.3 to 191.4
+        - 50.9 to 76.0
+        - met, but 0.9 mV above the floor at fs 1.62 V 0 C, not kept
+      * - 11:4 (2.75)
+        - 2 of W35 (7)
+        - 157.5 to 196.6, four points
+        - 60.5 to 88.4, four points
+        - rising trip 3.4 mV under 200 mV at ff 1.62 V 70 C, not kept
+      * - 11:4 (2.75)
+        - 2 of W33 (6.6)
+        - 155.1 to 194.2
+        - 57.3 to 84.8
+        - kept
+
+   The kept load is 4 diode and 11 cross-coupled units a side, and the hysteresis reads +/- 31.8
+   to 39.1 mV (comparator bench, all eleven points). In the set state the left diode carries at
+   least 4/15 of the tail, or 5.3 nA, so the slicer's mirror is 4 units and its sink is two stacked
+   units of about 2.5 nA. The threshold sigma fell from 12.7 to 10.3 mV
+   (``signoff sim signoff/lfwake.toml threshold --corner tt --samples 30``). The lower release
+   lengthens the fall after a burst, and the least sample margin is now 95.9 us, at sf, 1.62 V,
+   0 C and 0.8 V carrier, against 127.4 us before (``signoff sim verify/crossings.toml decode``,
+   all eleven points, no bit errors and no false wake-ups). Supply current moved by -1.5 to -2.2 nA
+   (supply bench, all eleven points), and the detector's droop and ripple did not change.
+
+Delay at 40 mV overdrive
+   The comparator bench stepped inp to 40 mV either side of inn, which left only 1 to 8 mV past a
+   trip of up to 39 mV. It now measures the trips on a +/- 100 mV triangle first, then reruns with
+   steps to 40 mV past each trip. With the kept load, the delays are 14.0 to 17.0 us, where the
+   3:2 load gave 5.0 to 7.0 us on the same bench (comparator bench, all eleven points).
+
 Linearized OTA and filter
 -------------------------
 
