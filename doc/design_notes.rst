@@ -174,7 +174,8 @@ Release level
    lengthens the fall after a burst, and the least sample margin is now 95.9 us, at sf, 1.62 V,
    0 C and 0.8 V carrier, against 127.4 us before (``signoff sim verify/crossings.toml decode``,
    all eleven points, no bit errors and no false wake-ups). Supply current moved by -1.5 to -2.2 nA
-   (supply bench, all eleven points), and the detector's droop and ripple did not change.
+   (supply bench, all eleven points). The detector bench reads 6.09 to 7.65 mV/us of droop and
+   49.5 to 64.7 mVpp of ripple at the eleven points.
 
 Delay at 40 mV overdrive
    The comparator bench stepped inp to 40 mV either side of inn, which left only 1 to 8 mV past a
