@@ -12,20 +12,23 @@ XPSB1 x2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=
 XPSB2 x2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * attenuate both inputs
-* Each bulk-driven device is a source follower on its own current source, so A = 1 - 1/n, about 0.18.
-* Its gate sits at r, which follows the divider outputs at about half their common-mode swing.
-* That holds the gate-to-well voltage, and with it n, steadier over the input range (gm within 10 % of its
-* centre value at tt, 11 % at worst over the corners and supply, against 12 to 17 % with the gate on vss). r sits near vss at 0.45 V, which keeps the junctions safe.
-XMB1 vss r x1 inp sky130_fd_pr__pfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 98 um2 for offset, x1 at most 0.13 V above its well at the corners, 0.31 V at sf 1.62 V 0 C
+* Each bulk-driven device is a source follower on its own current source, so A = 1 - 1/n, about 0.20.
+* Its gate sits at r, one lvt diode drop below the divider outputs, so the gate-to-well voltage and n
+* hold steady over the input range.
+XMB1 vss r x1 inp sky130_fd_pr__pfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 98 um2 for offset
 XMB2 vss r x2 inn sky130_fd_pr__pfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * follow the divider common mode
-XR1 vdd x1 r vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, so r reaches vss at the bottom of the range
-XR2 vdd x2 r vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRS r nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Each tie is an lvt pfet diode in its own well, so the follower's gate drive tracks the follower over
+* process and temperature. An nfet tie did not track, and at sf and 0 C it left x1 0.31 V above its well.
+* The diode runs at about 1.4 times the follower's current density, which keeps x1 less than 0.2 V
+* above its well.
+XR1 r r x1 x1 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L10, not L12 or L14, keeps gm flat at 1.62 V and 0 C
+XR2 r r x2 x2 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRS r nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 nA, shared by both diodes
 
 * pair, self-cascoded
-* The divider outputs sit near 0.3 V at ff and 70 C, so the pair is lvt.
+* The divider outputs sit only 0.05 to 0.16 V above a 0.45 V input, so the pair is lvt.
 * Each top device has 20 times the W/L of its bottom device, which holds the bottom 3 UT into saturation.
 XP1A c1 x1 t vss sky130_fd_pr__nfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 100 um2 a side, deep weak inversion
 XP1B c1 x1 t vss sky130_fd_pr__nfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58

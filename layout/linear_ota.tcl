@@ -29,9 +29,9 @@ set rows {
   {1 2.0 pfet_01v8_lvt {
     {XMB1 7 14 1 r {vss x1} inp}
     {XMB2 7 14 1 r {x2 vss} inn mirror}}}
-  {1 0.5 nfet_01v8 {
-    {XR1 0.5 20 1 x1 {vdd r} vss}
-    {XR2 0.5 20 1 x2 {r vdd} vss}}}
+  {1 2.0 pfet_01v8_lvt {
+    {XR1 0.5 10 1 r {r x1} x1}
+    {XR2 0.5 10 1 r {x2 r} x2 mirror}}}
   {0 0.5 nfet_01v8_lvt {
     {DUMC1 10 1 4 vss {vss vss vss vss vss} vss}
     {XC1A 10 1 4 x1 {c1 d1 c1 d1 c1} vss}
@@ -67,8 +67,8 @@ set channels {
   {pb}
   {pb vdd x1 x2}
   {pb x1 x2 vss inp inn}
-  {r vdd vss}
-  {x2 x1 x1 x2 vss}
+  {r x1 x2}
+  {r x2 x1 x1 x2 vss}
   {d1 out c1 c2 vss x1 x2}
   {c1 c2 vss t vss}
   {nbias}
