@@ -32,32 +32,31 @@ XM4 p4x n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.
 XM4C n2 n2 p4x vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * core resistor, 4.28 MOhm at 27 C
-* About 45 % of R is res_xhigh_po (-2.47e-3/K) and the rest res_high_po (+0.514e-3/K), so R falls by
-* about 0.075 %/K and the current rises that much faster than PTAT. This is deliberate. It offsets the
-* OTA attenuation, which falls with temperature, most of all at sf, so the trimmed filter corner holds.
-XRX nr nx vss sky130_fd_pr__res_xhigh_po w=0.35 l=261.2
+* The res_high_po string (+0.514e-3/K) nulls the res_xhigh_po body coefficient (-2.47e-3/K).
+* At 17.7 % xhigh_po by resistance the series R moves by 0.19 % over 0 to 70 C.
+XRX nr nx vss sky130_fd_pr__res_xhigh_po w=0.35 l=103.5
 
-* The 2.35 MOhm of res_high_po is cut into 20 equal strips so that it folds into a compact block.
-XRH1 nx h1 vss sky130_fd_pr__res_high_po w=0.35 l=117.8
-XRH2 h1 h2 vss sky130_fd_pr__res_high_po w=0.35 l=117.8
-XRH3 h2 h3 vss sky130_fd_pr__res_high_po w=0.35 l=117.8
-XRH4 h3 h4 vss sky130_fd_pr__res_high_po w=0.35 l=117.8
-XRH5 h4 h5 vss sky130_fd_pr__res_high_po w=0.35 l=117.8
-XRH6 h5 h6 vss sky130_fd_pr__res_high_po w=0.35 l=117.8
-XRH7 h6 h7 vss sky130_fd_pr__res_high_po w=0.35 l=117.8
-XRH8 h7 h8 vss sky130_fd_pr__res_high_po w=0.35 l=117.8
-XRH9 h8 h9 vss sky130_fd_pr__res_high_po w=0.35 l=117.8
-XRH10 h9 h10 vss sky130_fd_pr__res_high_po w=0.35 l=117.8
-XRH11 h10 h11 vss sky130_fd_pr__res_high_po w=0.35 l=117.8
-XRH12 h11 h12 vss sky130_fd_pr__res_high_po w=0.35 l=117.8
-XRH13 h12 h13 vss sky130_fd_pr__res_high_po w=0.35 l=117.8
-XRH14 h13 h14 vss sky130_fd_pr__res_high_po w=0.35 l=117.8
-XRH15 h14 h15 vss sky130_fd_pr__res_high_po w=0.35 l=117.8
-XRH16 h15 h16 vss sky130_fd_pr__res_high_po w=0.35 l=117.8
-XRH17 h16 h17 vss sky130_fd_pr__res_high_po w=0.35 l=117.8
-XRH18 h17 h18 vss sky130_fd_pr__res_high_po w=0.35 l=117.8
-XRH19 h18 h19 vss sky130_fd_pr__res_high_po w=0.35 l=117.8
-XRH20 h19 vss vss sky130_fd_pr__res_high_po w=0.35 l=117.8
+* The 3.5 MOhm of res_high_po is cut into 20 equal strips so that it folds into a compact block.
+XRH1 nx h1 vss sky130_fd_pr__res_high_po w=0.35 l=176
+XRH2 h1 h2 vss sky130_fd_pr__res_high_po w=0.35 l=176
+XRH3 h2 h3 vss sky130_fd_pr__res_high_po w=0.35 l=176
+XRH4 h3 h4 vss sky130_fd_pr__res_high_po w=0.35 l=176
+XRH5 h4 h5 vss sky130_fd_pr__res_high_po w=0.35 l=176
+XRH6 h5 h6 vss sky130_fd_pr__res_high_po w=0.35 l=176
+XRH7 h6 h7 vss sky130_fd_pr__res_high_po w=0.35 l=176
+XRH8 h7 h8 vss sky130_fd_pr__res_high_po w=0.35 l=176
+XRH9 h8 h9 vss sky130_fd_pr__res_high_po w=0.35 l=176
+XRH10 h9 h10 vss sky130_fd_pr__res_high_po w=0.35 l=176
+XRH11 h10 h11 vss sky130_fd_pr__res_high_po w=0.35 l=176
+XRH12 h11 h12 vss sky130_fd_pr__res_high_po w=0.35 l=176
+XRH13 h12 h13 vss sky130_fd_pr__res_high_po w=0.35 l=176
+XRH14 h13 h14 vss sky130_fd_pr__res_high_po w=0.35 l=176
+XRH15 h14 h15 vss sky130_fd_pr__res_high_po w=0.35 l=176
+XRH16 h15 h16 vss sky130_fd_pr__res_high_po w=0.35 l=176
+XRH17 h16 h17 vss sky130_fd_pr__res_high_po w=0.35 l=176
+XRH18 h17 h18 vss sky130_fd_pr__res_high_po w=0.35 l=176
+XRH19 h18 h19 vss sky130_fd_pr__res_high_po w=0.35 l=176
+XRH20 h19 vss vss sky130_fd_pr__res_high_po w=0.35 l=176
 
 * outputs, 20 nA each
 XM5 p5x n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
