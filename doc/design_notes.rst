@@ -66,6 +66,10 @@ Hold capacitor against the real filter load
    The drawn OTA's input reads 148 to 163 fF extracted, so the bench now loads env with 0.15 pF,
    and ripple is 49 to 65 mVpp and droop 6.1 to 7.6 mV/us at the three corners
    (``signoff sim verify/crossings.toml detector --corner tt,slow_cold,fast_hot``).
+   With the diode tie in the OTA (Junction bias at sf, 1.62 V, 0 C, below), the drawn input reads
+   122 to 128 fF, so the bench loads env with 0.12 pF. Ripple is 50.1 to 65.5 mVpp and droop
+   6.16 to 7.73 mV/us at the three corners and the eight crossings (``signoff sim
+   verify/crossings.toml detector --corner CORNER``).
 
 Measurements inside ``.control``
    A ``meas`` threshold written as ``{vdd/2}`` failed, because parameters are not vectors in the
@@ -203,6 +207,33 @@ Corner drift over temperature
    W2 L8 units (It = 1.25 times the diode current), and fc(70 C)/fc(0 C) at constant bias is
    now 0.788 at tt, 0.770 at slow_cold and 0.792 at fast_hot (filter bench).
 
+Corner drift at the crossings
+   The trimmed corner moved -7.1 % from 27 C, 1.8 V to 70 C, 1.98 V at the sf crossing (3.951
+   to 3.671 kHz), against the +/-6 % budget (``signoff sim verify/crossings.toml trim --corner
+   sf_1v98_70c``). Held at 70 C and 1.8 V it moved -6.48 %, and at 27 C and 1.98 V only -0.66 %
+   (the same command with ``--at temp=70 --at vdd=1.8`` and ``--at temp=27 --at vdd=1.98``), so
+   temperature set it. With a fixed 20 nA bias and 1.8 V, the OTA attenuation fell from 0.228 to
+   0.207 between 0 and 70 C at sf, from 0.187 to 0.177 at tt and hardly at all at fs (``signoff
+   sim verify/crossings.toml ota --at temp=0,27,70 --at vdd=1.8``). It fell most where the
+   follower's source sat furthest above its well (309 mV at sf and 0 C), because the forward bias
+   shrinks as the part warms.
+
+   The first fix tilted the reference. With 45 % of R in res_xhigh_po, R fell by about 0.075 %/K
+   and the drift read -3.79 % (sf, 1.98 V, 70 C) to +2.85 % (ss with low passives, 1.62 V, 0 C)
+   over the crossings, and 40 % gave -4.42 to +3.25 % (trim bench, all eleven points). It was
+   dropped once the diode tie in the OTA (Junction bias at sf, 1.62 V, 0 C, below) removed the
+   cause. With the diode tie, the attenuation rises by 1.2 to 2.1 % from 0 to 70 C at every
+   corner, and the 45 % split then pushed the drift to +7.51 % at sf, 1.98 V, 70 C (both on the
+   schematic OTA, with ``--schematic``). The trim search at
+   fs also landed on the reference's false operating point with that split (19.4 uA), because the
+   trim deck's nodeset on the string is set for the 17.8 % split. The reference keeps its
+   17.8 % split.
+
+   With the diode tie and the original reference, the drift reads -3.84 % (fs, 1.62 V, 0 C) to
+   +3.95 % (sf, 1.98 V, 70 C) over the crossings, and the held corner 3.780 to 4.208 kHz. At the
+   three corners, held at 0 and 70 C and 1.62 and 1.98 V, it reads 3.821 to 4.201 kHz
+   (``signoff sim signoff/lfwake.toml trim --corner tt,slow_cold,fast_hot``). The codes are 4 to 20.
+
 gm against common mode, rework
    With the gate of each bulk-driven device on vss, gm varied by 12 to 14 % over the common
    mode. Each bulk-driven device is now a source follower on its own 20 nA source, with its gate
@@ -212,6 +243,8 @@ gm against common mode, rework
    (max - min)/mean/2 (ota bench, all three corners). Driving that gate from the pair's tail
    node instead had too much loop gain, forward-biased a junction by 0.13 V at ss and starved
    the tail at ff.
+   The weak nfet follower was later replaced by an lvt pfet diode from each divider output to r
+   (Junction bias at sf, 1.62 V, 0 C, below), and gm now spans 2.44 to 3.99 %.
 
 Attenuation
    The source-follower divider gives A = 1 - 1/n, about 0.20 at tt, rather than the 1/8 of the
@@ -256,7 +289,70 @@ Junction bias at sf, 1.62 V, 0 C
    current stays at 0.0013 nA at 0 C. Attempt 1 tripled the tie current (three XRS units), which
    raises the tie's Vgs by n UT ln 3. The bias fell only to 232 mV, and gm over the input range
    worsened from 10.1 % to 11.9 % of its centre value at ss, 1.62 V, 70 C, so the change was not
-   kept. The budget stays missed at that crossing and is listed in ``signoff/pending``.
+   kept.
+
+   Attempt 2 made the followers stronger, so that they need less gate drive. On the schematic
+   (``signoff sim verify/crossings.toml ota --schematic``, all eleven points), W14 L7 brought the
+   bias at sf, 1.62 V, 0 C down to 163 mV and W12 L8 to 195 mV. Both move x1 down at every
+   corner, though, and at fs the pair's tail then starves at the bottom of the range. With W12 L8
+   at fs, 1.98 V, 70 C, gm fell to 39 nS at a 0.45 V input against 100 nS near the centre (a DC
+   sweep of the schematic OTA, run outside the repository). gm spread over 0.8 Vpp read 19.6
+   and 21.9 % at the two fs crossings with W14 L7, and 12.8 and 15.2 % with W12 L8, against the
+   10 % row, so neither was kept. The bias at the bottom of the range spread from -183 mV (fs,
+   1.98 V, 70 C) to 307 mV (sf, 1.62 V, 0 C), which is wider than the window between pair
+   headroom and the budget, so no single size of follower or tie can meet both.
+
+   Attempt 3 replaced each nfet tie with an lvt pfet diode (W0.5 L10, source and well on x1 or
+   x2, gate and drain on r), sunk by the same 5 nA XRS unit. The follower's gate drive is now
+   the Vsg of a device of its own kind, so the follower's source tracks its well over process
+   and temperature, and r follows nearly the whole common-mode swing rather than half of it. The diode
+   length sets the bias. L20 gave 143 mV at worst but 18.4 % gm deviation at sf, 1.62 V, 0 C,
+   L14 gave 145 mV and 12.6 %, L12 gave 146 mV
+   and 9.96 %, and L10 was kept. The figures below span all eleven points (``signoff sim
+   verify/crossings.toml ota``, with ``--schematic`` where stated).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Nfet tie, schematic
+        - Diode tie, schematic
+        - Diode tie, extracted
+      * - Forward bias (mV)
+        - -183.3 to 306.7
+        - 49.9 to 160.2
+        - 49.9 to 160.2 (fast_hot)
+      * - gm at the centre (nS)
+        - 53.0 to 99.3
+        - 68.6 to 85.9
+        - 68.6 to 85.8
+      * - gm span, half over mean (%)
+        - 4.62 to 8.93
+        - 2.38 to 4.00
+        - 2.44 to 3.99
+      * - gm deviation from the centre (%)
+        - 4.96 to 10.13
+        - 2.75 to 6.81
+        - 2.80 to 6.75
+      * - Attenuation
+        - 0.164 to 0.232
+        - 0.194 to 0.207
+        - 0.194 to 0.207
+      * - Divider pole (kHz)
+        - 94.9 to 108.6
+        - 104.6 to 111.4
+        - 92.0 to 98.8
+      * - Input capacitance at 4 kHz (fF)
+        - 124.0 to 151.4
+        - 97.6 to 103.8
+        - 121.9 to 128.3
+      * - Input current (nA)
+        - 0.0031 at most
+        - 0.0045 at most
+        - 0.0045 at most (fast_hot)
+
+   The layout draws the two diodes in their own n-wells, spaced as the followers are, and
+   ``signoff run signoff/linear_ota.toml`` passes DRC and LVS.
 
 Singular matrix at slow_cold
    The trim bench stopped with a singular matrix at the internal source node of the minimum
