@@ -23,8 +23,8 @@ XMB2 vss r x2 inn sky130_fd_pr__pfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 
 * process and temperature. An nfet tie did not track, and at sf and 0 C it left x1 0.31 V above its well.
 * The diode runs at about 1.4 times the follower's current density, which keeps x1 less than 0.2 V
 * above its well.
-XR1 r r x1 x1 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L10, not L12 or L14, keeps gm flat at 1.62 V and 0 C
-XR2 r r x2 x2 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XR1 r r x1 x1 sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 um2, because the threshold difference of the two diodes reaches the input about three times larger
+XR2 r r x2 x2 sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRS r nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 nA, shared by both diodes
 
 * pair, self-cascoded

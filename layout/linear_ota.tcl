@@ -30,8 +30,8 @@ set rows {
     {XMB1 7 14 1 r {vss x1} inp}
     {XMB2 7 14 1 r {x2 vss} inn mirror}}}
   {1 2.0 pfet_01v8_lvt {
-    {XR1 0.5 10 1 r {r x1} x1}
-    {XR2 0.5 10 1 r {x2 r} x2 mirror}}}
+    {XR1 1 20 1 r {r x1} x1}
+    {XR2 1 20 1 r {x2 r} x2 mirror}}}
   {0 0.5 nfet_01v8_lvt {
     {DUMC1 10 1 4 vss {vss vss vss vss vss} vss}
     {XC1A 10 1 4 x1 {c1 d1 c1 d1 c1} vss}
