@@ -28,6 +28,11 @@ rt2 s2 t2 1k
 rt3 s3 t3 1k
 rt4 s4 t4 1k
 
+* start the reference string near its 20 nA level
+* The kit's res_xhigh_po body can hold the string at a false point above the supply, and with the
+* diode-tied OTA one mismatch sample landed there at a single code, so every op starts from here.
+.nodeset v(xref.nr)=0.085 v(xref.nx)=0.07
+
 * wire loads
 cw1 ndac 0 5f
 cw2 iout 0 5f
