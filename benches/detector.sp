@@ -20,7 +20,7 @@ xtank vdd emf rfin vcm reader_tank
 
 * load env with the filter input and slice it against thr
 XD vdd 0 rfin vcm ibias_det env thr envelope_detector
-XCF env 0 sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ 0.12 pF, the drawn OTA's input (122 to 128 fF extracted)
+XCF env 0 sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ 0.12 pF, the drawn OTA's input (122 to 125 fF extracted)
 XC vdd 0 env thr ibias_cmp out hysteresis_comparator
 cpin out 0 10p
 

@@ -49,6 +49,15 @@ Slower bias start
    after the start of the supply ramp. The upper device is W16 L1, which gives 145 us at tt and
    175 us at slow_cold.
 
+False reference point in the DAC bench
+   With the diode-tied OTA as the DAC's load, mismatch sample 20 at tt read a smallest step of
+   -40.2 LSB (``signoff sim signoff/lfwake.toml dac --corner tt --samples 20``). At code 25 alone
+   the operating point had put the reference string node at 3.65 V, above the supply, with
+   0.005 nA in the reference, which is the kit's res_xhigh_po false point and not a state of the
+   circuit. The DAC bench now gives the string the same nodeset as the trim decks. The row reads
+   0.807 LSB at worst over 20 samples at each of the three corners (slow_cold, sample 4), and
+   0.977 to 0.999 LSB without mismatch at the eleven points of ``verify/crossings.toml``.
+
 Envelope detector
 -----------------
 
@@ -67,7 +76,7 @@ Hold capacitor against the real filter load
    and ripple is 49 to 65 mVpp and droop 6.1 to 7.6 mV/us at the three corners
    (``signoff sim verify/crossings.toml detector --corner tt,slow_cold,fast_hot``).
    With the diode tie in the OTA (Junction bias at sf, 1.62 V, 0 C, below), the drawn input reads
-   122 to 128 fF, so the bench loads env with 0.12 pF. Ripple is 50.1 to 65.5 mVpp and droop
+   122 to 125 fF, so the bench loads env with 0.12 pF. Ripple is 50.1 to 65.5 mVpp and droop
    6.16 to 7.73 mV/us at the three corners and the eight crossings (``signoff sim
    verify/crossings.toml detector --corner CORNER``).
 
@@ -181,6 +190,14 @@ Release level
    (supply bench, all eleven points). The detector bench reads 6.09 to 7.65 mV/us of droop and
    49.5 to 64.7 mVpp of ripple at the eleven points.
 
+   With the diode tie in the OTA (Junction bias at sf, 1.62 V, 0 C), the rising trip reads 153.5
+   to 193.4 mV and the release 57.3 to 85.2 mV, and the least sample margin is 98.2 us, at
+   slow_cold and 0.8 V carrier (``signoff run verify/crossings.toml --only spec``). The threshold sigma reads 13.3 mV on the
+   extracted OTA and 10.1 mV on the schematic (``signoff sim signoff/lfwake.toml threshold
+   --corner tt --samples 30``, with and without ``--schematic``). The two runs draw their
+   mismatch in another device order, and a sigma from 30 samples is itself uncertain by about
+   13 %.
+
 Delay at 40 mV overdrive
    The comparator bench stepped inp to 40 mV either side of inn, which left only 1 to 8 mV past a
    trip of up to 39 mV. It now measures the trips on a +/- 100 mV triangle first, then reruns with
@@ -229,10 +246,12 @@ Corner drift at the crossings
    trim deck's nodeset on the string is set for the 17.8 % split. The reference keeps its
    17.8 % split.
 
-   With the diode tie and the original reference, the drift reads -3.84 % (fs, 1.62 V, 0 C) to
-   +3.95 % (sf, 1.98 V, 70 C) over the crossings, and the held corner 3.780 to 4.208 kHz. At the
-   three corners, held at 0 and 70 C and 1.62 and 1.98 V, it reads 3.821 to 4.201 kHz
-   (``signoff sim signoff/lfwake.toml trim --corner tt,slow_cold,fast_hot``). The codes are 4 to 20.
+   With the diode tie (W1 L20) and the original reference, the drift reads -3.50 % (fs, 1.62 V,
+   0 C) to +3.15 % (sf, 1.98 V, 70 C) over the three corners and the eight crossings, the held
+   corner 3.818 to 4.169 kHz and the codes 4 to 20 (``signoff run verify/crossings.toml --only
+   spec``). At the three corners, held at 0 and 70 C and 1.62 and 1.98 V, the corner
+   reads 3.798 to 4.169 kHz (``signoff sim signoff/lfwake.toml trim --corner
+   tt,slow_cold,fast_hot``).
 
 gm against common mode, rework
    With the gate of each bulk-driven device on vss, gm varied by 12 to 14 % over the common
@@ -244,7 +263,7 @@ gm against common mode, rework
    node instead had too much loop gain, forward-biased a junction by 0.13 V at ss and starved
    the tail at ff.
    The weak nfet follower was later replaced by an lvt pfet diode from each divider output to r
-   (Junction bias at sf, 1.62 V, 0 C, below), and gm now spans 2.44 to 3.99 %.
+   (Junction bias at sf, 1.62 V, 0 C, below), and gm now spans 2.52 to 3.52 %.
 
 Attenuation
    The source-follower divider gives A = 1 - 1/n, about 0.20 at tt, rather than the 1/8 of the
@@ -302,14 +321,16 @@ Junction bias at sf, 1.62 V, 0 C
    1.98 V, 70 C) to 307 mV (sf, 1.62 V, 0 C), which is wider than the window between pair
    headroom and the budget, so no single size of follower or tie can meet both.
 
-   Attempt 3 replaced each nfet tie with an lvt pfet diode (W0.5 L10, source and well on x1 or
-   x2, gate and drain on r), sunk by the same 5 nA XRS unit. The follower's gate drive is now
-   the Vsg of a device of its own kind, so the follower's source tracks its well over process
-   and temperature, and r follows nearly the whole common-mode swing rather than half of it. The diode
-   length sets the bias. L20 gave 143 mV at worst but 18.4 % gm deviation at sf, 1.62 V, 0 C,
-   L14 gave 145 mV and 12.6 %, L12 gave 146 mV
-   and 9.96 %, and L10 was kept. The figures below span all eleven points (``signoff sim
-   verify/crossings.toml ota``, with ``--schematic`` where stated).
+   Attempt 3 replaced each nfet tie with an lvt pfet diode (source and well on x1 or x2, gate
+   and drain on r), sunk by the same 5 nA XRS unit. The follower's gate drive is now the Vsg of a
+   device of its own kind, so the follower's source tracks its well over process and
+   temperature, and r follows nearly the whole common-mode swing rather than half of it. The
+   diode's W/L sets the bias. At W0.5, L20 gave 143 mV at worst but 18.4 % gm deviation at sf,
+   1.62 V, 0 C, L14 gave 145 mV and 12.6 %, L12 gave 146 mV and 9.96 %, and L10 gave 160 mV and
+   6.8 % (schematic). W0.5 L10 raised the threshold sigma from 10.3 to 14.1 mV, because the two
+   diodes' threshold difference reaches the OTA input about three times larger, so the diodes
+   are W1 L20, the same W/L on four times the area. The figures below span all eleven points
+   (``signoff sim verify/crossings.toml ota``, with ``--schematic`` where stated).
 
    .. list-table::
       :header-rows: 1
@@ -320,36 +341,36 @@ Junction bias at sf, 1.62 V, 0 C
         - Diode tie, extracted
       * - Forward bias (mV)
         - -183.3 to 306.7
-        - 49.9 to 160.2
-        - 49.9 to 160.2 (fast_hot)
+        - 59.0 to 149.5
+        - 59.0 to 149.5 (sf, 1.62 V, 0 C)
       * - gm at the centre (nS)
         - 53.0 to 99.3
-        - 68.6 to 85.9
-        - 68.6 to 85.8
+        - 69.0 to 83.6
+        - 69.0 to 83.5
       * - gm span, half over mean (%)
         - 4.62 to 8.93
-        - 2.38 to 4.00
-        - 2.44 to 3.99
+        - 2.46 to 3.53
+        - 2.52 to 3.52
       * - gm deviation from the centre (%)
         - 4.96 to 10.13
-        - 2.75 to 6.81
-        - 2.80 to 6.75
+        - 2.84 to 5.71
+        - 2.88 to 5.64
       * - Attenuation
         - 0.164 to 0.232
-        - 0.194 to 0.207
-        - 0.194 to 0.207
+        - 0.196 to 0.200
+        - 0.196 to 0.200
       * - Divider pole (kHz)
         - 94.9 to 108.6
-        - 104.6 to 111.4
-        - 92.0 to 98.8
+        - 97.9 to 106.8
+        - 85.9 to 94.4
       * - Input capacitance at 4 kHz (fF)
         - 124.0 to 151.4
-        - 97.6 to 103.8
-        - 121.9 to 128.3
+        - 98.1 to 100.1
+        - 122.5 to 124.8
       * - Input current (nA)
         - 0.0031 at most
-        - 0.0045 at most
-        - 0.0045 at most (fast_hot)
+        - 0.0017 at most
+        - 0.0017 at most
 
    The layout draws the two diodes in their own n-wells, spaced as the followers are, and
    ``signoff run signoff/linear_ota.toml`` passes DRC and LVS.
