@@ -21,8 +21,8 @@ XOTA2 vdd vss n1 out out nbias linear_ota
 
 * C1, 4 pF with the 0.20 pF of OTA1 output and OTA2 input
 * Bottom plates (c1) go to vss. Q = sqrt(C2/C1) = 0.71 on effective values. The MIMs were sized on
-* the schematic OTA, and the drawn OTA adds about 45 fF to each node (4.09 pF on n1 and 1.92 pF
-* read on out at tt, filter bench), which the trim takes up.
+* the schematic OTA with its first, nfet-tied followers. The drawn OTA with diode ties reads 4.03 pF
+* on n1 and 1.79 pF on out at tt (filter bench), which the trim takes up.
 XC1A n1 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25.05
 XC1B n1 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25.05
 XC1C n1 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25.05
