@@ -241,17 +241,15 @@ Corner drift at the crossings
    dropped once the diode tie in the OTA (Junction bias at sf, 1.62 V, 0 C, below) removed the
    cause. With the diode tie, the attenuation rises by 1.2 to 2.1 % from 0 to 70 C at every
    corner, and the 45 % split then pushed the drift to +7.51 % at sf, 1.98 V, 70 C (both on the
-   schematic OTA, with ``--schematic``). The trim search at
-   fs also landed on the reference's false operating point with that split (19.4 uA), because the
-   trim deck's nodeset on the string is set for the 17.8 % split. The reference keeps its
-   17.8 % split.
+   schematic OTA, with ``--schematic``). The trim search at fs also landed on the reference's
+   false operating point with that split (19.4 uA), because the trim deck's nodeset on the string
+   is set for the 17.8 % split. The reference keeps its 17.8 % split.
 
    With the diode tie (W1 L20) and the original reference, the drift reads -3.50 % (fs, 1.62 V,
    0 C) to +3.15 % (sf, 1.98 V, 70 C) over the three corners and the eight crossings, the held
    corner 3.818 to 4.169 kHz and the codes 4 to 20 (``signoff run verify/crossings.toml --only
-   spec``). At the three corners, held at 0 and 70 C and 1.62 and 1.98 V, the corner
-   reads 3.798 to 4.169 kHz (``signoff sim signoff/lfwake.toml trim --corner
-   tt,slow_cold,fast_hot``).
+   spec``). At the three corners, held at 0 and 70 C and 1.62 and 1.98 V, the corner reads 3.798
+   to 4.169 kHz (``signoff sim signoff/lfwake.toml trim --corner tt,slow_cold,fast_hot``).
 
 gm against common mode, rework
    With the gate of each bulk-driven device on vss, gm varied by 12 to 14 % over the common
