@@ -49,6 +49,15 @@ Slower bias start
    after the start of the supply ramp. The upper device is W16 L1, which gives 145 us at tt and
    175 us at slow_cold.
 
+False reference point in the DAC bench
+   With the diode-tied OTA as the DAC's load, mismatch sample 20 at tt read a smallest step of
+   -40.2 LSB (``signoff sim signoff/lfwake.toml dac --corner tt --samples 20``). At code 25 alone
+   the operating point had put the reference string node at 3.65 V, above the supply, with
+   0.005 nA in the reference, which is the kit's res_xhigh_po false point and not a state of the
+   circuit. The DAC bench now gives the string the same nodeset as the trim decks. The row reads
+   0.807 LSB at worst over 20 samples at each of the three corners (slow_cold, sample 4), and
+   0.977 to 0.999 LSB without mismatch at the eleven points of ``verify/crossings.toml``.
+
 Envelope detector
 -----------------
 
@@ -66,6 +75,10 @@ Hold capacitor against the real filter load
    The drawn OTA's input reads 148 to 163 fF extracted, so the bench now loads env with 0.15 pF,
    and ripple is 49 to 65 mVpp and droop 6.1 to 7.6 mV/us at the three corners
    (``signoff sim verify/crossings.toml detector --corner tt,slow_cold,fast_hot``).
+   With the diode tie in the OTA (Junction bias at sf, 1.62 V, 0 C, below), the drawn input reads
+   122 to 125 fF, so the bench loads env with 0.12 pF. Ripple is 50.1 to 65.5 mVpp and droop
+   6.16 to 7.73 mV/us at the three corners and the eight crossings (``signoff sim
+   verify/crossings.toml detector --corner CORNER``).
 
 Measurements inside ``.control``
    A ``meas`` threshold written as ``{vdd/2}`` failed, because parameters are not vectors in the
@@ -132,6 +145,65 @@ Kickback on the trip reading
    6.8 Mohm source of inn in the comparator bench. Trips and delays are read at the source
    voltages instead.
 
+Release level
+   With a 3:2 cross-coupled load (hysteresis +/- n UT ln 1.5) and a replica density ratio of 12,
+   wake fell at a carrier peak of 109.5 to 147.9 mV, against the 50 to 100 mV that 100 % OOK
+   keying needs, while the rising trip read 153.9 to 194.2 mV. Both edges are set by the
+   detector's Bessel law, I0(a/(n UT)) = K H on the way up and K/H on the way down, where K is
+   the replica density ratio and H the cross-coupled ratio. The rising trip stays where it is as
+   long as K H stays near 18, and the release falls as H grows. Three steps were run at the
+   three corners and the eight crossings, or at fs and sf 1.62 V 0 C, ff 1.62 V 70 C and fast_hot
+   where stated (``signoff sim verify/crossings.toml threshold --corner CORNER``).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Load (H)
+        - Replicas (K)
+        - Rising trip (mV)
+        - Release (mV)
+        - Result
+      * - 6:2 (3)
+        - 2 of W30 (6)
+        - 152.3 to 191.4
+        - 50.9 to 76.0
+        - met, but 0.9 mV above the floor at fs 1.62 V 0 C, not kept
+      * - 11:4 (2.75)
+        - 2 of W35 (7)
+        - 157.5 to 196.6, four points
+        - 60.5 to 88.4, four points
+        - rising trip 3.4 mV under 200 mV at ff 1.62 V 70 C, not kept
+      * - 11:4 (2.75)
+        - 2 of W33 (6.6)
+        - 155.1 to 194.2
+        - 57.3 to 84.8
+        - kept
+
+   The kept load is 4 diode and 11 cross-coupled units a side, and the hysteresis reads +/- 31.8
+   to 39.1 mV (comparator bench, all eleven points). In the set state the left diode carries at
+   least 4/15 of the tail, or 5.3 nA, so the slicer's mirror is 4 units and its sink is two stacked
+   units of about 2.5 nA. The threshold sigma fell from 12.7 to 10.3 mV
+   (``signoff sim signoff/lfwake.toml threshold --corner tt --samples 30``). The lower release
+   lengthens the fall after a burst, and the least sample margin is now 95.9 us, at sf, 1.62 V,
+   0 C and 0.8 V carrier, against 127.4 us before (``signoff sim verify/crossings.toml decode``,
+   all eleven points, no bit errors and no false wake-ups). Supply current moved by -1.5 to -2.2 nA
+   (supply bench, all eleven points). The detector bench reads 6.09 to 7.65 mV/us of droop and
+   49.5 to 64.7 mVpp of ripple at the eleven points.
+
+   With the diode tie in the OTA (Junction bias at sf, 1.62 V, 0 C), the rising trip reads 153.5
+   to 193.4 mV and the release 57.3 to 85.2 mV, and the least sample margin is 98.2 us, at
+   slow_cold and 0.8 V carrier (``signoff run verify/crossings.toml --only spec``). The threshold sigma reads 13.3 mV on the
+   extracted OTA and 10.1 mV on the schematic (``signoff sim signoff/lfwake.toml threshold
+   --corner tt --samples 30``, with and without ``--schematic``). The two runs draw their
+   mismatch in another device order, and a sigma from 30 samples is itself uncertain by about
+   13 %.
+
+Delay at 40 mV overdrive
+   The comparator bench stepped inp to 40 mV either side of inn, which left only 1 to 8 mV past a
+   trip of up to 39 mV. It now measures the trips on a +/- 100 mV triangle first, then reruns with
+   steps to 40 mV past each trip. With the kept load, the delays are 14.0 to 17.0 us, where the
+   3:2 load gave 5.0 to 7.0 us on the same bench (comparator bench, all eleven points).
+
 Linearized OTA and filter
 -------------------------
 
@@ -152,6 +224,33 @@ Corner drift over temperature
    W2 L8 units (It = 1.25 times the diode current), and fc(70 C)/fc(0 C) at constant bias is
    now 0.788 at tt, 0.770 at slow_cold and 0.792 at fast_hot (filter bench).
 
+Corner drift at the crossings
+   The trimmed corner moved -7.1 % from 27 C, 1.8 V to 70 C, 1.98 V at the sf crossing (3.951
+   to 3.671 kHz), against the +/-6 % budget (``signoff sim verify/crossings.toml trim --corner
+   sf_1v98_70c``). Held at 70 C and 1.8 V it moved -6.48 %, and at 27 C and 1.98 V only -0.66 %
+   (the same command with ``--at temp=70 --at vdd=1.8`` and ``--at temp=27 --at vdd=1.98``), so
+   temperature set it. With a fixed 20 nA bias and 1.8 V, the OTA attenuation fell from 0.228 to
+   0.207 between 0 and 70 C at sf, from 0.187 to 0.177 at tt and hardly at all at fs (``signoff
+   sim verify/crossings.toml ota --at temp=0,27,70 --at vdd=1.8``). It fell most where the
+   follower's source sat furthest above its well (309 mV at sf and 0 C), because the forward bias
+   shrinks as the part warms.
+
+   The first fix tilted the reference. With 45 % of R in res_xhigh_po, R fell by about 0.075 %/K
+   and the drift read -3.79 % (sf, 1.98 V, 70 C) to +2.85 % (ss with low passives, 1.62 V, 0 C)
+   over the crossings, and 40 % gave -4.42 to +3.25 % (trim bench, all eleven points). It was
+   dropped once the diode tie in the OTA (Junction bias at sf, 1.62 V, 0 C, below) removed the
+   cause. With the diode tie, the attenuation rises by 1.2 to 2.1 % from 0 to 70 C at every
+   corner, and the 45 % split then pushed the drift to +7.51 % at sf, 1.98 V, 70 C (both on the
+   schematic OTA, with ``--schematic``). The trim search at fs also landed on the reference's
+   false operating point with that split (19.4 uA), because the trim deck's nodeset on the string
+   is set for the 17.8 % split. The reference keeps its 17.8 % split.
+
+   With the diode tie (W1 L20) and the original reference, the drift reads -3.50 % (fs, 1.62 V,
+   0 C) to +3.15 % (sf, 1.98 V, 70 C) over the three corners and the eight crossings, the held
+   corner 3.818 to 4.169 kHz and the codes 4 to 20 (``signoff run verify/crossings.toml --only
+   spec``). At the three corners, held at 0 and 70 C and 1.62 and 1.98 V, the corner reads 3.798
+   to 4.169 kHz (``signoff sim signoff/lfwake.toml trim --corner tt,slow_cold,fast_hot``).
+
 gm against common mode, rework
    With the gate of each bulk-driven device on vss, gm varied by 12 to 14 % over the common
    mode. Each bulk-driven device is now a source follower on its own 20 nA source, with its gate
@@ -161,6 +260,8 @@ gm against common mode, rework
    (max - min)/mean/2 (ota bench, all three corners). Driving that gate from the pair's tail
    node instead had too much loop gain, forward-biased a junction by 0.13 V at ss and starved
    the tail at ff.
+   The weak nfet follower was later replaced by an lvt pfet diode from each divider output to r
+   (Junction bias at sf, 1.62 V, 0 C, below), and gm now spans 2.52 to 3.52 %.
 
 Attenuation
    The source-follower divider gives A = 1 - 1/n, about 0.20 at tt, rather than the 1/8 of the
@@ -205,7 +306,72 @@ Junction bias at sf, 1.62 V, 0 C
    current stays at 0.0013 nA at 0 C. Attempt 1 tripled the tie current (three XRS units), which
    raises the tie's Vgs by n UT ln 3. The bias fell only to 232 mV, and gm over the input range
    worsened from 10.1 % to 11.9 % of its centre value at ss, 1.62 V, 70 C, so the change was not
-   kept. The budget stays missed at that crossing and is listed in ``signoff/pending``.
+   kept.
+
+   Attempt 2 made the followers stronger, so that they need less gate drive. On the schematic
+   (``signoff sim verify/crossings.toml ota --schematic``, all eleven points), W14 L7 brought the
+   bias at sf, 1.62 V, 0 C down to 163 mV and W12 L8 to 195 mV. Both move x1 down at every
+   corner, though, and at fs the pair's tail then starves at the bottom of the range. With W12 L8
+   at fs, 1.98 V, 70 C, gm fell to 39 nS at a 0.45 V input against 100 nS near the centre (a DC
+   sweep of the schematic OTA, run outside the repository). gm spread over 0.8 Vpp read 19.6
+   and 21.9 % at the two fs crossings with W14 L7, and 12.8 and 15.2 % with W12 L8, against the
+   10 % row, so neither was kept. The bias at the bottom of the range spread from -183 mV (fs,
+   1.98 V, 70 C) to 307 mV (sf, 1.62 V, 0 C), which is wider than the window between pair
+   headroom and the budget, so no single size of follower or tie can meet both.
+
+   Attempt 3 replaced each nfet tie with an lvt pfet diode (source and well on x1 or x2, gate
+   and drain on r), sunk by the same 5 nA XRS unit. The follower's gate drive is now the Vsg of a
+   device of its own kind, so the follower's source tracks its well over process and
+   temperature, and r follows nearly the whole common-mode swing rather than half of it. The
+   diode's W/L sets the bias. At W0.5, L20 gave 143 mV at worst but 18.4 % gm deviation at sf,
+   1.62 V, 0 C, L14 gave 145 mV and 12.6 %, L12 gave 146 mV and 9.96 %, and L10 gave 160 mV and
+   6.8 % (schematic). W0.5 L10 raised the threshold sigma from 10.3 to 14.1 mV, because the two
+   diodes' threshold difference reaches the OTA input about three times larger, so the diodes
+   are W1 L20, the same W/L on four times the area. The figures below span all eleven points
+   (``signoff sim verify/crossings.toml ota``, with ``--schematic`` where stated).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Nfet tie, schematic
+        - Diode tie, schematic
+        - Diode tie, extracted
+      * - Forward bias (mV)
+        - -183.3 to 306.7
+        - 59.0 to 149.5
+        - 59.0 to 149.5 (sf, 1.62 V, 0 C)
+      * - gm at the centre (nS)
+        - 53.0 to 99.3
+        - 69.0 to 83.6
+        - 69.0 to 83.5
+      * - gm span, half over mean (%)
+        - 4.62 to 8.93
+        - 2.46 to 3.53
+        - 2.52 to 3.52
+      * - gm deviation from the centre (%)
+        - 4.96 to 10.13
+        - 2.84 to 5.71
+        - 2.88 to 5.64
+      * - Attenuation
+        - 0.164 to 0.232
+        - 0.196 to 0.200
+        - 0.196 to 0.200
+      * - Divider pole (kHz)
+        - 94.9 to 108.6
+        - 97.9 to 106.8
+        - 85.9 to 94.4
+      * - Input capacitance at 4 kHz (fF)
+        - 124.0 to 151.4
+        - 98.1 to 100.1
+        - 122.5 to 124.8
+      * - Input current (nA)
+        - 0.0031 at most
+        - 0.0017 at most
+        - 0.0017 at most
+
+   The layout draws the two diodes in their own n-wells, spaced as the followers are, and
+   ``signoff run signoff/linear_ota.toml`` passes DRC and LVS.
 
 Singular matrix at slow_cold
    The trim bench stopped with a singular matrix at the internal source node of the minimum
