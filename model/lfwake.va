@@ -35,6 +35,7 @@ module lfwake_filter(in, out);
     (* type="instance" *) parameter real pole = 48e3 from (0:inf);
     (* type="instance" *) parameter real c1 = 4e-12 from (0:inf);
     (* type="instance" *) parameter real c2 = 2e-12 from (0:inf);
+    (* type="instance" *) parameter real cx = 0 from [0:inf);
 
     real tau;
 
@@ -51,6 +52,10 @@ module lfwake_filter(in, out);
         // integrators
         I(n1) <+ -gm * V(p1) + ddt(c1 * V(n1));
         I(out) <+ -gm * V(p2) + ddt(c2 * V(out));
+
+        // coupling between the inputs of each transconductor
+        I(in, out) <+ ddt(cx * V(in, out));
+        I(n1, out) <+ ddt(cx * V(n1, out));
     end
 endmodule
 

@@ -38,7 +38,7 @@ def model_parameters(blocks):
         "detector": (f"isink={blocks.isink:.6g} hold={blocks.hold:.6g} slope={blocks.slope:.6g} "
                      f"vgs={blocks.vcm - blocks.env_off:.6g} offset={blocks.thr_offset:.6g}"),
         "filter": (f"gm={blocks.gm:.6g} vlin={blocks.vlin:.6g} pole={blocks.pole:.6g} "
-                   f"c1={blocks.c1:.6g} c2={blocks.c2:.6g}"),
+                   f"c1={blocks.c1:.6g} c2={blocks.c2:.6g} cx={blocks.cx:.6g}"),
         "comparator": (f"offset={blocks.cmp_offset:.6g} half={blocks.cmp_half:.6g} "
                        f"tau={blocks.cmp_tau:.6g} rout={blocks.rout:.6g}"),
     }
@@ -177,6 +177,7 @@ def parameter_figures(blocks, cell_text):
         "pole_khz": blocks.pole * 1e-3,
         "c1_ff": blocks.c1 * 1e15,
         "c2_ff": blocks.c2 * 1e15,
+        "cx_ff": blocks.cx * 1e15,
         "c_out_read_ff": blocks.c_out_read * 1e15,
         "c1_mim_area_ff": mim_area_ff(cell_text, "n1"),
         "c2_mim_area_ff": mim_area_ff(cell_text, "out"),

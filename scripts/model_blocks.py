@@ -38,7 +38,8 @@ PULSE_START = 100e-6
 PULSE_LENGTH = 20e-6
 PULSE_HEIGHT = 0.5
 DROOP_WINDOW = (8e-6, 38e-6)
-TRIANGLE = 40e-3
+# The triangle and steps go 60 mV past the widest trips (+/- 39 mV), so every trip is overdriven.
+TRIANGLE = 100e-3
 RAMP_START = 0.2e-3
 RAMP_LENGTH = 2.0e-3
 EDGE = 1e-6
@@ -59,6 +60,7 @@ class Blocks:
     pole: float
     c1: float
     c2: float
+    cx: float
     c_out_read: float
     env_off: float
     vcm: float
@@ -355,14 +357,14 @@ def measure_filter(folder, header_text, netlist, code, level, vdd):
     vlin = tanh_range(column(table, "difference")[ramps], column(table, "iout")[ramps] - offset, gm)
     q = q_from_overshoot(step_overshoot(time, column(table, "filt"), STEP_TIME))
 
-    # solve C1 and C2, taking the model's own transconductor out of out
-    c1, c2, c_out = filter_capacitance(admittance_matrix(*solved), PROBE_HZ, gm / complex(1, PROBE_HZ / pole))
+    # solve C1, C2 and the input coupling, taking the model's own transconductor out of out
+    c1, c2, cx, c_out = filter_capacitance(admittance_matrix(*solved), PROBE_HZ, gm / complex(1, PROBE_HZ / pole))
 
     table = read_table(os.path.join(folder, response))
     fc = corner_hz(column(table, "frequency"), column(table, "gain"))
     say(f"gm {gm * 1e9:.2f} nS, pole {pole * 1e-3:.1f} kHz, C1 {c1 * 1e15:.0f} fF, C2 {c2 * 1e15:.0f} fF, "
         f"transistor corner {fc * 1e-3:.4f} kHz, Q {q:.3f}")
-    return {"gm": gm, "vlin": vlin, "pole": pole, "c1": c1, "c2": c2, "c_out_read": c_out,
+    return {"gm": gm, "vlin": vlin, "pole": pole, "c1": c1, "c2": c2, "cx": cx, "c_out_read": c_out,
             "fc_transistor": fc, "q_transistor": q}
 
 

@@ -9,6 +9,8 @@ from waveform import MeasurementError, crossings
 
 # fold of x^3 - x, where the bistable state loses its other root
 FOLD = 2 / (3 * math.sqrt(3))
+# least coupling read as rounding rather than a fault, in farads
+COUPLING_FLOOR = 1e-15
 
 
 def q_from_overshoot(overshoot):
@@ -80,19 +82,26 @@ def admittance_matrix(first, second):
 
 
 def filter_capacitance(matrix, frequency, transadmittance):
-    """C1 and C2 of the gm-C filter, from its n1 and out admittance matrix.
+    """Capacitances of the gm-C filter, from its n1 and out admittance matrix.
 
-    OTA2 feeds out from out itself, so its transadmittance is taken out of the out admittance,
-    leaving the capacitance that the model's C2 must carry beside its own transconductor.
-    Returns (c1, c2, c_out) in farads, c_out being the capacitance as read on out.
+    Each OTA couples its two inputs through its divider, which shows in the off-diagonal
+    terms beside the transadmittance. That coupling cx sits between n1 and out (OTA2) and
+    between in and out (OTA1, with in held by its source), so it is taken out of both
+    diagonal terms. OTA2 also feeds out from out itself, so its transadmittance is taken out
+    of the out term. Returns (c1, c2, cx, c_out) in farads: c1 and c2 to ground, cx between
+    the inputs of each OTA, and c_out the capacitance as read on out.
     """
     omega = 2 * math.pi * frequency
-    c1 = matrix[0, 0].imag / omega
+    cx = (-(matrix[0, 1] - transadmittance).imag - (matrix[1, 0] + transadmittance).imag) / (2 * omega)
+    c1 = matrix[0, 0].imag / omega - cx
     c_out = matrix[1, 1].imag / omega
-    c2 = (matrix[1, 1] - transadmittance).imag / omega
+    c2 = (matrix[1, 1] - transadmittance).imag / omega - 2 * cx
+    if cx < -COUPLING_FLOOR:
+        raise MeasurementError(f"negative coupling between the OTA inputs: {cx:g}")
+    cx = max(cx, 0.0)
     if c1 <= 0 or c2 <= 0:
         raise MeasurementError(f"negative capacitance read: c1 {c1:g}, c2 {c2:g}")
-    return c1, c2, c_out
+    return c1, c2, cx, c_out
 
 
 def excess_pole(low, high, frequency):

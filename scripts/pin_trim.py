@@ -24,7 +24,7 @@ START_CODE = 16
 LOW_FREQUENCY = 200.0
 TEST_FREQUENCY = TARGET_KHZ * 1e3
 # toggling amplitude at 4 kHz over that at 200 Hz at a 4 kHz corner, from make pin-ratio at tt
-RATIO = 1.721
+RATIO = 1.687
 HELD_TEMPS = (0.0, 70.0)
 HELD_SUPPLIES = (1.62, 1.98)
 

@@ -84,9 +84,11 @@ def test_corner_refuses_flat_and_garbled():
 
 # capacitance solve
 
-def injections(c1, c2, g1, g2, frequency=4e3, loss=0.5e-9):
+def injections(c1, c2, g1, g2, frequency=4e3, loss=0.5e-9, cx=0.0):
     omega = 2 * math.pi * frequency
-    matrix = np.array([[1j * omega * c1 + loss, g1], [-g2, 1j * omega * c2 + g2]])
+    coupling = 1j * omega * cx
+    matrix = np.array([[1j * omega * c1 + coupling + loss, g1 - coupling],
+                       [-g2 - coupling, 1j * omega * c2 + 2 * coupling + g2]])
     impedance = np.linalg.inv(matrix)
     return (impedance[0, 0], impedance[1, 0]), (impedance[0, 1], impedance[1, 1])
 
@@ -94,17 +96,35 @@ def injections(c1, c2, g1, g2, frequency=4e3, loss=0.5e-9):
 def test_capacitance_solve_known():
     transadmittance = 67e-9 / complex(1, 4 / 48.0)
     first, second = injections(4.08e-12, 2.15e-12, transadmittance, transadmittance)
-    c1, c2, c_out = mm.filter_capacitance(mm.admittance_matrix(first, second), 4e3, transadmittance)
+    c1, c2, cx, c_out = mm.filter_capacitance(mm.admittance_matrix(first, second), 4e3, transadmittance)
     assert c1 == pytest.approx(4.08e-12, rel=1e-6)
     assert c2 == pytest.approx(2.15e-12, rel=1e-6)
+    assert cx == pytest.approx(0, abs=1e-18)
     assert c_out == pytest.approx(2.15e-12 + transadmittance.imag / (2 * math.pi * 4e3), rel=1e-6)
     assert c_out < c2
+
+
+def test_capacitance_solve_separates_the_input_coupling():
+    transadmittance = 67e-9 / complex(1, 4 / 48.0)
+    first, second = injections(3.94e-12, 1.95e-12, transadmittance, transadmittance, cx=87e-15)
+    c1, c2, cx, c_out = mm.filter_capacitance(mm.admittance_matrix(first, second), 4e3, transadmittance)
+    assert cx == pytest.approx(87e-15, rel=1e-6)
+    assert c1 == pytest.approx(3.94e-12, rel=1e-6)
+    assert c2 == pytest.approx(1.95e-12, rel=1e-6)
+    assert c_out == pytest.approx(1.95e-12 + 2 * 87e-15 + transadmittance.imag / (2 * math.pi * 4e3), rel=1e-6)
+
+
+def test_capacitance_solve_refuses_negative_coupling():
+    transadmittance = 67e-9 / complex(1, 4 / 48.0)
+    first, second = injections(3.94e-12, 1.95e-12, transadmittance, transadmittance, cx=-87e-15)
+    with pytest.raises(MeasurementError):
+        mm.filter_capacitance(mm.admittance_matrix(first, second), 4e3, transadmittance)
 
 
 def test_capacitance_solve_moves_with_a_unit():
     transadmittance = 67e-9 / complex(1, 4 / 48.0)
     first, second = injections(2.8e-12, 3.4e-12, transadmittance, transadmittance)
-    c1, c2, _ = mm.filter_capacitance(mm.admittance_matrix(first, second), 4e3, transadmittance)
+    c1, c2, _, _ = mm.filter_capacitance(mm.admittance_matrix(first, second), 4e3, transadmittance)
     assert c1 == pytest.approx(2.8e-12, rel=1e-6)
     assert c2 == pytest.approx(3.4e-12, rel=1e-6)
 
@@ -113,7 +133,7 @@ def test_capacitance_solve_swapped_injections_read_wrong():
     transadmittance = 67e-9 / complex(1, 4 / 48.0)
     first, second = injections(4.08e-12, 2.15e-12, transadmittance, transadmittance)
     try:
-        c1, c2, _ = mm.filter_capacitance(mm.admittance_matrix(second, first), 4e3, transadmittance)
+        c1, c2, _, _ = mm.filter_capacitance(mm.admittance_matrix(second, first), 4e3, transadmittance)
     except MeasurementError:
         return
     assert c1 != pytest.approx(4.08e-12, rel=0.05) or c2 != pytest.approx(2.15e-12, rel=0.05)
@@ -289,7 +309,7 @@ def test_mim_area_follows_the_netlist():
 
 
 def test_model_parameters_carry_the_figures():
-    figures = dict(code=13, temp=27.0, vdd=1.8, gm=66.7e-9, vlin=0.338, pole=48.5e3, c1=4.08e-12, c2=2.15e-12,
+    figures = dict(code=13, temp=27.0, vdd=1.8, gm=66.7e-9, vlin=0.338, pole=48.5e3, c1=4.08e-12, c2=2.15e-12, cx=87e-15,
                    c_out_read=1.93e-12, env_off=0.6726, vcm=0.9, isink=15.5e-9, hold=2.17e-12, slope=35.4e-3,
                    thr_offset=87e-3, ramp_offset=0.1e-3, ramp_half=12.6e-3, cmp_offset=0.1e-3, cmp_half=10.3e-3,
                    cmp_tau=7.5e-6, rout=19.6e3, edge=0.43e-6, delay=8.3e-6, fc_transistor=4.03e3,
