@@ -407,7 +407,72 @@ Slow model edges
    is tanh(300x), and the edge into 10 pF is 0.45 us against the transistors' 0.43 us.
 
 Trips moved on a ramp
-   On the comparator deck's 40 mV/ms ramp the model tripped at 15.1 mV where the transistors
-   tripped at 12.6 mV, because the bistable state moves slowly near its fold. The static
+   With the earlier 3:2 comparator load, on the comparator deck's 40 mV/ms ramp, the model
+   tripped at 15.1 mV where the transistors tripped at 12.6 mV, because the bistable state moves
+   slowly near its fold. The static
    half-width and the time constant are now fitted through the state equation to the measured
    ramp trips and step delay (10.3 mV and 7.5 us at tt).
+
+Coupling between the OTA inputs
+   Once the OTA's followers were tied through lvt pfet diodes, the model corner read 4.1 % above
+   the transistors at tt (``signoff sim signoff/lfwake.toml model --corner tt``), against 1.2 %
+   before. The admittance matrix of n1 and out at 4 kHz showed about 87 fF between n1 and out
+   beside OTA2's transadmittance, in both off-diagonal terms. It is the coupling between the two
+   wells of each OTA through the followers, the diodes and their common gate node r, so OTA1
+   couples in to out in the same way. A numpy solve of the filter with that coupling on both OTAs
+   moved the model corner from 4.07 to 3.88 kHz, against 3.93 kHz on the transistors. The model
+   filter carries a capacitance cx between the inputs of each transconductor, taken from the two
+   off-diagonal terms, and C1 and C2 are what is left to ground. The error is now 0.76 % at tt,
+   1.27 % at slow_cold and 1.04 % at fast_hot, with cx 87.5, 43.4 and 90.6 fF.
+
+Comparator triangle of the model bench
+   The model bench read the comparator's trips on a +/- 40 mV triangle, which barely crossed the
+   +/- 32 to 39 mV trips of the 11:4 load. The triangle and the steps now reach 100 mV.
+
+Trim through the pins
+---------------------
+
+The tester's procedure reads the hysteresis window on a DC ramp at code 16, bisects the smallest
+200 Hz sine amplitude a200 that toggles ``wake``, and then judges each code bit with a 4 kHz sine
+of a fixed multiple of a200, with a sixth test on code + 1. The figures below are from
+``signoff sim signoff/lfwake.toml pin_trim --corner CORNER`` and, for the ratio,
+``signoff sim signoff/lfwake.toml pin_ratio --corner CORNER`` (``make pin-ratio`` at tt).
+
+Attempt 1, the ideal ratio
+   With sqrt(2), the ratio 1/|H(4 kHz)| of an ideal filter at a 4 kHz corner, the pin code came
+   out 5 to 8 codes above the AC search (tt 19 against 13, slow_cold 26 against 18, fast_hot 12
+   against 7), and the held corners reached 5.16 kHz. The toggling amplitudes at an AC corner of
+   exactly 4.000 kHz have the ratio 1.72, not 1.41. The comparator needs more swing on filt to
+   flip on a brief 4 kHz peak than on a 200 Hz one (1.27 mV more at 4 kHz with the 3:2 load), the
+   window sits 86 mV above the filter's carrier-off level, where the corner is 2.4 % lower, and
+   the detector loses 0.8 % more at 4 kHz.
+
+Attempt 2, a characterised ratio on the 3:2 comparator
+   The ratio is characterised once at tt by ``make pin-ratio``, which finds the two codes whose
+   AC corners bracket 4 kHz, bisects the toggling amplitudes at 200 Hz and 4 kHz at each, and
+   interpolates to 4.000 kHz. With 1.721 from tt (1.732 at slow_cold and 1.687 at fast_hot), the
+   pin code equalled the AC code at the three corners (13, 18 and 7), and the held corners read
+   3.79 to 4.22 kHz. The closest decision, at tt, lay 0.79 % from its tie.
+
+Attempt 3, a characterised ratio on the 11:4 comparator
+   The wider hysteresis (Release level, above) made the comparator slower, and the characterised
+   ratio became 1.687 at tt, 1.719 at slow_cold and 1.653 at fast_hot. With 1.687 the pin code is
+   20 against 19 at slow_cold and 4 against 5 at fast_hot. Each corner allows a band of ratios
+   that gives its AC code, set by the toggling ratios of the two bracketing codes and the sixth
+   test: 1.683 to 1.719 at tt, 1.702 to 1.727 at slow_cold and 1.621 to 1.661 at fast_hot. The
+   slow_cold and fast_hot bands do not overlap, so no single constant picks the AC code at all
+   three corners.
+
+   Three changes were tried on the way, none kept. A 6 kHz test tone, where the corner moves |H|
+   more, did not toggle ``wake`` at 3.5 times a200, the top of its bisection, at any corner, and
+   was not followed further. Lowering ``vcm`` by the window's offset, so that the filter sits at
+   its carrier-off level during the tones, widened the spread of the ratio to 1.644 to 1.730.
+   Doubling and tripling the comparator's tail current (40 and 60 nA, in a copy of the project)
+   narrowed it only to -1.2 to +1.5 % and -0.9 to +1.4 %, and the bands still did not overlap
+   (fast_hot at most 1.516 against tt at least 1.517 with 60 nA).
+
+   The spread of about +/- 2 % in the ratio is larger than the distance of the slow_cold and
+   fast_hot codes from their ties, so the goal that the pin code equals the AC code is listed as
+   out of reach for this procedure in ``signoff/pending``, with its best figure of one code. The
+   corners held at the pin code still meet the filter-corner row: 3.758 to 4.237 kHz over the
+   three corners at 0 and 70 C and 1.62 and 1.98 V.

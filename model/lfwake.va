@@ -8,14 +8,15 @@ module lfwake_detector(rfin, vcm, env, thr);
     electrical rfin, vcm, env, thr;
 
     (* type="instance" *) parameter real isink = 15e-9 from (0:inf);
+    (* type="instance" *) parameter real tilt = 0 from (-1:2);
     (* type="instance" *) parameter real hold = 2.2e-12 from (0:inf);
     (* type="instance" *) parameter real slope = 35e-3 from (0:inf);
     (* type="instance" *) parameter real vgs = 0.23;
     (* type="instance" *) parameter real offset = 87e-3;
 
     analog begin
-        // follower charge against the sink
-        I(env) <+ isink - isink * limexp((V(rfin, env) - vgs) / slope);
+        // follower charge against the sink, which rises with env
+        I(env) <+ isink * (1 + tilt * (V(env) - V(vcm) + vgs)) - isink * limexp((V(rfin, env) - vgs) / slope);
 
         // hold capacitance
         I(env) <+ ddt(hold * V(env));

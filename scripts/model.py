@@ -35,7 +35,7 @@ MODEL_CARDS = """.model detector_model lfwake_detector
 def model_parameters(blocks):
     """Instance parameters of the model's detector, filter and comparator, from the block figures."""
     return {
-        "detector": (f"isink={blocks.isink:.6g} hold={blocks.hold:.6g} slope={blocks.slope:.6g} "
+        "detector": (f"isink={blocks.isink:.6g} tilt={blocks.tilt:.6g} hold={blocks.hold:.6g} slope={blocks.slope:.6g} "
                      f"vgs={blocks.vcm - blocks.env_off:.6g} offset={blocks.thr_offset:.6g}"),
         "filter": (f"gm={blocks.gm:.6g} vlin={blocks.vlin:.6g} pole={blocks.pole:.6g} "
                    f"c1={blocks.c1:.6g} c2={blocks.c2:.6g} cx={blocks.cx:.6g}"),
@@ -184,6 +184,7 @@ def parameter_figures(blocks, cell_text):
         "env_off_v": blocks.env_off,
         "vgs_mv": (blocks.vcm - blocks.env_off) * 1e3,
         "isink_na": blocks.isink * 1e9,
+        "sink_tilt_pct_v": blocks.tilt * 100,
         "hold_pf": blocks.hold * 1e12,
         "droop_mv_us": blocks.isink / blocks.hold * 1e-3,
         "slope_mv": blocks.slope * 1e3,

@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from decode import pin_ties  # noqa: E402
 from measure import IREF_DESIGN, IREF_WINDOW  # noqa: E402
 from model_measure import (admittance_matrix, comparator_trips, corner_hz, droop_rate,  # noqa: E402
-                           edge_time, excess_pole, filter_capacitance, fit_comparator, follower_slope,
+                           edge_time, excess_pole, filter_capacitance, fit_comparator, follower_slope, sink_tilt,
                            q_from_overshoot, step_overshoot, switch_delay, tanh_range)
 from spice import Session, SimulationError, figures  # noqa: E402
 from trim import FILTER_PROBE, RECEIVER_PROBE, ROOT, header_at, netlist_at, reference_na  # noqa: E402
@@ -25,6 +25,7 @@ LOAD = 10e-12
 FOLLOWER_PROBE = "@m.xdut.xdetector.xmf.msky130_fd_pr__nfet_01v8_lvt[id]"
 SPARE_PROBE = "@m.xspare.xm7.msky130_fd_pr__pfet_01v8[id]"
 EXTRA_SINK = 15e-9
+LIFT = 0.3
 
 # filter step and OTA ramps
 STEP = 50e-3
@@ -65,6 +66,7 @@ class Blocks:
     env_off: float
     vcm: float
     isink: float
+    tilt: float
     hold: float
     slope: float
     thr_offset: float
@@ -188,6 +190,16 @@ def measure_detector(folder, header_text, netlist, code, vdd):
             "alter ienv dc = 0",
         ], ["env_extra", "follower_extra"])
 
+        # lift vcm and rfin together for the sink's rise with env
+        env_high, follower_high = values_of(session, [
+            f"alter vcm dc = {vcm + LIFT:.6f}",
+            "op",
+            "let env_high = v(xdut.env)",
+            f"let follower_high = {FOLLOWER_PROBE}",
+            "print env_high follower_high",
+            f"alter vcm dc = {vcm:.6f}",
+        ], ["env_high", "follower_high"])
+
         # pulse rfin and run the comparator triangle
         say(f"detector pulse and comparator triangle around inn = {thr:.4f} V")
         wave = fresh(folder, "detector.txt")
@@ -208,6 +220,11 @@ def measure_detector(folder, header_text, netlist, code, vdd):
     slope = follower_slope((env_off, follower), (env_extra, follower_extra))
     release = PULSE_START + PULSE_LENGTH + EDGE
     droop = droop_rate(time, column(table, "env"), release + DROOP_WINDOW[0], release + DROOP_WINDOW[1])
+    tilt = sink_tilt((env_off, follower), (env_high, follower_high))
+
+    # The droop is read above env_off, where the sink has risen by its tilt.
+    window = (time >= release + DROOP_WINDOW[0]) & (time <= release + DROOP_WINDOW[1])
+    sink_in_window = follower * (1 + tilt * (float(np.mean(column(table, "env")[window])) - env_off))
 
     # read the comparator's trips, delay and pin edge
     ramp_offset, ramp_half = comparator_trips(time, column(table, "difference"), trip, vdd)
@@ -222,7 +239,7 @@ def measure_detector(folder, header_text, netlist, code, vdd):
     say(f"env_off {env_off:.4f} V, thr {thr:.4f} V, sink {follower * 1e9:.2f} nA, "
         f"droop {droop * 1e-3:.3f} mV/us, hysteresis +/-{half * 1e3:.2f} mV, tau {tau * 1e6:.2f} us")
     return {
-        "env_off": env_off, "vcm": vcm, "isink": follower, "hold": follower / droop, "slope": slope,
+        "env_off": env_off, "vcm": vcm, "isink": follower, "tilt": tilt, "hold": sink_in_window / droop, "slope": slope,
         "thr_offset": thr - env_off, "ramp_offset": ramp_offset, "ramp_half": ramp_half,
         "cmp_offset": offset, "cmp_half": half, "cmp_tau": tau, "rout": rout, "edge": edge, "delay": delay,
     }

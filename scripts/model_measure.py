@@ -142,6 +142,20 @@ def follower_slope(first, second):
     return slope
 
 
+def sink_tilt(first, second):
+    """Relative rise of the hold sink per volt of env, from two (env, current) operating points.
+
+    The rise is relative to the current at the lower env.
+    """
+    (env1, current1), (env2, current2) = sorted([first, second])
+    if current1 <= 0 or current2 <= 0 or env1 == env2:
+        raise MeasurementError("the sink currents give no tilt")
+    tilt = (current2 / current1 - 1) / (env2 - env1)
+    if not -1 < tilt < 2:
+        raise MeasurementError(f"sink tilt {100 * tilt:.1f} %/V is not that of a current sink")
+    return tilt
+
+
 def droop_rate(time, env, start, stop):
     """Falling slope of env over [start, stop] in V/s, from a straight-line fit."""
     time = np.asarray(time, dtype=float)

@@ -310,7 +310,7 @@ def test_mim_area_follows_the_netlist():
 
 def test_model_parameters_carry_the_figures():
     figures = dict(code=13, temp=27.0, vdd=1.8, gm=66.7e-9, vlin=0.338, pole=48.5e3, c1=4.08e-12, c2=2.15e-12, cx=87e-15,
-                   c_out_read=1.93e-12, env_off=0.6726, vcm=0.9, isink=15.5e-9, hold=2.17e-12, slope=35.4e-3,
+                   c_out_read=1.93e-12, env_off=0.6726, vcm=0.9, isink=15.5e-9, tilt=0.2, hold=2.17e-12, slope=35.4e-3,
                    thr_offset=87e-3, ramp_offset=0.1e-3, ramp_half=12.6e-3, cmp_offset=0.1e-3, cmp_half=10.3e-3,
                    cmp_tau=7.5e-6, rout=19.6e3, edge=0.43e-6, delay=8.3e-6, fc_transistor=4.03e3,
                    q_transistor=0.766)
@@ -333,3 +333,25 @@ def test_bench_refuses_to_run_outside_signoff(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
     assert model.main() == 2
+
+
+# hold sink against env
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sink_tilt_known(order):
+    points = [(0.67, 15.0e-9), (0.97, 15.9e-9)][::order]
+    assert mm.sink_tilt(*points) == pytest.approx(0.2, rel=1e-9)
+
+
+def test_sink_tilt_sign():
+    assert mm.sink_tilt((0.67, 15.0e-9), (0.97, 14.1e-9)) == pytest.approx(-0.2, rel=1e-9)
+
+
+def test_sink_tilt_refuses_bad_points():
+    with pytest.raises(MeasurementError):
+        mm.sink_tilt((0.67, 15e-9), (0.67, 16e-9))
+    with pytest.raises(MeasurementError):
+        mm.sink_tilt((0.67, 0.0), (0.97, 16e-9))
+    with pytest.raises(MeasurementError):
+        mm.sink_tilt((0.67, 15e-9), (0.97, 30e-9))
+
