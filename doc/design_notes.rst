@@ -476,3 +476,13 @@ Attempt 3, a characterised ratio on the 11:4 comparator
    out of reach for this procedure in ``signoff/pending``, with its best figure of one code. The
    corners held at the pin code still meet the filter-corner row: 3.758 to 4.237 kHz over the
    three corners at 0 and 70 C and 1.62 and 1.98 V.
+
+Model fall delay at 0.8 V
+   With the 11:4 comparator the model's worst fall delay read 285.2 us against the transistors'
+   276.8 us (slow_cold, 0.8 V carrier, ``signoff run signoff/lfwake.toml --only spec``), outside
+   the project's 8 us goal. The wake falls later than before, once env has drooped to the lower
+   release level, and the model's constant sink drooped too slowly high above env_off, where the
+   real mirror sinks more through DIBL. The model bench now reads the sink at env_off and 0.3 V
+   above it (12.7 %/V at tt, 14.3 %/V at slow_cold, 10.9 %/V at fast_hot), and the model's sink
+   rises with env by that tilt. The worst fall delay is then 283.6 us
+   (``signoff sim signoff/lfwake.toml model --corner slow_cold``).

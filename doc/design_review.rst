@@ -62,12 +62,12 @@ First review
      - With the follower body on vss, the detector gain near threshold is 0.68, and the rising
        trip reaches 300 to 325 mV at fast_hot, so a 0.3 V carrier fails.
      - serious
-     - Followers in isolated p-wells with body tied to source. The replica runs at a twelfth of
-       the follower's current density (a ninth at first, see the crossings below).
-     - Threshold bench without mismatch, extracted OTA
-       (``signoff sim verify/crossings.toml threshold --corner tt,slow_cold,fast_hot``): rising
-       trip 169.5 mV (tt), 154.7 mV (slow_cold), 193.8 mV (fast_hot). Decode at 0.3 V carrier: 0
-       bit errors at every corner and crossing.
+     - Followers in isolated p-wells with body tied to source. Two replicas run at a density
+       ratio of 6.6 to the follower, beside a comparator hysteresis of n UT ln 2.75 (a ratio of 9
+       and then 12 with n UT ln 1.5 at first, see the crossings below).
+     - Threshold bench without mismatch, extracted OTA (``make crossings``): rising trip 153.5 to
+       193.4 mV and release 57.3 to 85.2 mV over the three corners and eight crossings. Decode at
+       0.3 V carrier: 0 bit errors at every corner and crossing.
    * - R5
      - A start-up bench that measures t90 against its own final current passes a reference stuck
        at zero, and passes a start-up branch that never turns off.
@@ -127,19 +127,24 @@ Second review
      - The trim reads the corner between env and filt, which no pin reaches, so a tester cannot
        run it and parts would ship untrimmed.
      - serious
-     - Still open, and listed in ``signoff/pending`` as ``trim_through_pins``. The plan is a
-       trim that drives rfin with a baseband sine and compares the amplitudes that toggle wake
-       at a low frequency and near the corner.
-     - None yet.
+     - The tester's procedure drives ``rfin`` with a DC ramp for the hysteresis window, bisects
+       the smallest 200 Hz amplitude that toggles ``wake``, and judges each bit with a 4 kHz sine
+       of a characterised multiple of it, with a sixth test on code + 1 (W3). The command bench
+       ``pin_trim`` runs it at each corner beside the AC search.
+     - Pin-trim bench (``signoff sim signoff/lfwake.toml pin_trim --corner CORNER``): codes 11,
+       20 and 4 against the AC search's 11, 19 and 5 at tt, slow_cold and fast_hot, and corners
+       held at the pin code of 3.758 to 4.237 kHz at 0 and 70 C and 1.62 and 1.98 V, inside the
+       filter-corner row. The equal-code goal is out of reach for this procedure (W3).
    * - S2
      - wake has no specified load, and a current-starved last stage cannot switch a 10 pF pin
        before the 375 us sample.
      - serious
      - Every receiver bench loads wake with 10 pF. Only the inner comparator stages are starved,
        and the last inverter (W4/W2, L0.5) drives the pin.
-     - Comparator bench, 10 pF: 10 to 90 % edges of 0.37 to 0.52 us at the three corners.
-       Decode bench: 0 bit errors at every corner and carrier, with the latest rise 133 us and
-       the latest fall 257 us after the bit edge (slow_cold).
+     - Comparator bench, 10 pF: 10 to 90 % edges of 0.36 to 0.66 us at the three corners and
+       eight crossings (``make crossings``). Decode bench: 0 bit errors at every corner and
+       carrier, with the latest rise 141 us (fast_hot) and the latest fall 277 us (slow_cold)
+       after the bit edge.
    * - S3
      - The trim bench states no input level, while gm depends on it, so the corner could pass at
        the bench's level and miss at the detector's.
@@ -185,16 +190,16 @@ the rows are from ``signoff run signoff/lfwake.toml`` with the extracted OTA unl
        on the corner's process and passives, then the pattern at the found code at the corner's own
        supply and temperature, and prints ``rise_us``, ``fall_us`` and ``margin_us``. The row
        ``decode_margin`` prints the margin, and a goal holds it at 75 us or more.
-     - Codes 13 (tt), 18 (slow_cold) and 7 (fast_hot). 0 bit errors at every corner and carrier.
-       The least margin is 128.0 us, at slow_cold with 0.8 V carrier, where the fall takes
-       247.0 us. At the crossings the least margin is 127.4 us (sf, 1.62 V, 0 C, 0.8 V).
+     - Codes 11 (tt), 19 (slow_cold) and 5 (fast_hot). 0 bit errors at every corner and carrier.
+       The least margin is 98.2 us, at slow_cold with 0.8 V carrier, where the fall takes
+       276.8 us, and it is the least at the crossings too (``make crossings``).
    * - V3
      - The threshold bench's down-ramp ended at 0.05 V at the end of the record, so a sample that
        released only near zero carrier printed a 1000 mV hysteresis.
      - minor
      - The carrier ramps down to zero and holds there for 0.5 ms.
      - Threshold bench, tt, 30 samples: every sample printed its release level, and the sigma of
-       the rising trip is 12.7 mV. The bench's ramps were also slowed (``doc/design_notes.rst``,
+       the rising trip is 13.3 mV (``signoff run signoff/lfwake.toml``). The bench's ramps were also slowed (``doc/design_notes.rst``,
        Threshold bench ramp).
    * - V4
      - Only the trim and THD benches restored the res_xhigh_po coefficient, and the other benches
@@ -210,62 +215,122 @@ the rows are from ``signoff run signoff/lfwake.toml`` with the extracted OTA unl
        slow.
      - minor
      - None in the circuit. The margin row prints the worst edge at each corner and carrier.
-     - Decode at 0.8 V, three corners and eight crossings: rise 78.7 to 90.2 us and fall 206.2 to
-       247.6 us, so a pulse is up to 167 us short, with at least 127 us left before the sample. The record of delays against carrier
-       level waits for the model, which is not built yet (``signoff/pending``, ``model``).
+     - Decode at 0.8 V, three corners and eight crossings (``make crossings``): rise 84.2 to 88.1
+       us and fall 214.8 to 276.8 us, so a high pulse is up to 189 us longer than its bit, with at
+       least 98 us left before the sample. The model's record of delays against carrier level
+       (``make model``) shows the fall growing to 322 us at 1.0 V at slow_cold, above the specified
+       0.8 V, and the datasheet gives the curves.
+
+Review of the revised plan
+--------------------------
+
+The revised plan, with the model, the trim through the pins and the layout, was reviewed by
+working the kit's MIM corner values, the filter loop in numpy and the trim arithmetic by hand.
+The model figures are from ``signoff sim signoff/lfwake.toml model --corner CORNER`` on the
+extracted OTA, and the records from ``make model``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 26 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - W1
+     - C1 and C2 read from the MIM w and l miss the kit's density at each cap corner, so the model
+       corner would be about 10 % off at slow_cold and fast_hot.
+     - serious
+     - The model bench measures the admittance of n1 and out at 4 kHz in a block run at the
+       corner and code, and prints it beside the w-and-l value.
+     - C1 3940, 4499 and 3494 fF and C2 1858, 2243 and 1656 fF at tt, slow_cold and fast_hot,
+       against 3758 and 1615 fF from w and l at 2 fF/um2.
+   * - W2
+     - A tanh transconductor with only its capacitances gives Q = 0.707, while the OTA's excess
+       phase raises the transistor Q to about 0.75, so the model corner would miss by 6 to 8 %.
+     - serious
+     - Each model transconductor has one internal pole node, set by the OTA's transadmittance
+       phase at 4 kHz. The diode-tied OTA also couples its two inputs, so the model carries that
+       coupling (``doc/design_notes.rst``, Coupling between the OTA inputs).
+     - Pole 46.5, 49.5 and 45.6 kHz. Model Q 0.754, 0.760 and 0.765 against 0.751, 0.748 and
+       0.762 on the transistors' step. fc_error_pct 0.76, 1.27 and 1.04 % (row model_agreement,
+       at most 5 %).
+   * - W3
+     - Five go/no-go tests keep the largest code under 4 kHz, one code low half the time, and the
+       tank's coil shorts ``rfin`` to ``vcm`` for the tester's levels.
+     - serious
+     - A sixth test on code + 1, ``vcm`` and ``rfin`` from the tester's own sources with no tank,
+       and a characterised ratio of toggling amplitudes in place of sqrt(2)
+       (``make pin-ratio``, 1.687 at tt).
+     - Pin code 11, 20 and 4 against the AC code 11, 19 and 5. The ratio spreads from 1.653 to
+       1.719 over the corners, and three recorded attempts (``doc/design_notes.rst``, Trim
+       through the pins) show that no single ratio gives the AC code at all three, so the goal
+       stands in ``signoff/pending`` with its best figure of one code. Corners held at the pin
+       code 3.758 to 4.237 kHz.
+   * - W4
+     - Parameters from each corner's own temperature alone would show the model's corner flat
+       over temperature while the transistors drift.
+     - serious
+     - ``make model`` repeats the block runs at 0, 27 and 70 C and 1.62 and 1.98 V for each
+       process corner, with the res_xhigh_po coefficient restored, interpolates between them,
+       and holds the code from the 27 C, 1.8 V set.
+     - Model against transistors at the 18 held points: 0.26 to 1.27 % (slow_cold, 0 C,
+       1.62 V). Both stay within 3.77 to 4.17 kHz from 0 to 70 C.
+   * - W5
+     - A missing tail unit moves gm by 20 %, but the trim absorbs it and no row catches it.
+     - serious
+     - The planted fault ``c1_unit_on_out`` wires one C1 unit to out instead of n1. A slip that the
+       trim absorbs is not planted.
+     - The fault fails ``spec:filter_stability`` at every corner (@@FAULT). In a patched copy at
+       tt the model bench reads C1 2675 fF and C2 3129 fF (3940 and 1858 fF without it), Q 1.245
+       on the model and 1.237 on the transistors (0.754 and 0.751), code 6 instead of 11.
 
 Layout
 ------
 
-linear_ota is drawn by ``layout/linear_ota.tcl`` (``make layout``) and is 61.1 by 97.5 um. The
+linear_ota is drawn by ``layout/linear_ota.tcl`` (``make layout``) and is 61.1 by 98.8 um. The
 pair and its cascodes are common-centroid (ABBA) with dummies at the row ends, the two
-bulk-driven followers sit in their own n-wells side by side and mirrored, the divider sources form
-a cross-quad, and the mirror load is interleaved. ``signoff run signoff/linear_ota.toml`` finds
-zero DRC errors in both decks, matches LVS, and meets its own row (gm at 20 nA of bias, 45 to
-100 nS) at the three corners. The planted fault ``ota_cascode_gate_miswired`` fails lvs.
+bulk-driven followers and the two lvt diodes that tie their gates sit in their own n-wells side by
+side and mirrored, the divider sources form a cross-quad, and the mirror load is interleaved.
+``signoff run signoff/linear_ota.toml`` finds zero DRC errors in both decks, matches LVS, and
+meets its own row (gm at 20 nA of bias, 45 to 100 nS) at the three corners. The planted fault
+``ota_cascode_gate_miswired`` fails lvs.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure, extracted OTA
      - tt
      - slow_cold
      - fast_hot
-   * - OTA gm, schematic and extracted (nS)
-     - 68.90, 68.85
-     - 84.36, 84.34
-     - 55.89, 55.84
-   * - OTA input capacitance at 4 kHz, schematic and extracted (fF)
-     - 124, 148
-     - 132, 156
-     - 138, 163
-   * - OTA output capacitance at 4 kHz, schematic and extracted (fF)
-     - 77, 94
-     - 83, 99
-     - 71, 90
-   * - Capacitance on n1 at 4 kHz, schematic and extracted (fF)
-     - 4048, 4089
-     - 4502, 4540
-     - 3595, 3638
-   * - Capacitance on out at 4 kHz, schematic and extracted (fF)
-     - 1876, 1924
-     - 2022, 2065
-     - 1687, 1738
-   * - Code-16 corner at 27 C and 1.8 V, schematic and extracted (kHz)
-     - 4.465, 4.440
-     - 3.795, 3.783
-     - 5.517, 5.473
-   * - Trimmed code, schematic and extracted
-     - 13, 13
-     - 18, 18
-     - 7, 7
+   * - OTA gm at 20 nA of bias (nS)
+     - 78.3
+     - 81.9
+     - 71.9
+   * - OTA input and output capacitance at 4 kHz (fF)
+     - 123, 98
+     - 123, 100
+     - 124, 97
+   * - Capacitance on n1 and out at 4 kHz, filter bench (fF)
+     - 4028, 1795
+     - 4506, 2016
+     - 3592, 1608
+   * - Code-16 corner at 80 nA (kHz)
+     - 4.577
+     - 4.286
+     - 4.720
+   * - Trimmed code, and its corner at 27 C and 1.8 V (kHz)
+     - 11, 3.934
+     - 19, 3.982
+     - 5, 4.062
 
-The OTA and capacitance figures are from ``signoff sim signoff/lfwake.toml ota filter``, with and
-without ``--schematic``. The capacitance on out is the imaginary part of its admittance, so it
-also counts the excess phase of OTA2, which closes its loop on out (about 0.1 pF). The code-16
-corner and the codes are from the trim bench at 27 C and 1.8 V
-(``signoff sim signoff/lfwake.toml trim --at temp=27 --at vdd=1.8``). The extraction moves the
-code-16 corner by -0.3 to -0.8 %, which the trim takes up.
+The OTA and capacitance figures are from the ota and filter benches and the codes from the trim
+bench, all in ``make crossings`` (``signoff run verify/crossings.toml --only spec``). The
+capacitance on out is the imaginary part of its admittance, so it also counts the excess phase of
+OTA2, which closes its loop on out. Schematic and extracted figures were compared on the first
+drawn OTA, whose followers were tied by nfets, where the extraction moved the code-16 corner by
+-0.3 to -0.8 %, which the trim takes up. That comparison was not repeated for the diode tie.
 
 Crossings and mismatch
 ----------------------
@@ -276,86 +341,87 @@ OTA (``verify/crossings.toml``, kept out of CI). Its rows hold each point to the
 limits and to the plan's budgets. The crossings are ss at 1.62 V and 70 C with high passives, ff at
 1.62 V and 70 C with low passives, sf and fs at 1.62 V and 0 C and at 1.98 V and 70 C with typical
 passives, ss at 1.62 V and 0 C with low passives, and ff at 1.98 V and 70 C with high passives.
+The ranges below span the three corners and the eight crossings.
 
 .. list-table::
    :header-rows: 1
    :widths: 30 40 30
 
    * - Figure (bound)
-     - Range over the eight crossings
+     - Range over the eleven points
      - Result
    * - Bit errors at 0.3 and 0.8 V, false wake-ups (0)
-     - 0 and 0 at every crossing
+     - 0 and 0 at every point
      - met
    * - Sample margin (at least 75 us)
-     - 127.4 us (sf, 1.62 V, 0 C, 0.8 V) to 231.8 us
+     - 98.2 us (slow_cold, 0.8 V) to 212.2 us
      - met
    * - Trimmed code (1 to 30)
-     - 4 (ss, low passives) to 24 (ff, high passives)
+     - 4 (ss, low passives) to 20
      - met
-   * - Trimmed corner held at the crossing (3.6 to 4.4 kHz)
-     - 3.671 kHz (sf, 1.98 V, 70 C) to 4.285 kHz
+   * - Trimmed corner at 27 C and 1.8 V (3.876 to 4.124 kHz)
+     - 3.934 to 4.062 kHz
+     - met
+   * - Trimmed corner held at the point (3.6 to 4.4 kHz)
+     - 3.818 kHz (fs, 1.62 V, 0 C) to 4.169 kHz
      - met
    * - Corner drift from 27 C and 1.8 V (+/-6 %)
-     - -7.1 % (sf, 1.98 V, 70 C) to +5.1 %
-     - missed at one crossing, listed
+     - -3.50 % (fs, 1.62 V, 0 C) to +3.15 %
+     - met
    * - THD (at most -36 dB, stretch -42 dB)
-     - -46.1 to -40.3 dB (fs, 1.62 V, 0 C)
-     - met, stretch missed at three crossings
+     - -52.0 to -49.0 dB (ss, low passives)
+     - met, stretch met
    * - Start-up t90 (at most 200 us)
      - 44.2 to 66.1 us
      - met
    * - Step overshoot (at most 10 %)
-     - 6.1 to 7.4 %
+     - 5.4 to 6.7 %
      - met
    * - DAC smallest step (above 0 LSB)
-     - 0.998 to 0.999 LSB
+     - 0.977 to 0.999 LSB
      - met
    * - OTA p+ to n-well forward bias (at most 200 mV)
-     - -183 to 307 mV (sf, 1.62 V, 0 C)
-     - missed at one crossing, listed
+     - 59.0 to 149.5 mV (sf, 1.62 V, 0 C)
+     - met
    * - OTA gm over 0.8 Vpp, half span over mean (at most 10 %)
-     - 4.6 to 8.9 %
+     - 2.5 to 3.5 %
      - met
    * - OTA divider pole (at least 80 kHz)
-     - 85.9 to 97.7 kHz
+     - 85.9 to 94.4 kHz
      - met
    * - Code-16 corner at 80 nA (3.0 to 7.5 kHz)
-     - 3.14 to 6.18 kHz
+     - 3.59 to 5.46 kHz
      - met
    * - Detector droop (6 to 8 mV/us) and ripple (at most 70 mVpp)
-     - 6.07 to 7.56 mV/us, 49.3 to 62.4 mVpp (detector bench with the extracted OTA's 0.15 pF
+     - 6.16 to 7.73 mV/us, 50.1 to 65.5 mVpp (detector bench with the extracted OTA's 0.12 pF
        on env)
      - met
    * - Rising trip at the pin (150 to 200 mV)
-     - 153.9 to 194.2 mV
-     - met after the replica change
+     - 153.5 to 193.4 mV
+     - met
    * - Release level at the pin (50 to 100 mV)
-     - 109.5 to 147.9 mV
-     - missed at every crossing, listed
+     - 57.3 (slow_cold) to 85.2 mV
+     - met
+   * - Comparator delay at 40 mV past its trip into 10 pF (at most 300 us)
+     - 14.0 to 17.0 us
+     - met
    * - Reference current (10 to 40 nA)
-     - 18.4 to 25.6 nA
+     - 16.6 to 25.6 nA
      - met
    * - Supply current (at most 2.2 uA)
-     - 0.380 to 0.532 uA
+     - 0.343 to 0.541 uA
      - met
 
-Three cases were mended. The rising trip read 142.8 to 143.2 mV at the three 0 C crossings once
+Six cases were mended. The rising trip read 142.8 to 143.2 mV at the three 0 C crossings once
 the threshold bench ramped slowly enough, and a fourth replica follower raised it
 (``doc/design_notes.rst``, Rising trip at 0 C). The trim search could land on a false operating
 point of the reference, and the THD deck drew another filter under mismatch (both in
-``doc/design_notes.rst``, Receiver).
-
-Three budgets are missed and stand in ``signoff/pending`` under ``crossings:spec``. The forward
-bias at sf, 1.62 V, 0 C comes from the lvt pfet follower being slow against the nfet tie, and
-draws 0.0013 nA at 0 C. One attempt to mend it is recorded in ``doc/design_notes.rst``. The
-release level and the rising trip cannot both hold with the present comparator, because the
-window between them is only 38 to 53 mV at the pin, and the budgets need at least 50 mV at 0 C
-and more at 70 C. A higher release only lets a reader key less deeply than 100 %, so decode is not
-affected. The corner drift at sf, 1.98 V, 70 C comes from gm falling as the detector's idle level
-rises with the supply, and the corner still lies 71 Hz inside the filter-corner row. The same
-budgets at the three corners read 122 mV of forward bias at worst, rising trips of 154.7 to
-193.8 mV and releases of 109.9 to 147.5 mV.
+``doc/design_notes.rst``, Receiver). Three budgets were missed at first: the release level (109.5
+to 147.9 mV), the OTA forward bias (307 mV at sf, 1.62 V, 0 C) and the corner drift (-7.1 % at
+sf, 1.98 V, 70 C). The comparator's wider hysteresis with two replicas at a density ratio of 6.6,
+and the lvt diode tie of the OTA followers, mended all three. The attempts are recorded in
+``doc/design_notes.rst`` (Release level, Junction bias at sf, 1.62 V, 0 C, and Corner drift at
+the crossings).
 
 ``make mismatch`` runs ten fixed-seed mismatch samples of each of the following, with the extracted
 OTA (``verify/mismatch.toml``). Every sample met its row.
@@ -366,12 +432,12 @@ OTA (``verify/mismatch.toml``). Every sample met its row.
    * - Run
      - Worst sample
    * - Decode at 0.3 V, slow_cold and fast_hot
-     - 0 bit errors in every sample. Least margin 208.6 us (fast_hot, sample 8, code 6, rise
-       166.4 us). Codes 16 to 21 at slow_cold and 6 to 9 at fast_hot.
+     - 0 bit errors in every sample. Least margin 142.6 us (slow_cold, sample 5, fall
+       232.4 us). Codes 17 to 21 at slow_cold and 4 to 6 at fast_hot.
    * - Start-up at tt, slow_cold and fast_hot
      - 64.1 us (slow_cold, sample 7)
    * - THD at tt
-     - -44.86 dB (sample 7)
+     - -50.42 dB (sample 1)
 
-On 4 cores the simulations of ``make crossings`` took 418 s and those of ``make mismatch`` 235 s.
-``make crossings`` ends in SIGNOFF PARTIAL, with the three missed budgets open.
+On 4 cores the simulations of ``make crossings`` took 486 s and those of ``make mismatch`` 257 s.
+Both end in SIGNOFF PARTIAL, because they run the spec rows alone.

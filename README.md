@@ -2,7 +2,9 @@
 
 lfwake is a 125 kHz on-off-keyed wake-up receiver for a wearable patch chip on SKY130. It slices the field of a reader into data on the `wake` pin, from a weak field of 300 mV carrier peak at the pin to a reader against the skin at 0.8 V, and draws about 0.42 uA from a 1.8 V supply. A parallel LC tank (2 mH, Q 20, 810 pF) sits between `rfin` and the mid-supply return `vcm`. A MOS envelope detector turns the carrier into a baseband level, a second-order gm-C low-pass of wide-linear-range subthreshold OTAs cleans it, and a hysteresis comparator slices it against a threshold taken from a replica of the detector. A PTAT beta-multiplier reference biases every block, and a 5-bit current DAC trims the filter corner once at 27 C.
 
-The OTA is the design's core. Each input drives the n-well of a bulk-driven pfet_01v8_lvt in a pseudo-resistive divider of pfets, so a large input swing reaches a weak-inversion nfet pair as a few tens of millivolts, and gm stays within 10 % of its centre value over a 0.8 Vpp input range (9.8 % at worst, ota bench on the extracted OTA at fast_hot, `signoff sim signoff/lfwake.toml ota --corner fast_hot`).
+The OTA is the design's core. Each input drives the n-well of a bulk-driven pfet_01v8_lvt in a pseudo-resistive divider of pfets, so a large input swing reaches a weak-inversion nfet pair as a few tens of millivolts, and gm stays within 10 % of its centre value over a 0.8 Vpp input range (5.6 % at worst, ota bench on the extracted OTA at the sf, 1.62 V, 0 C crossing, `signoff sim verify/crossings.toml ota --corner sf_1v62_0c`).
+
+The [datasheet](doc/datasheet.rst) is the user guide: pins, operating conditions, characteristics over the corners, the main curves, the tester's trim procedure and application notes.
 
 ```
             tank to vcm
@@ -16,37 +18,45 @@ The OTA is the design's core. Each input drives the n-well of a bulk-driven pfet
 
 ## Results
 
-Every figure is from `signoff run signoff/lfwake.toml`, with the worst value over the corners and conditions that the row names. linear_ota is drawn ([layout](#layout)), and every row that holds it simulates its extracted netlist (capacitance only). The other four blocks are simulated from their schematics with estimated wire loads. No figure is yet from the model.
+Every figure is from `signoff run signoff/lfwake.toml`, with the worst value over the corners and conditions that the row names. linear_ota is drawn ([layout](#layout)), and every row that holds it simulates its extracted netlist (capacitance only). The other four blocks are simulated from their schematics with estimated wire loads. The model rows compare the Verilog-A model (`model/lfwake.va`), fitted at each corner by the model bench, with those transistors.
 
 | Row | Limit | Figure | Worst at | Source | Command |
 |---|---|---|---|---|---|
-| Supply current, 1.8 V, 27 C | at most 2.2 uA (stretch 1 uA) | 0.427 uA | tt | extracted OTA | `signoff sim signoff/lfwake.toml supply --corner tt` |
-| Filter corner, trimmed at 27 C, held at 0 and 70 C, 1.62 and 1.98 V | 3.6 to 4.4 kHz | 3.79 to 4.22 kHz | fast_hot 70 C 1.98 V, tt 0 C 1.62 V | extracted OTA | `make trim CORNER=fast_hot TEMP=70 VDD=1.98` |
-| Filter THD, 0.8 Vpp, 500 Hz | at most -36 dB (stretch -42 dB) | -42.1 dB | fast_hot | extracted OTA | `signoff sim signoff/lfwake.toml thd --corner fast_hot` |
+| Supply current, 1.8 V, 27 C | at most 2.2 uA (stretch 1 uA) | 0.418 uA | tt | extracted OTA | `signoff sim signoff/lfwake.toml supply --corner tt` |
+| Filter corner, trimmed at 27 C, held at 0 and 70 C, 1.62 and 1.98 V | 3.6 to 4.4 kHz | 3.80 to 4.17 kHz | tt 0 C 1.62 V, fast_hot 70 C 1.98 V | extracted OTA | `make trim CORNER=tt TEMP=0 VDD=1.62` |
+| Filter THD, 0.8 Vpp, 500 Hz | at most -36 dB (stretch -42 dB) | -49.5 dB | slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml thd --corner slow_cold` |
 | Decode 10110010 at 2 kb/s, 0.3 and 0.8 V, typical | 0 bit errors | 0 | tt | extracted OTA | `make sim CORNER=tt` |
 | Decode, every corner | 0 bit errors | 0 | all | extracted OTA | `make sim CORNER=slow_cold` |
-| Decode sample margin, at the trimmed code (project goal) | at least 75 us | 128 us | slow_cold, 0.8 V | extracted OTA | `make sim CORNER=slow_cold` |
-| Threshold sigma at the carrier, 30 samples | at most 30 mV | 12.7 mV | tt | extracted OTA | `signoff sim signoff/lfwake.toml threshold --corner tt --samples 30` |
+| Decode sample margin, at the trimmed code (project goal) | at least 75 us | 98.2 us | slow_cold, 0.8 V | extracted OTA | `make sim CORNER=slow_cold` |
+| Threshold sigma at the carrier, 30 samples | at most 30 mV | 13.3 mV | tt | extracted OTA | `signoff sim signoff/lfwake.toml threshold --corner tt --samples 30` |
 | Bias start-up, 90 % within | at most 200 us | 64.1 us | slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml startup --corner slow_cold` |
-| Filter step overshoot | at most 10 % | 7.3 % | fast_hot | extracted OTA | `signoff sim signoff/lfwake.toml step --corner fast_hot` |
+| Filter step overshoot | at most 10 % | 6.6 % | fast_hot | extracted OTA | `signoff sim signoff/lfwake.toml step --corner fast_hot` |
 | DAC smallest step, 20 samples | above 0 LSB | 0.81 LSB | slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml dac --corner slow_cold` |
-| Model against transistors, filter corner | within 5 % | not measured | | | the model is not built yet |
+| Model against transistors, filter corner | within 5 % | 1.27 % | slow_cold | model and extracted OTA | `signoff sim signoff/lfwake.toml model --corner slow_cold` |
+| Model receiver decodes at 0.3 and 0.8 V (project goal) | 0 bit errors | 0 | all | model | `signoff sim signoff/lfwake.toml model --corner tt` |
+| Model's worst wake delays against the transistors' (project goal) | within 8 us | rise +2.9 us, fall +6.8 us | fast_hot rise, slow_cold fall | model and extracted OTA | `signoff sim signoff/lfwake.toml model --corner slow_cold` |
+| Pin trim code against the AC search's (project goal) | 0 codes | 1 code, out of reach | slow_cold, fast_hot | extracted OTA | `signoff sim signoff/lfwake.toml pin_trim --corner slow_cold` |
+| Corner held at the pin code (project goal) | 3.6 to 4.4 kHz | 3.76 to 4.24 kHz | fast_hot 0 C 1.62 V, slow_cold 70 C 1.98 V | extracted OTA | `signoff sim signoff/lfwake.toml pin_trim --corner fast_hot` |
 
-The decode bench searches the trim code first, as the tester would, and then runs the pattern at that code and at the corner's own supply and temperature. It counts each wake-up with no field between 0.5 ms and the first bit as a bit error, and prints the rise and fall delays of `wake` and the time left before the bit sample by the later of them.
+The decode bench searches the trim code first with the AC search, and then runs the pattern at that code and at the corner's own supply and temperature. It counts each wake-up with no field between 0.5 ms and the first bit as a bit error, and prints the rise and fall delays of `wake` and the time left before the bit sample by the later of them.
 
-Outside CI, `make crossings` holds the same rows and the design budgets at eight crossings of process, supply, temperature and passives and at the three corners, and `make mismatch` runs ten mismatch samples of decode, start-up and THD. Every binding row holds there. Three design budgets are missed at some crossings (OTA junction bias, carrier release level and corner drift), and [doc/design_review.rst](doc/design_review.rst) gives the figures.
+The model bench finds the trimmed code, measures the blocks at that code and corner (OTA gm, linear range and excess phase, the capacitances on n1 and out and the coupling between each OTA's inputs at 4 kHz, the detector's follower, sink and hold, the comparator's trips and delay), writes them into the model's instance lines, and compares the model filter with the transistor filter. It also decodes the pattern through the model receiver. The planted fault `c1_unit_on_out` (one C1 unit wired to out) fails the overshoot row at every corner (24.8 to 25.9 %) and moves the model bench's C1 and C2 from 3940 and 1858 fF to 2675 and 3129 fF, and the model's Q from 0.754 to 1.245 (transistors 0.751 to 1.237), at tt in a patched copy ([doc/design_review.rst](doc/design_review.rst), W5).
 
-What is not built yet or not met stands in [signoff/pending](signoff/pending), which CI prints: the Verilog-A model and its agreement row, the model's planted fault, the datasheet, a trim through the pins, and the three budgets missed at the crossings.
+The pin-trim bench runs the tester's procedure through `rfin` and `wake` ([datasheet](doc/datasheet.rst), Trim procedure). It lands on the AC search's code at tt and one code from it at slow_cold and fast_hot, because the ratio of the toggling amplitudes at 4 kHz and 200 Hz spreads by about 2 % over the corners. Three recorded attempts ([doc/design_notes.rst](doc/design_notes.rst), Trim through the pins) show the equal-code goal out of reach for this procedure, so it stands in the pending list with its best figure. The corners held at the pin code meet the filter-corner row.
+
+Outside CI, `make crossings` holds the same rows and the design budgets at eight crossings of process, supply, temperature and passives and at the three corners, and `make mismatch` runs ten mismatch samples of decode, start-up and THD. Every row and budget holds there ([doc/design_review.rst](doc/design_review.rst)). `make model` runs the model's long records: bit errors and delays against carrier level from 0.1 to 1.0 V, and the corner from 0 to 70 C with the code held, each at the three corners ([datasheet](doc/datasheet.rst), Typical curves).
+
+What is not met stands in [signoff/pending](signoff/pending), which CI prints.
 
 ## Layout
 
 ![linear_ota layout](doc/linear_ota.png)
 
-`make layout` draws linear_ota into `build/layout/linear_ota.gds` from the kit's device generators, by the Magic script `layout/linear_ota.tcl` (61.1 by 97.5 um). Every device sits in its own guard ring. From the top, the rows hold the interleaved mirror load, the divider sources as a cross-quad, the two bulk-driven followers in their own n-wells (mirrored), the common-mode followers, the cascodes and the input pair (each ABBA with dummies at the ends), the tail units, and the bias units. `signoff run signoff/linear_ota.toml` checks DRC in the kit's KLayout deck and Magic's full rules, LVS in netgen, and the OTA's gm at 20 nA of bias on the extracted netlist at the three corners (68.9 nS at tt). The picture is made by `$PYTHON_EXE scripts/layout_png.py`.
+`make layout` draws linear_ota into `build/layout/linear_ota.gds` from the kit's device generators, by the Magic script `layout/linear_ota.tcl` (61.1 by 98.8 um). Every device sits in its own guard ring. From the top, the rows hold the interleaved mirror load, the divider sources as a cross-quad, the two bulk-driven followers in their own n-wells (mirrored), the lvt pfet diodes that tie the followers' gates, each in its own n-well, the cascodes and the input pair (each ABBA with dummies at the ends), the tail units, and the bias units. `signoff run signoff/linear_ota.toml` checks DRC in the kit's KLayout deck and Magic's full rules, LVS in netgen, and the OTA's gm at 20 nA of bias on the extracted netlist at the three corners (78.3 nS at tt). The picture is made by `$PYTHON_EXE scripts/layout_png.py`.
 
 ## Set-up and use
 
-The project needs `ngspice` 45, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`, the sign-off command that judges every row against the locked limits in `signoff/lfwake.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `ngspice` 45, OpenVAF, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`, the sign-off command that judges every row against the locked limits in `signoff/lfwake.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
 python3 -m pip install numpy scipy pytest matplotlib
@@ -62,8 +72,11 @@ make test
 | `make mismatch` | Runs the short fixed-seed mismatch runs of decode, startup and THD (`verify/mismatch.toml`, outside CI) |
 | `make layout` | Draws linear_ota into `build/layout/` |
 | `make extract` | Matches the drawn OTA and writes its extracted netlist (`signoff extract`) |
-| `make test` | Runs the pytest suite, draws the layout, then `signoff run` on each configuration in `signoff/` |
-| `make model`, `datasheet` | Not built yet. They stop with an error |
+| `make pin-ratio` | Characterises the pin trim's ratio of 4 kHz to 200 Hz toggling amplitudes at tt. Run it again after any change to the detector or comparator, and put its `ratio` into `scripts/pin_trim.py` |
+| `make model-build` | Compiles `model/lfwake.va` with OpenVAF into `build/model/lfwake.osdi`, on every run |
+| `make model` | Builds the model, then runs its long records at the three corners (`model_records` bench, about 3 minutes on 3 cores) and writes `doc/model_sensitivity.*`, `doc/model_trim_temperature.*` and `doc/filter_response.csv` |
+| `make datasheet` | Runs every row at the three corners into `build/datasheet/signoff`, then writes the characteristics table of `doc/datasheet.rst`, `doc/startup.png` and `doc/filter_response.png` (`scripts/datasheet.py`) |
+| `make test` | Runs the pytest suite, draws the layout, builds the model, then `signoff run` on each configuration in `signoff/` |
 
 `.ci/run` installs what the tests use and calls `make test`.
 
@@ -81,13 +94,18 @@ make test
 |---|---|
 | `cells/` | One subcircuit a file: the five blocks, the filter level `gmc_lowpass` and the top `lfwake` |
 | `benches/` | ngspice testbenches, one a figure group, and the reader tank model |
-| `scripts/` | Trim search, THD, decode and the waveform measurements, and the layout picture (Python) |
+| `scripts/` | Trim search, THD, decode, pin trim, the model bench and its long records, the waveform measurements, the datasheet generator and the layout picture (Python) |
+| `model/` | Verilog-A model of the detector, filter and comparator |
 | `layout/` | Magic script of the drawn linear_ota |
 | `signoff/` | The sign-off configurations (`lfwake.toml` for the receiver, `linear_ota.toml` for the drawn OTA), the locked limits and the pending list |
 | `verify/` | Configurations of the crossings and mismatch runs, kept out of CI |
 | `tests/` | pytest tests of the scripts, and planted faults in `tests/faults/` |
-| `doc/` | Design review, design notes and the layout picture |
+| `doc/` | Datasheet, design review, design notes, the model's records (CSV, each naming its generator on its first line) and the PNG plots |
 
 ## Trim
 
-The trim code is binary, with trim4 as the MSB, and the corner rises with the code. The search sets each bit from the MSB down and keeps it while the corner measured from env to filt stays at or below 4 kHz, then takes whichever of the final code and the next is closer to 4 kHz. That takes six AC runs at 27 C and 1.8 V. The code is then held at every temperature and supply. Note that ngspice 45 leaves out the body temperature coefficient of res_xhigh_po. The trim, THD and decode benches put back the kit's tc1 and tc2 on every res_xhigh_po body and say so in their log. The other benches (supply, threshold, startup, step, dac and the block benches) run without it, so their reference current is about 1.1 % high at 0 C and 1.8 % low at 70 C against the kit's coefficients (reference bench, tt, which prints both: `signoff sim signoff/lfwake.toml reference --corner tt`).
+The trim code is binary, with trim4 as the MSB, and the corner rises with the code. The search sets each bit from the MSB down and keeps it while the corner measured from env to filt stays at or below 4 kHz, then takes whichever of the final code and the next is closer to 4 kHz. That takes six AC runs at 27 C and 1.8 V. The code is then held at every temperature and supply. Note that ngspice 45 leaves out the body temperature coefficient of res_xhigh_po. The trim, THD, decode, pin-trim and model benches put back the kit's tc1 and tc2 on every res_xhigh_po body, for the resistor corner that the run's header names, and say so in their log. The other benches (supply, threshold, startup, step, dac and the block benches) run without it, so their reference current is about 1.1 % high at 0 C and 1.8 % low at 70 C against the kit's coefficients (reference bench, tt, which prints both: `signoff sim signoff/lfwake.toml reference --corner tt`).
+
+That AC search needs env and filt, which no pin reaches. A tester trims the part through `rfin` and `wake` instead, by the procedure in the [datasheet](doc/datasheet.rst), which the pin-trim bench runs at each corner.
+
+The receiver holds no logic. Its trim pins are static, so it has no logic bench, OpenROAD flow or logic fault.
