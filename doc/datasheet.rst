@@ -149,6 +149,165 @@ Verilog-A model with those transistors.
 
 .. begin generated characteristics (scripts/datasheet.py writes this part, do not edit it)
 
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 8 8 8 14 20
+
+   * - Parameter
+     - Min
+     - Typ (tt)
+     - Max
+     - Unit
+     - Limit
+     - Worst at, source
+   * - Supply current at 1.8 V, 27 C, transistors
+     - 0.4182
+     - 0.4182
+     - 0.4182
+     - uA
+     - at most 2.2
+     - tt, extracted OTA
+   * - Supply current at 1.8 V, 27 C (stretch)
+     - 0.4182
+     - 0.4182
+     - 0.4182
+     - uA
+     - at most 1 (stretch)
+     - tt, extracted OTA
+   * - Filter -3 dB corner, trimmed at 27 C and held over 0 to 70 C and supply, extracted OTA
+     - 3.798
+     - 3.798 to 4.058
+     - 4.169
+     - kHz
+     - at least 3.6, at most 4.4
+     - tt temp=0 vdd=1.62, extracted OTA
+   * - Filter THD at 0.8 Vpp single-ended, 500 Hz, trimmed
+     - -51.85
+     - -50.5
+     - -49.48
+     - dB
+     - at most -36
+     - slow_cold, extracted OTA
+   * - Filter THD at 0.8 Vpp, 500 Hz (stretch)
+     - -51.85
+     - -50.5
+     - -49.48
+     - dB
+     - at most -42 (stretch)
+     - slow_cold, extracted OTA
+   * - 8-bit pattern at 2 kb/s after 1 ms, 0.3 and 0.8 V carrier peak, typical
+     - 0
+     - 0
+     - 0
+     - bits
+     - at most 0
+     - tt carrier=0.3, extracted OTA
+   * - 8-bit pattern at 2 kb/s after 1 ms, 0.3 and 0.8 V carrier peak, every corner
+     - 0
+     - 0
+     - 0
+     - bits
+     - at most 0
+     - tt carrier=0.3, extracted OTA
+   * - Detection threshold referred to carrier peak, untrimmed, mismatch sigma
+     - 13.28
+     - 13.28
+     - 13.28
+     - mV
+     - at most 30
+     - tt, sigma of 30 samples, extracted OTA
+   * - Reference at 90% of final current, counted from the start of a 100 us supply ramp
+     - 46.14
+     - 55.12
+     - 64.1
+     - us
+     - at most 200
+     - slow_cold, extracted OTA
+   * - Filter small-step overshoot (loop stability)
+     - 5.565
+     - 6.092
+     - 6.571
+     - %
+     - at most 10
+     - fast_hot, extracted OTA
+   * - Trim DAC smallest code step, every corner with mismatch
+     - 0.8066
+     - 0.8232 to 0.9778
+     - 0.9816
+     - LSB
+     - at least 0
+     - slow_cold sample 4, extracted OTA
+   * - Verilog-A model against transistors on the filter corner
+     - 0.757
+     - 0.757
+     - 1.267
+     - %
+     - at most 5
+     - slow_cold, model against extracted OTA
+   * - Time left before the 375 us bit sample by the latest edge of wake, at the trimmed code
+     - 98.16
+     - 129.4 to 191.4
+     - 212.2
+     - us
+     - at least 75 (stretch)
+     - slow_cold carrier=0.8, extracted OTA
+   * - Rise delay of wake through the Verilog-A model, at the trimmed code
+     - 139.8
+     - 140.5
+     - 144.4
+     - us
+     - at most 300 (stretch)
+     - fast_hot, model
+   * - Fall delay of wake through the Verilog-A model, at the trimmed code
+     - 214
+     - 247.7
+     - 283.6
+     - us
+     - at most 300 (stretch)
+     - slow_cold, model
+   * - Rise delay of wake at the trimmed code, transistors
+     - 84.24
+     - 86.24 to 136.8
+     - 141.4
+     - us
+     - at most 300 (stretch)
+     - fast_hot carrier=0.3, extracted OTA
+   * - Fall delay of wake at the trimmed code, transistors
+     - 162.8
+     - 183.6 to 245.6
+     - 276.8
+     - us
+     - at most 300 (stretch)
+     - slow_cold carrier=0.8, extracted OTA
+   * - 8-bit pattern at 2 kb/s through the Verilog-A model, 0.3 and 0.8 V carrier peak
+     - 0
+     - 0
+     - 0
+     - bits
+     - at most 0 (stretch)
+     - tt, model
+   * - Code found through rfin and wake against the AC search's code, at 27 C and 1.8 V
+     - 0
+     - 0
+     - 1
+     - codes
+     - at most 0 (stretch)
+     - slow_cold, extracted OTA
+   * - Lowest filter corner at the pin code, held over 0 to 70 C and 1.62 to 1.98 V
+     - 3.758
+     - 3.798
+     - 3.998
+     - kHz
+     - at least 3.6 (stretch)
+     - fast_hot, extracted OTA
+   * - Highest filter corner at the pin code, held over 0 to 70 C and 1.62 to 1.98 V
+     - 3.979
+     - 4.058
+     - 4.237
+     - kHz
+     - at most 4.4 (stretch)
+     - slow_cold, extracted OTA
+
 .. end generated characteristics
 
 The figures below are not rows of the sign-off. They span the three corners and eight crossings
@@ -210,9 +369,9 @@ points that they are compared with) and from the sign-off run that fills the tab
 
    Filter response from env to filt at the trimmed code, at each corner's own temperature and
    supply, with the extracted OTA (solid) and the Verilog-A model (dashed). Source:
-   ``make model``. The model carries no feedthrough, so above about 20 kHz it keeps falling
-   where the transistor filter levels off near -31 dB. It is meant for the passband and the
-   corner.
+   ``make model``. Above about 15 kHz both level off between -26 and -35 dB, because each OTA
+   couples its two inputs, which the model carries as one capacitance. The model is fitted at
+   4 kHz and is meant for the passband and the corner.
 
 .. figure:: model_sensitivity.png
 

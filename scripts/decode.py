@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import BIT_TIME, DATA_START, PATTERN, measure_decode  # noqa: E402
 from spice import SimulationError  # noqa: E402
-from trim import BITS, ROOT, Run  # noqa: E402
+from trim import BITS, ROOT, start_run  # noqa: E402
 from waveform import MeasurementError, read_table  # noqa: E402
 
 EDGE = 2e-6
@@ -81,11 +81,9 @@ wrdata decode.txt wake rfin vcm iref
 
 
 def main():
-    try:
-        run = Run(extra=["carrier"])
-    except KeyError as error:
-        print(f"run this under signoff, with a carrier level: {error} is not set", file=sys.stderr)
-        return 2
+    run, status = start_run(extra=["carrier"])
+    if run is None:
+        return status
     carrier = run.values["carrier"]
 
     try:

@@ -17,7 +17,7 @@ from model_blocks import (SOURCE, STEP, WRITE, blocks_folder, fresh, measure_blo
                           say)
 from model_measure import corner_hz, q_from_overshoot, step_overshoot  # noqa: E402
 from spice import Session, SimulationError, figures  # noqa: E402
-from trim import ROOT, Run  # noqa: E402
+from trim import ROOT, start_run  # noqa: E402
 from waveform import MeasurementError, column, read_table  # noqa: E402
 
 OSDI = os.path.join(ROOT, "build", "model", "lfwake.osdi")
@@ -201,14 +201,9 @@ def parameter_figures(blocks, cell_text):
 
 
 def main():
-    try:
-        run = Run()
-    except KeyError as error:
-        print(f"run this under signoff: {error} is not set", file=sys.stderr)
-        return 2
-    except (SimulationError, OSError) as error:
-        print(f"bench failed: {error}", file=sys.stderr)
-        return 1
+    run, status = start_run()
+    if run is None:
+        return status
 
     # Collect every figure first and print them only once all runs have passed.
     result = {}

@@ -15,8 +15,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from spice import Session, SimulationError  # noqa: E402
 from trim import (BITS, RECEIVER_PROBE, ROOT, TARGET_KHZ, TOP_CODE, TRIM_TEMP, TRIM_VDD,  # noqa: E402
-                  Run, corner_khz, header_at, netlist_at, reference_na, set_code, string_nodeset,
-                  trim_deck, trim_sources)
+                  corner_khz, header_at, netlist_at, reference_na, set_code, string_nodeset,
+                  start_run, trim_deck, trim_sources)
 from waveform import MeasurementError, column, crossings, read_table  # noqa: E402
 
 SOURCE_OHMS = 50
@@ -514,14 +514,9 @@ def main(argv=None):
                         help="measure the 4 kHz to 200 Hz toggling ratio at a 4 kHz corner")
     options = parser.parse_args(argv)
 
-    try:
-        run = Run()
-    except KeyError as error:
-        print(f"run this under signoff: {error} is not set", file=sys.stderr)
-        return 2
-    except (SimulationError, OSError) as error:
-        print(f"bench failed: {error}", file=sys.stderr)
-        return 1
+    run, status = start_run()
+    if run is None:
+        return status
     return ratio_bench(run) if options.characterise else trim_bench(run)
 
 

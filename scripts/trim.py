@@ -317,16 +317,26 @@ class Run:
         return netlist_at(self.folder, self.netlist, self.temp, self.restore, self.res)
 
 
+def start_run(extra=()):
+    """The run that signoff set up for this bench, or None and the exit status when it can't start."""
+    try:
+        return Run(extra), 0
+    except KeyError as error:
+        print(f"run this under signoff: {error} is not set", file=sys.stderr)
+        return None, 2
+    except (SimulationError, OSError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        return None, 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bench", choices=["trim", "thd"], default="trim")
     options = parser.parse_args(argv)
 
-    try:
-        run = Run()
-    except KeyError as error:
-        print(f"run this under signoff: {error} is not set", file=sys.stderr)
-        return 2
+    run, status = start_run()
+    if run is None:
+        return status
 
     try:
         code, corner = run.trimmed_code()
