@@ -226,7 +226,7 @@ def plot_startup(run_folder, png):
     current_axis.set_ylabel("reference output (nA)")
     current_axis.legend(loc="lower right", fontsize=8)
     figure.tight_layout()
-    figure.savefig(png)
+    figure.savefig(png, metadata={"Software": "scripts/datasheet.py (make datasheet)"})
     plt.close(figure)
     print(f"wrote {png}")
 
@@ -255,7 +255,7 @@ def plot_response(record, png):
     axis.legend(fontsize=8)
     axis.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
-    figure.savefig(png)
+    figure.savefig(png, metadata={"Software": "scripts/datasheet.py (make datasheet)"})
     plt.close(figure)
     print(f"wrote {png}")
 

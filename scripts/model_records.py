@@ -228,7 +228,7 @@ def plot_sensitivity(rows, png):
     delay_axis.legend(fontsize=8, loc="upper center", ncol=3)
     delay_axis.grid(True, linewidth=0.3)
     figure.tight_layout()
-    figure.savefig(png)
+    figure.savefig(png, metadata={"Software": "scripts/model_records.py (make model)"})
     plt.close(figure)
 
 
@@ -267,7 +267,7 @@ def plot_trim_temperature(rows, png):
     axis.legend(handles=handles, fontsize=7, ncol=2, loc="lower left")
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
-    figure.savefig(png)
+    figure.savefig(png, metadata={"Software": "scripts/model_records.py (make model)"})
     plt.close(figure)
 
 
