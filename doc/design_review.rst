@@ -90,7 +90,8 @@ First review
        thd 3, 1.4; trim 12, 0.9; supply 1, 0.3; step 3, 0.2; startup 3, 0.1. The per-bench times
        are wall times of each run folder under 8 parallel runs, so they overstate the CPU a
        little. ``.ci/run`` on a clean clone took 2 min 49 s on 8 cores, with the faults check
-       included. About 10 minutes are expected on 2 cores.
+       included. With the model and pin-trim benches and the second fault, it takes 5 min 16 s on
+       8 cores and 32.5 CPU-minutes of user time, so about 17 minutes are expected on 2 cores.
    * - R7
      - One code step is 1/(16 + code) of the current, so the residual is up to +/-3.1 %, and a
        search that ends at code 31 has no next code.
@@ -282,7 +283,7 @@ extracted OTA, and the records from ``make model``.
      - serious
      - The planted fault ``c1_unit_on_out`` wires one C1 unit to out instead of n1. A slip that the
        trim absorbs is not planted.
-     - The fault fails ``spec:filter_stability`` at every corner (@@FAULT). In a patched copy at
+     - The fault fails ``spec:filter_stability`` at every corner (overshoot 24.4 to 25.9 % against the 10 % row, faults check of ``signoff run signoff/lfwake.toml``). In a patched copy at
        tt the model bench reads C1 2675 fF and C2 3129 fF (3940 and 1858 fF without it), Q 1.245
        on the model and 1.237 on the transistors (0.754 and 0.751), code 6 instead of 11.
 

@@ -40,7 +40,7 @@ Every figure is from `signoff run signoff/lfwake.toml`, with the worst value ove
 
 The decode bench searches the trim code first with the AC search, and then runs the pattern at that code and at the corner's own supply and temperature. It counts each wake-up with no field between 0.5 ms and the first bit as a bit error, and prints the rise and fall delays of `wake` and the time left before the bit sample by the later of them.
 
-The model bench finds the trimmed code, measures the blocks at that code and corner (OTA gm, linear range and excess phase, the capacitances on n1 and out and the coupling between each OTA's inputs at 4 kHz, the detector's follower, sink and hold, the comparator's trips and delay), writes them into the model's instance lines, and compares the model filter with the transistor filter. It also decodes the pattern through the model receiver. The planted fault `c1_unit_on_out` (one C1 unit wired to out) fails the overshoot row at every corner (24.8 to 25.9 %) and moves the model bench's C1 and C2 from 3940 and 1858 fF to 2675 and 3129 fF, and the model's Q from 0.754 to 1.245 (transistors 0.751 to 1.237), at tt in a patched copy ([doc/design_review.rst](doc/design_review.rst), W5).
+The model bench finds the trimmed code, measures the blocks at that code and corner (OTA gm, linear range and excess phase, the capacitances on n1 and out and the coupling between each OTA's inputs at 4 kHz, the detector's follower, sink and hold, the comparator's trips and delay), writes them into the model's instance lines, and compares the model filter with the transistor filter. It also decodes the pattern through the model receiver. The planted fault `c1_unit_on_out` (one C1 unit wired to out) fails the overshoot row at every corner (24.4 to 25.9 %) and moves the model bench's C1 and C2 from 3940 and 1858 fF to 2675 and 3129 fF, and the model's Q from 0.754 to 1.245 (transistors 0.751 to 1.237), at tt in a patched copy ([doc/design_review.rst](doc/design_review.rst), W5).
 
 The pin-trim bench runs the tester's procedure through `rfin` and `wake` ([datasheet](doc/datasheet.rst), Trim procedure). It lands on the AC search's code at tt and one code from it at slow_cold and fast_hot, because the ratio of the toggling amplitudes at 4 kHz and 200 Hz spreads by about 2 % over the corners. Three recorded attempts ([doc/design_notes.rst](doc/design_notes.rst), Trim through the pins) show the equal-code goal out of reach for this procedure, so it stands in the pending list with its best figure. The corners held at the pin code meet the filter-corner row.
 
