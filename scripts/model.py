@@ -200,6 +200,12 @@ def parameter_figures(blocks, cell_text):
     }
 
 
+def print_figures(result):
+    """Print a bench's figures, once every run behind them has passed."""
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main():
     run, status = start_run()
     if run is None:
@@ -241,8 +247,7 @@ def main():
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
 
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

@@ -15,7 +15,8 @@ from model_measure import (admittance_matrix, comparator_trips, corner_hz, droop
                            edge_time, excess_pole, filter_capacitance, fit_comparator, follower_slope, sink_tilt,
                            q_from_overshoot, step_overshoot, switch_delay, tanh_range)
 from spice import Session, SimulationError, figures  # noqa: E402
-from trim import FILTER_PROBE, RECEIVER_PROBE, ROOT, header_at, netlist_at, reference_na  # noqa: E402
+from trim import (FILTER_PROBE, RECEIVER_PROBE, ROOT, header_at, netlist_at, reference_na,  # noqa: E402
+                  string_nodeset)
 from waveform import MeasurementError, column, read_table  # noqa: E402
 
 PROBE_HZ = 4e3
@@ -152,7 +153,8 @@ cinp inp 0 5f
 xcomparator vdd 0 inp inn iref_spare trip hysteresis_comparator
 ctrip trip 0 10p
 
-.nodeset v(xdut.xreference.nr)=0.085 v(xdut.xreference.nx)=0.07 v(xspare.nr)=0.085 v(xspare.nx)=0.07
+{string_nodeset("xdut.xreference")}
+{string_nodeset("xspare")}
 .save v(vcm) v(xdut.env) v(xdut.thr) v(inpsource) v(innsource) v(trip)
 .save {RECEIVER_PROBE} {SPARE_PROBE} {FOLLOWER_PROBE}
 .end
@@ -299,7 +301,7 @@ rn otadriven otan {SOURCE}
 vout otaout otalevel dc 0
 xota vdd 0 otap otan otaout xfilter.nbias linear_ota
 
-.nodeset v(xreference.nr)=0.085 v(xreference.nx)=0.07
+{string_nodeset("xreference")}
 .save v(in) v(filt) v(xfilter.n1) v(otap) v(otan) i(vout) {FILTER_PROBE}
 .end
 """

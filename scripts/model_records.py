@@ -15,7 +15,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import BIT_TIME, PATTERN  # noqa: E402
-from model import OSDI, model_decode, model_filter  # noqa: E402
+from model import OSDI, model_decode, model_filter, print_figures  # noqa: E402
 from model_blocks import Blocks, blocks_folder, measure_blocks, say  # noqa: E402
 from spice import SimulationError, figures  # noqa: E402
 from trim import ROOT, TRIM_TEMP, TRIM_VDD, start_run  # noqa: E402
@@ -451,8 +451,7 @@ def bench():
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
 
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 
