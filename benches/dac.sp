@@ -4,7 +4,7 @@ trim DAC code sweep
 vsup vdd 0 {vdd}
 
 * reference, detector and comparator loads
-xref vdd 0 ndac ndet ncmp ptat_reference
+xref vdd 0 ndac ndet ncmp ngrd ptat_reference
 vsense ndac iin 0
 xdet ndet ndet 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmp ncmp ncmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -4,7 +4,7 @@ step filter testbench at code 16
 vsupply vdd 0 {vdd}
 
 * reference and DAC at code 16
-xreference vdd 0 iref_dac iref_det iref_cmp ptat_reference
+xreference vdd 0 iref_dac iref_det iref_cmp iref_grd ptat_reference
 xdac vdd 0 iref_dac ibias 0 0 0 0 vdd trim_dac
 
 * detector and comparator as the reference's other loads

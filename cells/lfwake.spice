@@ -1,6 +1,6 @@
 * lfwake receiver
 .subckt lfwake vdd vss rfin vcm trim0 trim1 trim2 trim3 trim4 wake
-xreference vdd vss iref_dac iref_det iref_cmp ptat_reference
+xreference vdd vss iref_dac iref_det iref_cmp iref_grd ptat_reference
 xdac vdd vss iref_dac ibias trim0 trim1 trim2 trim3 trim4 trim_dac
 xdetector vdd vss rfin vcm iref_det env thr envelope_detector
 xfilter vdd vss env filt ibias gmc_lowpass

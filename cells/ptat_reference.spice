@@ -1,5 +1,5 @@
 * PTAT current reference
-.subckt ptat_reference vdd vss iref_dac iref_det iref_cmp
+.subckt ptat_reference vdd vss iref_dac iref_det iref_cmp iref_grd
 
 * core pair, K = 8
 * M2 sits in its own p-well with body tied to source, so I = n*UT*ln(K)/R and n cancels in the OTA gm.
@@ -65,6 +65,16 @@ XM6 p6x n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.
 XM6C iref_det n2 p6x vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM7 p7x n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM7C iref_cmp n2 p7x vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* guard output, 5 nA
+* Mirror units in series act as one longer device, so the output keeps the unit's matching.
+* Five units give 5 nA, not four, because the upper units' sources sit below their well.
+XM8A p8a n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM8B p8b n2 p8a vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM8C p8c n2 p8b vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM8D p8d n2 p8c vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM8E p8x n2 p8d vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM8F iref_grd n2 p8x vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * start-up
 * The pull-up is an off pfet, so the branch draws only leakage once the core runs. The MIM

@@ -2,43 +2,19 @@
 """Decode bench at the trimmed code"""
 
 import os
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import BIT_TIME, DATA_START, PATTERN, measure_decode  # noqa: E402
+from run_setup import ROOT, run_batch, say, start_run  # noqa: E402
 from spice import SimulationError  # noqa: E402
-from trim import BITS, ROOT, start_run  # noqa: E402
+from stimulus import keyed_field, pin_ties, supply_ramp  # noqa: E402
+from trim import trimmed_code  # noqa: E402
 from waveform import MeasurementError, read_table  # noqa: E402
 
-EDGE = 2e-6
-RAMP = 100e-6
-CARRIER_HZ = 125e3
-COIL_RATIO = 20
-RECORD = DATA_START + len(PATTERN) * BIT_TIME + 100e-6
+RECORD = DATA_START + (len(PATTERN) + 1) * BIT_TIME + 20e-6
 PROBE = "@m.xdut.xreference.xm5.msky130_fd_pr__pfet_01v8[id]"
-
-
-def key_pwl(pattern=PATTERN, start=DATA_START, bit_time=BIT_TIME, edge=EDGE):
-    """PWL points of the keying envelope, 0 or 1, with edges of the given length."""
-    points = [(0.0, 0)]
-    level = 0
-    for index, bit in enumerate(pattern):
-        wanted = int(bit)
-        if wanted != level:
-            when = start + index * bit_time
-            points += [(when, level), (when + edge, wanted)]
-            level = wanted
-    if level:
-        when = start + len(pattern) * bit_time
-        points += [(when, 1), (when + edge, 0)]
-    return " ".join(f"{time:.6g} {value}" for time, value in points)
-
-
-def pin_ties(code):
-    """Trim pins tied through 1 k to vdd or vss for a code."""
-    return "\n".join(f"rtrim{bit} {'vdd' if code >> bit & 1 else '0'} trim{bit} 1k" for bit in range(BITS))
 
 
 def decode_deck(header_text, netlist, code, carrier):
@@ -50,16 +26,13 @@ def decode_deck(header_text, netlist, code, carrier):
 .include {ROOT}/benches/reader_tank.sp
 
 * supply ramp
-vsource supply 0 pwl(0 0 {RAMP:g} {{vdd}})
-rsource supply vdd 1
+{supply_ramp()}
 
 * static trim pins
 {pin_ties(code)}
 
 * keyed field
-vkey key 0 pwl({key_pwl()})
-bemf emf 0 v = {carrier / COIL_RATIO:g} * v(key) * sin(2*3.14159265*{CARRIER_HZ:g}*time)
-xtank vdd emf rfin vcm reader_tank
+{keyed_field(carrier)}
 
 xdut vdd 0 rfin vcm trim0 trim1 trim2 trim3 trim4 wake lfwake
 cload wake 0 10p
@@ -87,24 +60,20 @@ def main():
     carrier = run.values["carrier"]
 
     try:
-        code, _ = run.trimmed_code()
+        code, _ = trimmed_code(run)
 
         # run the pattern at the corner's own supply and temperature
-        print(f"decoding at code {code}, {carrier:g} V carrier, {run.temp:g} C and {run.vdd:g} V",
-              file=sys.stderr)
+        say(f"decoding at code {code}, {carrier:g} V carrier, {run.temp:g} C and {run.vdd:g} V")
         deck = os.path.join(run.folder, "decode.sp")
         with open(deck, "w") as handle:
             handle.write(decode_deck(open(run.header).read(), run.held_netlist(), code, carrier))
         wave = os.path.join(run.folder, "decode.txt")
         if os.path.exists(wave):
             os.remove(wave)
-        with open(os.path.join(run.folder, "decode.log"), "w") as log:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=run.folder, stdout=log, stderr=subprocess.STDOUT)
-        if result.returncode != 0:
-            raise SimulationError(f"ngspice exited with {result.returncode}; see decode.log")
-        measure_decode(read_table(wave), run.vdd)
+        run_batch(deck, run.folder, "decode.log")
+        measure_decode(read_table(wave), run.vdd, PATTERN)
     except (SimulationError, MeasurementError, OSError) as error:
-        print(f"bench failed: {error}", file=sys.stderr)
+        say(f"bench failed: {error}")
         return 1
     return 0
 

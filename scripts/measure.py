@@ -27,7 +27,7 @@ def reference_ok(table, when):
     return current, low * IREF_DESIGN <= current <= high * IREF_DESIGN
 
 
-def measure_decode(table, vdd):
+def measure_decode(table, vdd, pattern):
     time = column(table, "time")
     wake = column(table, "wake")
     rfin = column(table, "rfin")
@@ -35,7 +35,7 @@ def measure_decode(table, vdd):
 
     iref, good = reference_ok(table, DATA_START)
     print(f"iref_na = {iref * 1e9:.3f}")
-    errors, rise, fall = decode(time, wake, PATTERN, DATA_START, BIT_TIME, SAMPLE_DELAY, vdd)
+    errors, rise, fall = decode(time, wake, pattern, DATA_START, BIT_TIME, SAMPLE_DELAY, vdd)
 
     # count wake-ups with no field as errors
     wakes, high = false_wakes(time, wake, QUIET_START, DATA_START, vdd)
@@ -44,14 +44,15 @@ def measure_decode(table, vdd):
     errors += wakes
     if not good:
         print("reference current outside 0.5x to 2x of 20 nA, so every bit is counted wrong")
-        errors = len(PATTERN)
-    stop = DATA_START + len(PATTERN) * BIT_TIME
+        errors = len(pattern) + 1
+    stop = DATA_START + len(pattern) * BIT_TIME
     print(f"pin_peak_v = {peak_amplitude(time, rfin, vcm, DATA_START, stop):.4f}")
     print(f"bit_errors = {errors}")
 
-    # print delays only when every edge was found, else a whole bit
-    wanted_rise = sum(1 for a, b in zip("0" + PATTERN, PATTERN) if a == "0" and b == "1")
-    wanted_fall = sum(1 for a, b in zip("0" + PATTERN, PATTERN) if a == "1" and b == "0")
+    # print delays only when every edge was found, the last fall included, else a whole bit
+    framed = "0" + pattern + "0"
+    wanted_rise = sum(1 for a, b in zip(framed, framed[1:]) if a == "0" and b == "1")
+    wanted_fall = sum(1 for a, b in zip(framed, framed[1:]) if a == "1" and b == "0")
     rise_worst = max(rise) if len(rise) == wanted_rise and rise else BIT_TIME
     fall_worst = max(fall) if len(fall) == wanted_fall and fall else BIT_TIME
     print(f"rise_us = {rise_worst * 1e6:.2f}")
@@ -92,6 +93,7 @@ def main(argv=None):
     parser.add_argument("--wave", help="wrdata file (default: KIND.txt in $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, help="supply (default: $SIGNOFF_VDD)")
     parser.add_argument("--turn", type=float, default=1.8e-3, help="end of the up ramp, s")
+    parser.add_argument("--pattern", default=PATTERN, help="sent bits (default: %(default)s)")
     options = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -101,7 +103,7 @@ def main(argv=None):
     try:
         table = read_table(wave)
         if options.kind == "decode":
-            measure_decode(table, vdd)
+            measure_decode(table, vdd, options.pattern)
         else:
             measure_threshold(table, vdd, options.turn)
     except MeasurementError as error:

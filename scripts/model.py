@@ -11,13 +11,15 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from decode import CARRIER_HZ, COIL_RATIO, RAMP, RECORD, key_pwl  # noqa: E402
-from measure import IREF_DESIGN, measure_decode  # noqa: E402
+from decode import RECORD  # noqa: E402
+from measure import IREF_DESIGN, PATTERN, measure_decode  # noqa: E402
 from model_blocks import (SOURCE, STEP, WRITE, blocks_folder, fresh, measure_blocks,  # noqa: E402
                           say)
 from model_measure import corner_hz, q_from_overshoot, step_overshoot  # noqa: E402
 from spice import Session, SimulationError, figures  # noqa: E402
-from trim import ROOT, start_run  # noqa: E402
+from run_setup import ROOT, start_run  # noqa: E402
+from stimulus import keyed_field, supply_ramp  # noqa: E402
+from trim import trimmed_code  # noqa: E402
 from waveform import MeasurementError, column, read_table  # noqa: E402
 
 OSDI = os.path.join(ROOT, "build", "model", "lfwake.osdi")
@@ -89,13 +91,10 @@ def decode_deck(blocks, carrier):
 {MODEL_CARDS}
 
 * supply ramp
-vsource supply 0 pwl(0 0 {RAMP:g} {{vdd}})
-rsource supply vdd 1
+{supply_ramp()}
 
 * keyed field
-vkey key 0 pwl({key_pwl()})
-bemf emf 0 v = {carrier / COIL_RATIO:g} * v(key) * sin(2*3.14159265*{CARRIER_HZ:g}*time)
-xtank vdd emf rfin vcm reader_tank
+{keyed_field(carrier)}
 
 * model detector, filter and comparator, loaded by the wake pin
 ndetector rfin vcm env thr detector_model {parameters["detector"]}
@@ -114,7 +113,7 @@ def decode_figures(table, vdd):
     table = dict(table, iref=np.full_like(column(table, "time"), IREF_DESIGN))
     printed = io.StringIO()
     with contextlib.redirect_stdout(printed):
-        measure_decode(table, vdd)
+        measure_decode(table, vdd, PATTERN)
     result = figures(printed.getvalue())
     missing = [name for name in ("bit_errors", "rise_us", "fall_us") if name not in result]
     if missing:
@@ -220,7 +219,7 @@ def main():
         # find the trimmed code as the tester would
         printed = io.StringIO()
         with contextlib.redirect_stdout(printed):
-            code, _ = run.trimmed_code()
+            code, _ = trimmed_code(run)
         result.update(figures(printed.getvalue()))
 
         blocks = measure_blocks(run, code)

@@ -9,14 +9,14 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from decode import pin_ties  # noqa: E402
 from measure import IREF_DESIGN, IREF_WINDOW  # noqa: E402
 from model_measure import (admittance_matrix, comparator_trips, corner_hz, droop_rate,  # noqa: E402
                            edge_time, excess_pole, filter_capacitance, fit_comparator, follower_slope, sink_tilt,
                            q_from_overshoot, step_overshoot, switch_delay, tanh_range)
 from spice import Session, SimulationError, figures  # noqa: E402
-from trim import (FILTER_PROBE, RECEIVER_PROBE, ROOT, header_at, netlist_at, reference_na,  # noqa: E402
-                  string_nodeset)
+from run_setup import (FILTER_PROBE, RECEIVER_PROBE, ROOT, header_at, netlist_at, reference_na,  # noqa: E402
+                       string_nodeset)
+from stimulus import pin_ties  # noqa: E402
 from waveform import MeasurementError, column, read_table  # noqa: E402
 
 PROBE_HZ = 4e3
@@ -141,7 +141,7 @@ cwake wake 0 10p
 ienv xdut.env 0 dc 0
 
 * comparator on a reference of its own, inn through the replica's impedance, inp through the filter's
-xspare vdd 0 spare_dac spare_det iref_spare ptat_reference
+xspare vdd 0 spare_dac spare_det iref_spare spare_grd ptat_reference
 vinn innsource 0 dc {{vdd/2}}
 rinn innsource inn 6.8meg
 cinn inn 0 5f
@@ -263,7 +263,7 @@ vsupply vdd 0 {{vdd}}
 {pin_ties(code)}
 
 * bias as in the receiver
-xreference vdd 0 iref_dac iref_det iref_cmp ptat_reference
+xreference vdd 0 iref_dac iref_det iref_cmp iref_grd ptat_reference
 xdac vdd 0 iref_dac ibias trim0 trim1 trim2 trim3 trim4 trim_dac
 vcm cmsource 0 {{vdd/2}}
 rcm cmsource vcm 1k
@@ -391,7 +391,7 @@ def measure_blocks(run, code, temp=None, vdd=None):
     """Every block figure that the model takes, at the run's process and passive corner.
 
     temp and vdd default to the run's own. The res_xhigh_po coefficient is restored for temp
-    where run.restore says so, which Run.trimmed_code() sets. Each temperature and supply
+    where run.restore says so, which trimmed_code() sets. Each temperature and supply
     gets a folder of its own under the run's.
     """
     temp = run.temp if temp is None else temp

@@ -14,9 +14,10 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from spice import Session, SimulationError  # noqa: E402
-from trim import (BITS, RECEIVER_PROBE, ROOT, TARGET_KHZ, TOP_CODE, TRIM_TEMP, TRIM_VDD,  # noqa: E402
-                  corner_khz, header_at, netlist_at, reference_na, set_code, string_nodeset,
-                  start_run, trim_deck, trim_sources)
+from run_setup import (RECEIVER_PROBE, ROOT, header_at, netlist_at, reference_na, start_run,  # noqa: E402
+                       string_nodeset)
+from trim import (BITS, TARGET_KHZ, TOP_CODE, TRIM_TEMP, TRIM_VDD, corner_khz, set_code,  # noqa: E402
+                  trim_deck, trim_sources, trimmed_code)
 from waveform import MeasurementError, column, crossings, read_table  # noqa: E402
 
 SOURCE_OHMS = 50
@@ -456,7 +457,7 @@ def cpu_seconds():
 def ac_search(run):
     """The AC search's code, with its figures kept off the bench's own."""
     with contextlib.redirect_stdout(io.StringIO()):
-        ac_code, ac_corner = run.trimmed_code()
+        ac_code, ac_corner = trimmed_code(run)
     print(f"AC search: code {ac_code}, corner {ac_corner:.4f} kHz", file=sys.stderr)
     return ac_code
 

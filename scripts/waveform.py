@@ -61,7 +61,7 @@ def value_at(time, signal, when):
 
 
 def decode(time, wake, pattern, start, bit_time, sample_delay, vdd):
-    """Decode the wake pin against the sent pattern.
+    """Decode the wake pin against the sent pattern and the zero bit after it.
 
     Returns (errors, rise delays, fall delays). A bit is wrong when the pin is on the
     wrong side of vdd/2 at its sample time. Every edge beyond those the pattern needs,
@@ -69,25 +69,24 @@ def decode(time, wake, pattern, start, bit_time, sample_delay, vdd):
     """
     if not pattern or any(bit not in "01" for bit in pattern):
         raise MeasurementError(f"bad pattern {pattern!r}")
-    end = start + len(pattern) * bit_time
+    sent = pattern + "0"
+    end = start + len(sent) * bit_time
     if time[-1] < end:
-        raise MeasurementError("the record ends before the last bit")
+        raise MeasurementError("the record ends before the bit after the pattern")
 
     errors = 0
-    for index, bit in enumerate(pattern):
+    for index, bit in enumerate(sent):
         level = value_at(time, wake, start + index * bit_time + sample_delay)
         if (level > vdd / 2) != (bit == "1"):
             errors += 1
 
     edges = [edge for edge in crossings(time, wake, vdd / 2) if edge[0] >= start]
-    sent = "0" + pattern + "0"
-    wanted = sum(1 for a, b in zip(sent, sent[1:]) if a != b)
+    framed = "0" + sent
+    wanted = sum(1 for a, b in zip(framed, framed[1:]) if a != b)
     errors += max(0, len(edges) - wanted)
 
     rise, fall = [], []
-    for index in range(len(pattern)):
-        before = sent[index]
-        bit = sent[index + 1]
+    for index, (before, bit) in enumerate(zip(framed, framed[1:])):
         if before == bit:
             continue
         edge_time = start + index * bit_time

@@ -8,7 +8,7 @@ import measure
 VDD = 1.8
 
 
-def write_record(path, wake, level=0.3, iref=20e-9, step=0.5e-6, stop=5.2e-3):
+def write_record(path, wake, level=0.3, iref=20e-9, step=0.5e-6, stop=5.6e-3):
     time = np.arange(0, stop, step)
     vcm = np.full_like(time, VDD / 2)
     rfin = vcm + level * np.sin(2 * math.pi * 125e3 * time)
@@ -109,7 +109,31 @@ def test_decode_stuck_and_wrong_reference(tmp_path, capsys):
 
     write_record(path, follow("10110010", 90e-6), iref=5e-9)
     code, values = run(capsys, ["decode", "--wave", str(path), "--vdd", str(VDD)])
-    assert values["bit_errors"] == 8
+    assert values["bit_errors"] == 9
+
+
+def test_decode_of_another_pattern_with_wake_stuck_after_it(tmp_path, capsys):
+    path = tmp_path / "decode.txt"
+    write_record(path, follow("11001101", 70e-6, 150e-6))
+    code, values = run(capsys, ["decode", "--wave", str(path), "--vdd", str(VDD), "--pattern", "11001101"])
+    assert code == 0 and values["bit_errors"] == 0
+    assert values["fall_us"] == pytest.approx(150, abs=1)
+
+    clean = follow("11001101", 70e-6, 150e-6)
+
+    def stuck(time):
+        level = clean(time)
+        level[time >= 4.5e-3] = VDD
+        return level
+
+    write_record(path, stuck)
+    code, values = run(capsys, ["decode", "--wave", str(path), "--vdd", str(VDD), "--pattern", "11001101"])
+    assert code == 0 and values["bit_errors"] == 1
+    assert values["fall_us"] == 500
+
+    # the module's own pattern does not fit this record
+    code, values = run(capsys, ["decode", "--wave", str(path), "--vdd", str(VDD)])
+    assert values["bit_errors"] >= 2
 
 
 def test_decode_missing_and_garbled(tmp_path, capsys):

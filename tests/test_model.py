@@ -267,7 +267,7 @@ def test_comparator_fit_refuses_swapped_trips():
 # model decks and figures
 
 def test_decode_figures_without_reference(tmp_path):
-    time = np.arange(0, 5.2e-3, 0.5e-6)
+    time = np.arange(0, 5.6e-3, 0.5e-6)
     sent = "0" + "10110010" + "0"
     wake = np.zeros_like(time)
     for index, bit in enumerate("10110010"):

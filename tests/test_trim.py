@@ -1,5 +1,6 @@
 import pytest
 
+import run_setup
 import trim
 from spice import Session, SimulationError, figures
 
@@ -35,12 +36,12 @@ def test_pin_levels():
 def test_header_at(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* tt\n.include models\n.temp 70\n.param vdd=1.98\n")
-    text = trim.header_at(header, 27, 1.8)
+    text = run_setup.header_at(header, 27, 1.8)
     assert ".temp 27\n" in text and ".param vdd=1.8\n" in text
     assert "70" not in text and "1.98" not in text
     header.write_text("* tt\n.include models\n")
     with pytest.raises(SimulationError):
-        trim.header_at(header, 27, 1.8)
+        run_setup.header_at(header, 27, 1.8)
 
 
 def test_figures():
@@ -68,11 +69,11 @@ def test_session_reports_errors(tmp_path):
 
 
 def test_xhigh_factor_follows_the_kit():
-    assert trim.xhigh_factor(25, "typ") == pytest.approx(1.0)
+    assert run_setup.xhigh_factor(25, "typ") == pytest.approx(1.0)
     # tc1 = -2.47e-3 and tc2 = 2.7e-6 at the nominal sheet resistance
-    assert trim.xhigh_factor(70, "typ") == pytest.approx(1 - 2.47e-3 * 45 + 2.7e-6 * 45 ** 2)
-    assert trim.xhigh_factor(0, "typ") == pytest.approx(1 + 2.47e-3 * 25 + 2.7e-6 * 25 ** 2)
-    assert trim.xhigh_factor(70, "high") < trim.xhigh_factor(70, "typ") < trim.xhigh_factor(70, "low")
+    assert run_setup.xhigh_factor(70, "typ") == pytest.approx(1 - 2.47e-3 * 45 + 2.7e-6 * 45 ** 2)
+    assert run_setup.xhigh_factor(0, "typ") == pytest.approx(1 + 2.47e-3 * 25 + 2.7e-6 * 25 ** 2)
+    assert run_setup.xhigh_factor(70, "high") < run_setup.xhigh_factor(70, "typ") < run_setup.xhigh_factor(70, "low")
 
 
 def test_restore_coefficient_scales_only_xhigh_bodies():
@@ -81,16 +82,16 @@ def test_restore_coefficient_scales_only_xhigh_bodies():
                "XR2 r1 vss vss sky130_fd_pr__res_high_po w=0.35 l=100\n"
                "XM1 a b c d sky130_fd_pr__nfet_01v8 w=2 l=4\n"
                ".ends\n")
-    text, count = trim.restore_coefficient(netlist, 70, "typ")
+    text, count = run_setup.restore_coefficient(netlist, 70, "typ")
     assert count == 1
-    factor = trim.xhigh_factor(70, "typ")
+    factor = run_setup.xhigh_factor(70, "typ")
     expected = (100 - 0.0592) * factor + 0.0592
     line = text.splitlines()[1]
     assert float(line.split("l=")[1]) == pytest.approx(expected, rel=1e-5)
     assert "sky130_fd_pr__res_high_po w=0.35 l=100\n" in text
     assert "w=2 l=4" in text
 
-    cold, _ = trim.restore_coefficient(netlist, 0, "typ")
+    cold, _ = run_setup.restore_coefficient(netlist, 0, "typ")
     assert float(cold.splitlines()[1].split("l=")[1]) > 100 > float(line.split("l=")[1])
 
 
@@ -105,12 +106,12 @@ class FakeSession:
 @pytest.mark.parametrize("text", ["iref_na = 9.5\n", "iref_na = 41\n", "no figure here\n"])
 def test_reference_window_fails_outside(text):
     with pytest.raises(SimulationError):
-        trim.reference_na(FakeSession(text), trim.RECEIVER_PROBE)
+        run_setup.reference_na(FakeSession(text), run_setup.RECEIVER_PROBE)
 
 
 @pytest.mark.parametrize("current", [10.5, 20.0, 39.5])
 def test_reference_window_passes_inside(current):
-    assert trim.reference_na(FakeSession(f"iref_na = {current}\n"), trim.RECEIVER_PROBE) == current
+    assert run_setup.reference_na(FakeSession(f"iref_na = {current}\n"), run_setup.RECEIVER_PROBE) == current
 
 
 def test_set_code_drives_each_pin_source():
@@ -122,11 +123,11 @@ def test_set_code_drives_each_pin_source():
 @pytest.mark.parametrize("name,corner", [("nom", "typ"), ("high", "high"), ("low", "low")])
 def test_resistor_corner_from_the_header(name, corner):
     header = f"* x\n.include /kit/continuous/parameters_res_{name}.spice\n.include /kit/models.spice\n"
-    assert trim.resistor_corner(header) == corner
+    assert run_setup.resistor_corner(header) == corner
 
 
 def test_resistor_corner_must_be_named_once():
     with pytest.raises(SimulationError):
-        trim.resistor_corner("* x\n.include /kit/models.spice\n")
+        run_setup.resistor_corner("* x\n.include /kit/models.spice\n")
     with pytest.raises(SimulationError):
-        trim.resistor_corner("parameters_res_high.spice\nparameters_res_low.spice\n")
+        run_setup.resistor_corner("parameters_res_high.spice\nparameters_res_low.spice\n")

@@ -12,7 +12,7 @@ BIT = 500e-6
 
 def keyed_wake(pattern, start, delay_rise, delay_fall, stop=None, step=1e-6):
     """A wake record that follows the pattern with given delays."""
-    stop = stop or start + (len(pattern) + 1) * BIT
+    stop = stop or start + (len(pattern) + 2) * BIT
     time = np.arange(0, stop, step)
     wake = np.zeros_like(time)
     for index, bit in enumerate(pattern):
@@ -43,11 +43,29 @@ def test_decode_clean_pattern_has_no_errors():
 
 
 def test_decode_counts_stuck_low_and_stuck_high():
-    time = np.arange(0, 5.5e-3, 1e-6)
+    time = np.arange(0, 6e-3, 1e-6)
     low = np.zeros_like(time)
     high = np.full_like(time, VDD)
     assert decode(time, low, "10110010", 1e-3, BIT, 375e-6, VDD)[0] == 4
-    assert decode(time, high, "10110010", 1e-3, BIT, 375e-6, VDD)[0] == 4
+    # the four zeros and the bit after the pattern
+    assert decode(time, high, "10110010", 1e-3, BIT, 375e-6, VDD)[0] == 5
+
+
+def test_decode_counts_the_last_fall_and_a_stuck_high_end():
+    time, wake = keyed_wake("10110011", 1e-3, 80e-6, 140e-6)
+    errors, rise, fall = decode(time, wake, "10110011", 1e-3, BIT, 375e-6, VDD)
+    assert errors == 0
+    assert len(fall) == 3 and max(fall) == pytest.approx(140e-6, abs=2e-6)
+
+    stuck = wake.copy()
+    stuck[time >= 1e-3 + 6 * BIT + 80e-6] = VDD
+    errors, _, fall = decode(time, stuck, "10110011", 1e-3, BIT, 375e-6, VDD)
+    assert errors == 1
+    assert len(fall) == 2
+
+    # a record that stops before the bit after the pattern is refused
+    with pytest.raises(MeasurementError):
+        decode(time[time < 5.3e-3], wake[time < 5.3e-3], "10110011", 1e-3, BIT, 375e-6, VDD)
 
 
 def test_decode_counts_late_rise_and_extra_edge():
