@@ -1,7 +1,17 @@
 gmc_lowpass block bench: corner, Q and THD
 vdd vdd 0 {vdd}
-iref ibias 0 80n
+
+* reference and DAC at code 16, the other outputs into their blocks' mirror diodes
+xref vdd 0 ndac ndet ncmp ngrd ptat_reference
+xdac vdd 0 ndac ibias 0 0 0 0 vdd trim_dac
+xldet ndet ndet 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlcmp ncmp ncmp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlgrd ngrd ngrd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwire_dac ndac 0 3f
 cwire_ibias ibias 0 5f
+
+* start the reference string near its 20 nA level
+.nodeset v(xref.nr)=0.085 v(xref.nx)=0.07
 
 * drive through 10 kohm, 0.8 Vpp at 500 Hz for THD
 vin src 0 dc 0.6 ac 1 sin({vdd/2 + 0.075} 0.4 500)
@@ -27,7 +37,12 @@ op
 let idd_na = -1e9*i(vdd)
 let centre = v(vdd)/2 + 0.075
 set centre = $&centre
-print idd_na
+let iref_na = abs(@m.xref.xm5.msky130_fd_pr__pfet_01v8[id])*1e9
+print idd_na iref_na
+if iref_na < 10 | iref_na > 40
+  echo "reference current outside 0.5x to 2x of 20 nA"
+  quit 1
+end
 
 * measure the response at the carrier-off level
 alter vin dc = 0.6

@@ -400,7 +400,7 @@ points that they are compared with) and from the sign-off run that fills the tab
 
 .. figure:: linear_ota.png
 
-   The drawn wide-linear-range OTA, 61.1 by 99.1 um (``make layout``). The pair and its cascodes
+   The drawn wide-linear-range OTA, 61.1 by 98.8 um (``make layout``). The pair and its cascodes
    are common-centroid with dummies, and the two bulk-driven followers and their diode ties sit in
    their own n-wells.
 

@@ -293,7 +293,8 @@ Layout
 linear_ota is drawn by ``layout/linear_ota.tcl`` (``make layout``) and is 61.1 by 98.8 um. The
 pair and its cascodes are common-centroid (ABBA) with dummies at the row ends, the two
 bulk-driven followers and the two lvt diodes that tie their gates sit in their own n-wells side by
-side and mirrored, the divider sources form a cross-quad, and the mirror load is interleaved.
+side and mirrored, the divider sources form a cross-quad, and the two lower devices of the mirror load sit side by
+side at the centre of their row between the cascodes, with no dummies.
 ``signoff run signoff/linear_ota.toml`` finds zero DRC errors in both decks, matches LVS, and
 meets its own row (gm at 20 nA of bias, 45 to 100 nS) at the three corners. The planted fault
 ``ota_cascode_gate_miswired`` fails lvs.
@@ -378,7 +379,7 @@ The ranges below span the three corners and the eight crossings.
    * - Step overshoot (at most 10 %)
      - 5.4 to 6.7 %
      - met
-   * - DAC smallest step (above 0 LSB)
+   * - DAC smallest step (at least 0 LSB)
      - 0.977 to 0.999 LSB
      - met
    * - OTA p+ to n-well forward bias (at most 200 mV)

@@ -31,7 +31,7 @@ Every figure is from `signoff run signoff/lfwake.toml`, with the worst value ove
 | Threshold sigma at the carrier, 30 samples | at most 30 mV | 13.3 mV | tt | extracted OTA | `signoff sim signoff/lfwake.toml threshold --corner tt --samples 30` |
 | Bias start-up, 90 % within | at most 200 us | 64.1 us | slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml startup --corner slow_cold` |
 | Filter step overshoot | at most 10 % | 6.6 % | fast_hot | extracted OTA | `signoff sim signoff/lfwake.toml step --corner fast_hot` |
-| DAC smallest step, 20 samples | above 0 LSB | 0.81 LSB | slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml dac --corner slow_cold` |
+| DAC smallest step, 20 samples | at least 0 LSB | 0.81 LSB | slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml dac --corner slow_cold` |
 | Model against transistors, filter corner | within 5 % | 1.27 % | slow_cold | model and extracted OTA | `signoff sim signoff/lfwake.toml model --corner slow_cold` |
 | Model receiver decodes at 0.3 and 0.8 V (project goal) | 0 bit errors | 0 | all | model | `signoff sim signoff/lfwake.toml model --corner tt` |
 | Model's worst wake delays against the transistors' (project goal) | within 8 us | rise +2.9 us, fall +6.8 us | fast_hot rise, slow_cold fall | model and extracted OTA | `signoff sim signoff/lfwake.toml model --corner slow_cold` |
@@ -52,7 +52,7 @@ What is not met stands in [signoff/pending](signoff/pending), which CI prints.
 
 ![linear_ota layout](doc/linear_ota.png)
 
-`make layout` draws linear_ota into `build/layout/linear_ota.gds` from the kit's device generators, by the Magic script `layout/linear_ota.tcl` (61.1 by 98.8 um). Every device sits in its own guard ring. From the top, the rows hold the interleaved mirror load, the divider sources as a cross-quad, the two bulk-driven followers in their own n-wells (mirrored), the lvt pfet diodes that tie the followers' gates, each in its own n-well, the cascodes and the input pair (each ABBA with dummies at the ends), the tail units, and the bias units. `signoff run signoff/linear_ota.toml` checks DRC in the kit's KLayout deck and Magic's full rules, LVS in netgen, and the OTA's gm at 20 nA of bias on the extracted netlist at the three corners (78.3 nS at tt). The picture is made by `$PYTHON_EXE scripts/layout_png.py`.
+`make layout` draws linear_ota into `build/layout/linear_ota.gds` from the kit's device generators, by the Magic script `layout/linear_ota.tcl` (61.1 by 98.8 um). Every device sits in its own guard ring. From the top, the rows hold the mirror load (its two lower devices side by side at the centre of the row between their cascodes, with no dummies), the divider sources as a cross-quad, the two bulk-driven followers in their own n-wells (mirrored), the lvt pfet diodes that tie the followers' gates, each in its own n-well, the cascodes and the input pair (each ABBA with dummies at the ends), the tail units, and the bias units. `signoff run signoff/linear_ota.toml` checks DRC in the kit's KLayout deck and Magic's full rules, LVS in netgen, and the OTA's gm at 20 nA of bias on the extracted netlist at the three corners (78.3 nS at tt). The picture is made by `$PYTHON_EXE scripts/layout_png.py`.
 
 ## Set-up and use
 
