@@ -39,10 +39,16 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# run each configuration whole, with a line as each of its bench runs starts
 signoff: layout model-build
 	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
+	  rm -rf build/signoff/$$name; \
+	  $(SIGNOFF) run $$config & pid=$$!; \
+	  $(PYTHON) scripts/progress.py build/signoff/$$name/spec $$pid & watcher=$$!; \
+	  wait $$pid; status=$$?; wait $$watcher; \
+	  [ $$status -eq 0 ] || exit 1; \
 	done
 
 # draw linear_ota into build/layout/, keeping Magic's chatter in its log

@@ -17,8 +17,8 @@ RECORD = DATA_START + (len(PATTERN) + 1) * BIT_TIME + 20e-6
 PROBE = "@m.xdut.xreference.xm5.msky130_fd_pr__pfet_01v8[id]"
 
 
-def decode_deck(header_text, netlist, code, carrier):
-    return f"""* decode at code {code}, {carrier:g} V carrier
+def decode_deck(header_text, netlist, code, carrier, tune=1.0):
+    return f"""* decode at code {code}, {carrier:g} V carrier, tuning capacitor x{tune:g}
 {header_text}
 .include {netlist}
 .include {ROOT}/cells/gmc_lowpass.spice
@@ -32,7 +32,7 @@ def decode_deck(header_text, netlist, code, carrier):
 {pin_ties(code)}
 
 * keyed field
-{keyed_field(carrier)}
+{keyed_field(carrier, tune=tune)}
 
 xdut vdd 0 rfin vcm trim0 trim1 trim2 trim3 trim4 wake lfwake
 cload wake 0 10p
@@ -58,15 +58,17 @@ def main():
     if run is None:
         return status
     carrier = run.values["carrier"]
+    # tolerance runs detune the tank by scaling its capacitor
+    tune = float(os.environ.get("SIGNOFF_TUNE", "1"))
 
     try:
         code, _ = trimmed_code(run)
 
         # run the pattern at the corner's own supply and temperature
-        say(f"decoding at code {code}, {carrier:g} V carrier, {run.temp:g} C and {run.vdd:g} V")
+        say(f"decoding at code {code}, {carrier:g} V carrier, tank x{tune:g}, {run.temp:g} C and {run.vdd:g} V")
         deck = os.path.join(run.folder, "decode.sp")
         with open(deck, "w") as handle:
-            handle.write(decode_deck(open(run.header).read(), run.held_netlist(), code, carrier))
+            handle.write(decode_deck(open(run.header).read(), run.held_netlist(), code, carrier, tune))
         wave = os.path.join(run.folder, "decode.txt")
         if os.path.exists(wave):
             os.remove(wave)

@@ -41,8 +41,11 @@ def supply_ramp(ramp=RAMP):
 rsource supply vdd 1"""
 
 
-def keyed_field(carrier, pattern=PATTERN, start=DATA_START):
-    """The reader's keyed field at a carrier peak on rfin, through the reader tank."""
+def keyed_field(carrier, pattern=PATTERN, start=DATA_START, tune=1.0):
+    """The reader's keyed field, of a carrier peak on rfin with the tank tuned, through the reader tank.
+
+    tune scales the tuning capacitor.
+    """
     return f"""vkey key 0 pwl({key_pwl(pattern, start)})
 bemf emf 0 v = {carrier / COIL_RATIO:g} * v(key) * sin(2*3.14159265*{CARRIER_HZ:g}*time)
-xtank vdd emf rfin vcm reader_tank"""
+xtank vdd emf rfin vcm reader_tank tune={tune:g}"""
