@@ -481,6 +481,17 @@ Delays of wake
    the trimmed code, the later of the two delays leaves at least 98 us before that sample
    at every corner (decode bench).
 
+Tuning of the tank
+   The figures here use a tank tuned to the carrier. A tuning capacitor off by -2 and +2 %
+   leaves 97 and 90 % of the carrier at ``rfin``, and one off by -5 and +5 % leaves 80 and 72 %,
+   at every corner (decode bench with the capacitor scaled, ``signoff sim signoff/lfwake.toml
+   decode --corner tt --at carrier=0.3 --at tune=1.05``). The loss is larger on the high side,
+   because the receiver's input capacitance already lowers the tank's resonance a little. Keep
+   the tank within +/-2 % of the carrier and size the reader's weakest field for 0.33 V at
+   ``rfin`` with a tuned tank, so that 0.3 V reaches the pin. With a tank 5 % high, a field that
+   gives 0.3 V when tuned gives 0.216 V, which the part still decoded with no bit error at the
+   three corners but which lies below the specified 0.3 V.
+
 Load on wake
    The last inverter drives 10 pF with 10 to 90 % edges of 0.36 to 0.66 us over the corners
    and crossings (comparator bench, ``make crossings``). Only the inner stages are starved, so a

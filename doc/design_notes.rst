@@ -132,6 +132,17 @@ False wake at power-up
    shows no false wake-up and no bit error. The decode bench counts each wake-up with no field
    from 0.5 ms to the first bit as one bit error.
 
+Tank tuning tolerance
+   The tuning capacitor was scaled by 0.95, 0.98, 1.02 and 1.05 with the reader's field held at
+   the level that gives 0.3 V carrier peak at ``rfin`` with the tank as drawn (decode bench,
+   ``signoff sim signoff/lfwake.toml decode --corner CORNER --at carrier=0.3 --at tune=T`` at tt,
+   slow_cold and fast_hot). The pin then read 0.239, 0.290, 0.268 and 0.216 V at every corner, so
+   the tank loses 20, 3, 10 and 28 % of the field. The loss is not symmetric because the
+   detector's gate capacitance adds to the 810 pF, so the tank sits slightly below 125 kHz and a
+   smaller capacitor tunes it back. Every run decoded with no bit error, with at least 174 us
+   left before the sample (slow_cold, tuned tank). No change was needed. The datasheet states the
+   tolerance and its cost.
+
 Hysteresis comparator
 ---------------------
 
