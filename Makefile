@@ -8,7 +8,7 @@ CORNER ?= tt
 TEMP ?= 27
 VDD ?= 1.8
 
-.PHONY: sim corners crossings mismatch trim pin-ratio test pytest signoff layout extract model datasheet
+.PHONY: sim corners crossings mismatch trim test pytest signoff layout extract model datasheet
 
 # run the whole receiver at one corner
 sim: layout model-build
@@ -29,10 +29,6 @@ mismatch: layout
 # search the trim code at 27 C and 1.8 V, then hold it at TEMP and VDD
 trim: layout model-build
 	$(SIGNOFF) sim $(CONFIG) trim --corner $(CORNER) --at temp=$(TEMP) --at vdd=$(VDD)
-
-# characterise the pin trim's 4 kHz to 200 Hz toggling ratio at the typical corner
-pin-ratio: layout model-build
-	$(SIGNOFF) sim $(CONFIG) pin_ratio --corner tt --out build/pin_ratio
 
 test: pytest signoff
 

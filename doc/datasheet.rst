@@ -407,52 +407,133 @@ points that they are compared with) and from the sign-off run that fills the tab
 Trim procedure
 --------------
 
-The filter corner is set once on the tester, at 27 C and 1.8 V, through ``rfin`` and ``wake``
-alone. The procedure compares the smallest sine amplitude that toggles ``wake`` at 200 Hz, where
-the filter passes the signal, with that at 4 kHz, where a filter with its corner at 4 kHz passes
-it attenuated. A code whose corner lies above 4 kHz toggles ``wake`` with a smaller 4 kHz
-amplitude than one below.
+The filter corner is set once on the tester, at 27 C and 1.8 V, through ``rfin``, ``vcm`` and
+``wake``. A sine on ``rfin`` reaches the comparator through the detector and the filter, while a
+sine on ``vcm`` moves only the threshold that the detector's replica takes from it, with no
+filter in the path. The smallest amplitude that toggles ``wake`` is found for each pin at 200 Hz,
+where the filter passes the signal, and on ``vcm`` at 4 kHz. The comparator needs the same extra
+swing at 4 kHz from either pin, so the ``rfin`` amplitude that just toggles ``wake`` at 4 kHz
+when the corner lies at 4 kHz is
+
+.. math::
+
+   a_{test} = \sqrt{2} \cdot b_{4k} \cdot a_{200} / b_{200}
+
+A code whose corner lies above 4 kHz toggles ``wake`` with this tone, and one below does not. No
+characterised constant enters the procedure.
 
 Set up the part as follows:
 
 * vdd at 1.8 V, 27 C;
-* ``vcm`` at 0.90 V and ``rfin`` driven from 50 ohm sources, with no tank and no carrier;
+* ``rfin`` and ``vcm`` each driven from its own 50 ohm source, with no tank and no carrier, and
+  ``vcm`` at 0.90 V;
 * ``wake`` loaded with 10 pF and read against vdd/2;
-* the trim pins driven to 0 or 1.8 V.
+* the trim pins driven to 0 or 1.8 V through 1 kohm.
 
-A sine run toggles ``wake`` when ``wake`` shows at least two rising and two falling edges in
-2.5 periods, after 1 period of settling at 200 Hz and 4 periods at 4 kHz. Then follow these
-steps:
+Wait at least 1.5 ms after each code change before the next ramp or tone. Between runs, hold
+``rfin`` at the window centre and ``vcm`` at 0.90 V. Start each tone on a rising zero crossing
+about that level. A tone run toggles ``wake`` when ``wake`` shows at least two rising and two
+falling edges in 2.5 periods, after 0.5 period of settling at 200 Hz and 2 periods at 4 kHz.
+Every bisection first checks that ``wake`` stays still at its lower limit and toggles at its
+upper one, then halves the interval, and takes the middle of the last interval. Then follow
+these steps:
 
 #. Set code 16 (``trim4`` high, the other pins low).
-#. Find the hysteresis window. Hold ``rfin`` at ``vcm`` + 20 mV for 1 ms, ramp it to
-   ``vcm`` + 180 mV and back at 10 mV/ms, and note the levels where ``wake`` rises and falls.
-   Move to 3 mV short of each level in 2 ms, wait 1 ms, and cross it by 3 mV at 0.5 mV/ms. The
-   window centre is the mean of the two levels and the half-width is half their difference.
-   Repeat the fine crossings at 0.25 mV/ms, and reject the part if the centre or half-width
-   moves by more than 2 % of the half-width.
-#. Find a200. Apply a 200 Hz sine centred on the window centre. Check that it does not toggle
-   ``wake`` at 0.5 times the half-width and does at 1.5 times, then halve the interval 10 times.
-   a200 is the smallest amplitude seen to toggle.
-#. Test the bits from ``trim4`` down to ``trim0``. Set the bit, apply a 4 kHz sine of
-   k·a200 around the window centre, with k = 1.687, and clear the bit again if ``wake``
-   toggles.
-#. Unless the code is 31, test code + 1. Set it, measure a200 again by bisection between
-   0.95 and 1.05 times the first a200 in 7 halvings, and apply a 4 kHz sine of
-   k·a200/(1 + 1/(2(16 + code))). If ``wake`` toggles, keep the code, otherwise take code + 1.
+#. Find the hysteresis window. Hold ``rfin`` at ``vcm`` − 50 mV for 1 ms, ramp it to
+   ``vcm`` + 250 mV at 10 mV/ms, hold it there for 1 ms, ramp it back and hold it for 1 ms.
+   ``wake`` must rise once on the way up and fall once on the way down. The window centre is the
+   mean of the two ``rfin`` levels and the half-width is half their difference.
+#. Find b200, the smallest 200 Hz sine on ``vcm`` that toggles ``wake``, between 0.8 and 1.1
+   times the half-width in 10 halvings.
+#. Find b4k, the same at 4 kHz, between 1.05 and 1.45 times b200 in 10 halvings.
+#. Find a200, the smallest 200 Hz sine on ``rfin`` about the window centre that toggles
+   ``wake``, between 0.98 and 1.04 times b200 in 7 halvings. Compute a_test.
+#. Test the bits from ``trim4`` down to ``trim0``. Set the bit, apply a 4 kHz sine of a_test on
+   ``rfin``, and clear the bit again if ``wake`` toggles.
+#. Unless the code is 31, set code + 1 and apply a 4 kHz sine of a_test/(1 + 1/(2(16 + code)))
+   on ``rfin``. If ``wake`` toggles, the corner of code + 1 lies more than half a step above
+   4 kHz, so keep the code. Otherwise take code + 1.
+#. Verify the code. With w = 1/(2(16 + code)) + 0.01, apply 4 kHz sines of a_test/(1 − w) and
+   a_test/(1 + w) on ``rfin``. The first must toggle ``wake`` and the second must not, which
+   holds the corner within about 4 kHz ± w (±4.1 % at code 0, ±2.1 % at code 31).
 #. Tie the trim pins to the code found.
 
-The procedure takes 27 sine runs and the ramps, about 0.5 s. At tt the window centre reads
-64.2 mV above ``vcm``, the half-width 31.2 mV and a200 31.3 mV (``signoff sim
-signoff/lfwake.toml pin_trim --corner tt``).
+Reject the part if any of these fails:
 
-The constant k is the ratio of the two toggling amplitudes at a corner of exactly 4.000 kHz,
-characterised at tt by ``make pin-ratio``. It is not the 1.414 of an ideal filter, because the
-comparator needs more overdrive to flip on a brief 4 kHz peak than on a 200 Hz one. The ratio
-spreads from 1.653 (fast_hot) to 1.719 (slow_cold), so the procedure lands on the code of the AC
-search at tt and one code from it at slow_cold (one above) and fast_hot (one below). The corners
-held at those codes lie within 3.76 to 4.24 kHz over 0 to 70 C and 1.62 to 1.98 V, inside the
-4 kHz +/- 10 % limit. Characterise k again after any change to the detector or comparator.
+* the window ramp does not show exactly one rise and one fall of ``wake`` (the threshold then
+  lies outside ``vcm`` − 50 mV to ``vcm`` + 250 mV, far beyond its specified spread);
+* a bisection does not bracket, that is ``wake`` toggles at its lower limit or stays still at its
+  upper one;
+* the verify step does not pass.
+
+A bisection that does not bracket is not retried with wider limits, because at these limits it
+means a comparator or detector far from its design.
+
+The procedure takes one ramp and 41 tone runs, about 0.41 s of tester time with the waits after
+the code changes. The figures below are from ``signoff sim signoff/lfwake.toml pin_trim --corner
+CORNER``. Each run starts from the operating point at its code, with the tone starting at
+t = 0 on a rising zero crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - AC search's code
+     - 11
+     - 19
+     - 5
+   * - Pin code
+     - 11
+     - 19
+     - 5
+   * - Window centre above vcm (mV)
+     - 64.2
+     - 64.1
+     - 64.2
+   * - Half-width read on the ramp (mV)
+     - 32.6
+     - 32.9
+     - 32.4
+   * - b200 (mV)
+     - 31.13
+     - 31.17
+     - 31.18
+   * - b4k (mV)
+     - 37.08
+     - 37.95
+     - 36.22
+   * - a200 (mV)
+     - 31.31
+     - 31.29
+     - 31.29
+   * - a_test (mV)
+     - 52.75
+     - 53.87
+     - 51.42
+   * - Corner at the pin code, 27 C, 1.8 V (kHz)
+     - 3.934
+     - 3.982
+     - 4.062
+   * - Corner held over 0 to 70 C and 1.62 to 1.98 V (kHz)
+     - 3.798 to 4.058
+     - 3.889 to 4.125
+     - 3.936 to 4.169
+   * - Verify step
+     - passes
+     - passes
+     - passes
+   * - filt settling after a step from 31 to 0 (us)
+     - 807
+     - 824
+     - 649
+
+After a code step from 31 to 0, ``filt`` settles within 10 uV of its final level in at most
+824 us and the filter bias within 30 uV in at most 132 us (the settling run of the same bench),
+so the 1.5 ms wait leaves a margin.
 
 Application notes
 -----------------

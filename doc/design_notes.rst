@@ -432,50 +432,146 @@ Comparator triangle of the model bench
 Trim through the pins
 ---------------------
 
-The tester's procedure reads the hysteresis window on a DC ramp at code 16, bisects the smallest
-200 Hz sine amplitude a200 that toggles ``wake``, and then judges each code bit with a 4 kHz sine
-of a fixed multiple of a200, with a sixth test on code + 1. The figures below are from
-``signoff sim signoff/lfwake.toml pin_trim --corner CORNER`` and, for the ratio,
-``signoff sim signoff/lfwake.toml pin_ratio --corner CORNER`` (``make pin-ratio`` at tt).
+The tester's procedure reads the hysteresis window on a DC ramp of ``rfin`` at code 16, and then
+judges each code bit with a 4 kHz sine on ``rfin``, with a sixth test on code + 1 that picks the
+nearer code (datasheet, Trim procedure). The figures below are from ``signoff sim
+signoff/lfwake.toml pin_trim --corner CORNER``.
 
 Attempt 1, the ideal ratio
-   With sqrt(2), the ratio 1/|H(4 kHz)| of an ideal filter at a 4 kHz corner, the pin code came
-   out 5 to 8 codes above the AC search (tt 19 against 13, slow_cold 26 against 18, fast_hot 12
-   against 7), and the held corners reached 5.16 kHz. The toggling amplitudes at an AC corner of
-   exactly 4.000 kHz have the ratio 1.72, not 1.41. The comparator needs more swing on filt to
-   flip on a brief 4 kHz peak than on a 200 Hz one (1.27 mV more at 4 kHz with the 3:2 load), the
-   window sits 86 mV above the filter's carrier-off level, where the corner is 2.4 % lower, and
-   the detector loses 0.8 % more at 4 kHz.
+   The 4 kHz tone was sqrt(2) times a200, the smallest 200 Hz ``rfin`` sine that toggles
+   ``wake``. The pin code came out 5 to 8 codes above the AC search (tt 19 against 13, slow_cold
+   26 against 18, fast_hot 12 against 7), and the held corners reached 5.16 kHz. The comparator
+   needs more swing on filt to flip on a brief 4 kHz peak than on a 200 Hz one, so the toggling
+   amplitudes at a 4.000 kHz corner had the ratio 1.72, not 1.41.
 
 Attempt 2, a characterised ratio on the 3:2 comparator
-   The ratio is characterised once at tt by ``make pin-ratio``, which finds the two codes whose
-   AC corners bracket 4 kHz, bisects the toggling amplitudes at 200 Hz and 4 kHz at each, and
-   interpolates to 4.000 kHz. With 1.721 from tt (1.732 at slow_cold and 1.687 at fast_hot), the
-   pin code equalled the AC code at the three corners (13, 18 and 7), and the held corners read
-   3.79 to 4.22 kHz. The closest decision, at tt, lay 0.79 % from its tie.
+   A ratio of 1.721, characterised at tt on the two codes whose AC corners bracket 4 kHz, gave
+   the AC code at the three corners (13, 18 and 7), and held corners of 3.79 to 4.22 kHz.
 
 Attempt 3, a characterised ratio on the 11:4 comparator
-   The wider hysteresis (Release level, above) made the comparator slower, and the characterised
-   ratio became 1.687 at tt, 1.719 at slow_cold and 1.653 at fast_hot. With 1.687 the pin code is
-   20 against 19 at slow_cold and 4 against 5 at fast_hot. Each corner allows a band of ratios
-   that gives its AC code, set by the toggling ratios of the two bracketing codes and the sixth
-   test: 1.683 to 1.719 at tt, 1.702 to 1.727 at slow_cold and 1.621 to 1.661 at fast_hot. The
-   slow_cold and fast_hot bands do not overlap, so no single constant picks the AC code at all
-   three corners.
+   The wider hysteresis made the comparator slower. The characterised ratio became 1.687 at tt,
+   1.719 at slow_cold and 1.653 at fast_hot, and with 1.687 the pin code was 20 against 19 at
+   slow_cold and 4 against 5 at fast_hot. A 6 kHz tone, a lower ``vcm`` during the tones and a
+   comparator tail of 40 and 60 nA were tried and not kept. The goal that the pin code equals the
+   AC code was then listed in ``signoff/pending`` as out of reach, with its best figure of one
+   code.
 
-   Three changes were tried on the way, none kept. A 6 kHz test tone, where the corner moves |H|
-   more, did not toggle ``wake`` at 3.5 times a200, the top of its bisection, at any corner, and
-   was not followed further. Lowering ``vcm`` by the window's offset, so that the filter sits at
-   its carrier-off level during the tones, widened the spread of the ratio to 1.644 to 1.730.
-   Doubling and tripling the comparator's tail current (40 and 60 nA, in a copy of the project)
-   narrowed it only to -1.2 to +1.5 % and -0.9 to +1.4 %, and the bands still did not overlap
-   (fast_hot at most 1.516 against tt at least 1.517 with 60 nA).
+Out-of-reach record withdrawn
+   That record was wrong, because it held only for a procedure that compares two ``rfin``
+   tones. Their ratio carries the comparator's extra overdrive at 4 kHz, which moves by about
+   ±2 % with process. ``vcm`` drives only the replica gates, so with ``rfin`` held from its own
+   source a tone on ``vcm`` reaches the comparator's threshold input with no filter in its path.
+   The ratio b4k/b200 of the smallest toggling ``vcm`` tones at 4 kHz and 200 Hz carries the same
+   overdrive alone, and (a4k/b4k)/(a200/b200) leaves 1/|H(4 kHz)|, which is sqrt(2) at a 4 kHz
+   corner. The bit tests now use an ``rfin`` tone of sqrt(2)·b4k·a200/b200, and the
+   characterised ratio, its bench and ``make pin-ratio`` are gone. The pin code equals the AC
+   search's code at the three corners, so the pending row was removed.
 
-   The spread of about +/- 2 % in the ratio is larger than the distance of the slow_cold and
-   fast_hot codes from their ties, so the goal that the pin code equals the AC code is listed as
-   out of reach for this procedure in ``signoff/pending``, with its best figure of one code. The
-   corners held at the pin code still meet the filter-corner row: 3.758 to 4.237 kHz over the
-   three corners at 0 and 70 C and 1.62 and 1.98 V.
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 20 20 20
+
+      * - Figure
+        - tt
+        - slow_cold
+        - fast_hot
+      * - AC search's code
+        - 11
+        - 19
+        - 5
+      * - Pin code
+        - 11
+        - 19
+        - 5
+      * - Window centre above vcm (mV)
+        - 64.2
+        - 64.1
+        - 64.2
+      * - Half-width read on the ramp (mV)
+        - 32.6
+        - 32.9
+        - 32.4
+      * - b200 (mV)
+        - 31.13
+        - 31.17
+        - 31.18
+      * - b4k (mV)
+        - 37.08
+        - 37.95
+        - 36.22
+      * - a200 (mV)
+        - 31.31
+        - 31.29
+        - 31.29
+      * - a_test (mV)
+        - 52.75
+        - 53.87
+        - 51.42
+      * - Corner at the pin code, 27 C, 1.8 V (kHz)
+        - 3.934
+        - 3.982
+        - 4.062
+      * - Corner held over 0 to 70 C and 1.62 to 1.98 V (kHz)
+        - 3.798 to 4.058
+        - 3.889 to 4.125
+        - 3.936 to 4.169
+      * - Verify step
+        - passes
+        - passes
+        - passes
+      * - filt settling after a step from 31 to 0 (us)
+        - 807
+        - 824
+        - 649
+      * - CPU time of the bench (s)
+        - 117
+        - 114
+        - 130
+
+Window ramp from below vcm
+   The window ramp ran from ``vcm`` + 20 mV to ``vcm`` + 180 mV. One tt mismatch sample rose at
+   ``vcm`` + 85.2 mV and never fell, because its falling trip lay below the ramp's bottom (the
+   nominal falling trip is ``vcm`` + 32.9 mV, with 13.3 mV of threshold sigma), and the bench
+   stopped. The ramp now runs from ``vcm`` − 50 mV to ``vcm`` + 250 mV and back at 10 mV/ms, with
+   1 ms dwells at the bottom, the top and the end. The fine ramps at 0.5 and 0.25 mV/ms went.
+   The centre's error adds the same amount to the four toggling amplitudes, since every tone is
+   centred on it, so it cancels in the ratio, and the ramp reads the half-width about 1.3 mV wide
+   from the filter's lag, which only sets the first bisection's limits.
+
+Code of the reference tones
+   b200, b4k and a200 are taken once, at code 16, right after the window. The ``vcm`` tones see
+   no filter, so the code reaches b200 and b4k only through the filter's offset, which moves the
+   comparator's input off the window centre read at code 16 and adds to every toggling amplitude
+   at that code alike. a200 sees the filter at 200 Hz, where its gain is within 0.1 % of one at
+   every code, and it carries the same offset. A script outside the project, running the bench's
+   own tester steps at tt without the ngspice settings that signoff supplies (which put its AC
+   corners 0.2 % off the bench's), measured all four amplitudes at codes 4, 11, 12 and 16. The
+   reference tone sqrt(2)·b4k·a200/b200 moved by at most 0.19 % between code 16 and the others,
+   about 0.17 % of the corner. The sixth test, which decides the code, lies 1.5 to 3 % from the
+   bit tests' tie, and by the slopes that the same script measured it lay at least 0.38 % from its
+   own tie at the three corners (fast_hot). The a200 that the
+   old procedure measured again at code + 1 is therefore no longer measured.
+
+Sine runs
+   The same script found the four amplitudes at tt, codes 11 and 12, unchanged to the last digit
+   with 0.5 settling periods at 200 Hz and 2 at 4 kHz in place of 1 and 4, so the bench now uses
+   the shorter runs. With 100 points a period in place of 200, a4k moved by 0.23 % at code 11,
+   so 200 were kept.
+
+Settling after a code step
+   The bench steps the code from 0 to 31 and back through the trim pins' 1 kohm sources and
+   records ``filt`` and the filter bias. With 1 ms after each step, ``filt`` at slow_cold had not
+   settled within 10 uV after the step down, where code 0 gives the slowest filter, and the bench
+   failed. Each step now holds for 2 ms. The datasheet's wait after a code change is taken from
+   this run.
+
+CPU time
+   The bench took 93.6 s at tt, 100.8 s at slow_cold and 89.9 s at fast_hot before, and
+   116.9 s at tt, 113.5 s at slow_cold and 129.8 s at fast_hot now. The three bisections cost more than the one a200 bisection and its recheck, less
+   the fine ramps that went, and the settling run adds about 4 s.
+
+Mismatch
+   @@MISMATCH@@
 
 Model fall delay at 0.8 V
    With the 11:4 comparator the model's worst fall delay read 285.2 us against the transistors'

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-"""Tester's trim through rfin and wake"""
+"""Tester's trim through rfin, vcm and wake"""
 
-import argparse
 import contextlib
 import io
 import math
@@ -14,48 +13,52 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from spice import Session, SimulationError  # noqa: E402
-from run_setup import (RECEIVER_PROBE, ROOT, header_at, netlist_at, reference_na, start_run,  # noqa: E402
+from run_setup import (RECEIVER_PROBE, ROOT, header_at, netlist_at, reference_na, say, start_run,  # noqa: E402
                        string_nodeset)
 from trim import (BITS, TARGET_KHZ, TOP_CODE, TRIM_TEMP, TRIM_VDD, corner_khz, set_code,  # noqa: E402
-                  trim_deck, trim_sources, trimmed_code)
+                  trim_deck, trimmed_code)
 from waveform import MeasurementError, column, crossings, read_table  # noqa: E402
 
 SOURCE_OHMS = 50
 START_CODE = 16
 LOW_FREQUENCY = 200.0
 TEST_FREQUENCY = TARGET_KHZ * 1e3
-# toggling amplitude at 4 kHz over that at 200 Hz at a 4 kHz corner, from make pin-ratio at tt
-RATIO = 1.687
 HELD_TEMPS = (0.0, 70.0)
 HELD_SUPPLIES = (1.62, 1.98)
+PINS = ("rfin", "vcm")
 
-# DC ramp, in volts above vcm and volts per second
-RAMP_BOTTOM = 0.020
-RAMP_TOP = 0.180
-COARSE_RATE = 10.0
-COARSE_STEP = 20e-6
-FINE_RATE = 0.5
-FINE_WINDOW = 0.003
-FINE_STEP_VOLTS = 10e-6
-APPROACH = 2e-3
+# window ramp, in volts above vcm and volts per second
+RAMP_BOTTOM = -0.050
+RAMP_TOP = 0.250
+RAMP_RATE = 10.0
+RAMP_STEP = 20e-6
 DWELL = 1e-3
-RAMP_TOLERANCE = 0.02
 
-# amplitude bisection, as fractions of the half-width and of a200
-BISECTION_LIMITS = (0.5, 1.5)
-BISECTION_STEPS = 10
-RECHECK_LIMITS = (0.95, 1.05)
-RECHECK_STEPS = 7
+# bisection limits, as multiples of the ramp's half-width and of b200
+LOW_LIMITS = (0.8, 1.1)
+LOW_STEPS = 10
+TEST_LIMITS = (1.05, 1.45)
+TEST_STEPS = 10
+RFIN_LIMITS = (0.98, 1.04)
+RFIN_STEPS = 7
 
-# 4 kHz bisection of the ratio characterisation, as multiples of a200
-RATIO_LIMITS = (1.0, 2.5)
-RATIO_STEPS = 12
-
-# sine runs, in periods of the test tone
-SETTLE_PERIODS = {LOW_FREQUENCY: 1.0, TEST_FREQUENCY: 4.0}
+# sine runs, in periods of the tone
+SETTLE_PERIODS = {LOW_FREQUENCY: 0.5, TEST_FREQUENCY: 2.0}
 JUDGE_PERIODS = 2.5
 POINTS_PER_PERIOD = 200
 MIN_EDGES = 2
+
+# final check, as a fraction of 4 kHz beyond half a code step
+VERIFY_MARGIN = 0.01
+
+# code step of the settling run, in seconds, and the levels counted as settled, in volts
+STEP_CODES = (0, TOP_CODE)
+STEP_EDGE = 1e-6
+STEP_LEAD = 0.1e-3
+STEP_HOLD = 2.0e-3
+STEP_POINT = 2e-6
+SETTLED_FILT = 10e-6
+SETTLED_BIAS = 30e-6
 
 WAVE = "pin_wave.txt"
 
@@ -83,6 +86,17 @@ def ramp_trips(time, rfin, wake, vdd, rise_window, fall_window):
     return high, low
 
 
+def window_ramp(middle, bottom=RAMP_BOTTOM, top=RAMP_TOP, rate=RAMP_RATE, dwell=DWELL):
+    """PWL points of the window ramp, with the windows where wake must rise and fall."""
+    if not bottom < 0 < top or rate <= 0 or dwell <= 0:
+        raise MeasurementError(f"bad window ramp {bottom:g} to {top:g} V at {rate:g} V/s")
+    sweep = (top - bottom) / rate
+    low, high = middle + bottom, middle + top
+    times = np.cumsum([0, dwell, sweep, dwell, sweep, dwell])
+    points = list(zip(times, [low, low, high, high, low, low]))
+    return points, (times[1], times[3]), (times[3], times[5])
+
+
 def toggles(time, wake, vdd, start, stop):
     """Whether wake toggles between start and stop: at least two rising and two falling edges."""
     if len(time) < 2 or time[0] > start or time[-1] < stop - 1e-9 * stop:
@@ -97,9 +111,9 @@ def toggles(time, wake, vdd, start, stop):
 
 
 def bisect(toggles_at, low, high, steps):
-    """Smallest amplitude between low and high that toggles wake, to (high - low) / 2**steps.
+    """Smallest amplitude between low and high that toggles wake.
 
-    Returns the lowest amplitude seen to toggle.
+    Returns the middle of the last interval, within (high - low) / 2**(steps + 1) of the threshold.
     """
     if not 0 < low < high:
         raise MeasurementError(f"bad bisection limits {low:g} and {high:g}")
@@ -113,7 +127,19 @@ def bisect(toggles_at, low, high, steps):
             high = middle
         else:
             low = middle
-    return high
+    return (low + high) / 2
+
+
+def reference_amplitude(b4k, b200, a200):
+    """rfin amplitude at 4 kHz that just toggles wake when the corner lies at 4 kHz.
+
+    The vcm tones reach the comparator with no filter in the path, so b4k / b200 carries the
+    comparator's extra overdrive at 4 kHz, and the corner's 3 dB adds sqrt(2).
+    """
+    values = (b4k, b200, a200)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0 for value in values):
+        raise MeasurementError(f"amplitudes must be positive and finite, not {values}")
+    return math.sqrt(2) * b4k * a200 / b200
 
 
 def bit_search(corner_above, bits=BITS):
@@ -126,9 +152,24 @@ def bit_search(corner_above, bits=BITS):
     return code
 
 
-def nearer_amplitude(code, a200):
+def half_step(code):
+    """Half a code step, as a fraction of the corner."""
+    return 1 / (2 * (16 + code))
+
+
+def scaled_amplitude(amplitude, fraction):
+    """4 kHz amplitude that toggles wake only at a corner more than fraction above 4 kHz.
+
+    Near the corner the toggling amplitude goes as 1 / |H(4 kHz)|, about inversely with the corner.
+    """
+    if not -0.5 < fraction < 0.5:
+        raise MeasurementError(f"corner offset {fraction:g} is out of range")
+    return amplitude / (1 + fraction)
+
+
+def nearer_amplitude(code, amplitude):
     """4 kHz amplitude that toggles wake at code + 1 only if its corner lies over half a step above."""
-    return RATIO * a200 / (1 + 1 / (2 * (16 + code)))
+    return scaled_amplitude(amplitude, half_step(code))
 
 
 def nearer_code(code, far_above, top=TOP_CODE):
@@ -138,59 +179,92 @@ def nearer_code(code, far_above, top=TOP_CODE):
     return code if far_above(code + 1) else code + 1
 
 
-def bracketing_codes(corner_of, start, target=TARGET_KHZ, top=TOP_CODE):
-    """Adjacent codes whose corners lie at or below and above target, walking from start.
+def verify_bound(code, margin=VERIFY_MARGIN):
+    """Largest distance of the corner from 4 kHz that the part may keep, as a fraction."""
+    if not 0 <= code <= TOP_CODE:
+        raise MeasurementError(f"code {code} lies outside 0 to {TOP_CODE}")
+    return half_step(code) + margin
 
-    corner_of(code) returns the corner in kHz.
+
+def verify_verdict(above_low, above_high):
+    """Whether the corner lies inside the window, from the tones at its two edges."""
+    if not isinstance(above_low, bool) or not isinstance(above_high, bool):
+        raise MeasurementError(f"verdicts must be true or false, not {above_low!r} and {above_high!r}")
+    if above_high and not above_low:
+        raise MeasurementError("the corner reads above the window's top edge but below its bottom edge")
+    return above_low and not above_high
+
+
+def corner_margin_pct(corner, code, target=TARGET_KHZ):
+    """Distance of the window's edge from the corner at the code, in percent of the target."""
+    if not math.isfinite(corner) or corner <= 0:
+        raise MeasurementError(f"bad corner {corner!r}")
+    return 100 * (verify_bound(code) - abs(corner / target - 1))
+
+
+def settle_time(time, signal, start, stop, tolerance):
+    """Time from start until signal last leaves its final level by more than tolerance.
+
+    The final level is the mean of the last fifth of start to stop, which must itself lie
+    within tolerance of it.
     """
-    code = start
-    if not 0 <= code <= top:
-        raise MeasurementError(f"start code {code} lies outside 0 to {top}")
-    if corner_of(code) <= target:
-        while code < top and corner_of(code + 1) <= target:
-            code += 1
-        if code == top:
-            raise MeasurementError(f"every code up to {top} has its corner at or below {target:g} kHz")
-        return code, code + 1
-    while code > 0 and corner_of(code - 1) > target:
-        code -= 1
-    if code == 0:
-        raise MeasurementError(f"every code down to 0 has its corner above {target:g} kHz")
-    return code - 1, code
+    if not start < stop or tolerance <= 0:
+        raise MeasurementError(f"bad settling window {start:g} to {stop:g} s")
+    if len(time) < 2 or time[0] > start or time[-1] < stop - 1e-9 * stop:
+        raise MeasurementError(f"the record does not cover {start * 1e3:g} to {stop * 1e3:g} ms")
+    window = (time >= start) & (time <= stop)
+    tail = window & (time >= stop - (stop - start) / 5)
+    if tail.sum() < 5:
+        raise MeasurementError("too few points in the last fifth of the settling window")
+    final = float(signal[tail].mean())
+    if np.abs(signal[tail] - final).max() > tolerance:
+        raise MeasurementError(f"the signal has not settled within {tolerance * 1e6:g} uV by "
+                               f"{stop * 1e3:g} ms")
+    outside = window & (np.abs(signal - final) > tolerance)
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    return float(time[last + 1] - start)
 
 
-def interpolated_ratio(points, target=TARGET_KHZ):
-    """Ratio at target, linear in corner frequency between two (corner kHz, ratio) points."""
-    try:
-        (first_corner, first_ratio), (second_corner, second_ratio) = [
-            (float(corner), float(ratio)) for corner, ratio in points]
-    except (TypeError, ValueError) as error:
-        raise MeasurementError(f"need two (corner, ratio) points, not {points!r}") from error
-    values = (first_corner, first_ratio, second_corner, second_ratio)
-    if not all(math.isfinite(value) and value > 0 for value in values):
-        raise MeasurementError(f"corners and ratios must be positive and finite, not {values}")
-    if not min(first_corner, second_corner) <= target <= max(first_corner, second_corner) \
-            or first_corner == second_corner:
-        raise MeasurementError(f"corners {first_corner:g} and {second_corner:g} kHz do not bracket "
-                               f"{target:g} kHz")
-    fraction = (target - first_corner) / (second_corner - first_corner)
-    return first_ratio + fraction * (second_ratio - first_ratio)
+def step_vectors(first, second, vdd, up, down, edge=STEP_EDGE):
+    """PWL vectors of the series step sources, one a trim pin, that take the code from first to
+    second at up and back at down."""
+    if not 0 <= up < down or edge <= 0 or down - up <= edge:
+        raise MeasurementError(f"bad code steps at {up:g} and {down:g} s")
+    vectors = {}
+    for bit in range(BITS):
+        change = vdd * ((second >> bit & 1) - (first >> bit & 1))
+        points = [(0, 0), (up, 0), (up + edge, change), (down, change), (down + edge, 0), (down + 2 * edge, 0)]
+        vectors[bit] = " ".join(f"{time:.9g} {level:.9g}" for time, level in points)
+    return vectors
+
+
+def pin_trim_sources():
+    """Trim pin drivers, each with a step source in series that stays at zero outside the settling run."""
+    lines = []
+    for bit in range(BITS):
+        lines.append(f"vtrim{bit} tdrive{bit} tstep{bit} dc 0")
+        lines.append(f"vstep{bit} tstep{bit} 0 dc 0 pwl(0 0 1 0)")
+        lines.append(f"rtrim{bit} tdrive{bit} trim{bit} 1k")
+    return "\n".join(lines)
 
 
 def pin_deck(header_text, netlist, vdd):
-    return f"""* tester's trim through rfin and wake
+    return f"""* tester's trim through rfin, vcm and wake
 {header_text}
 .include {netlist}
 .include {ROOT}/cells/gmc_lowpass.spice
 .include {ROOT}/cells/lfwake.spice
 vsupply vdd 0 {{vdd}}
-{trim_sources()}
+{pin_trim_sources()}
 
 * tester sources, no tank on the part
-vmid middrive 0 dc {vdd / 2:.6g}
+vmid middrive vcmsine dc {vdd / 2:.6g}
+vvcmsine vcmsine 0 dc 0 sin(0 0 {LOW_FREQUENCY:g})
 rmid middrive vcm {SOURCE_OHMS}
 vramp rfdrive rfsine pwl(0 0 1 0)
-vsine rfsine 0 dc 0 sin(0 0 {LOW_FREQUENCY:g})
+vrfsine rfsine 0 dc 0 sin(0 0 {LOW_FREQUENCY:g})
 rrfin rfdrive rfin {SOURCE_OHMS}
 
 xdut vdd 0 rfin vcm trim0 trim1 trim2 trim3 trim4 wake lfwake
@@ -210,8 +284,8 @@ class Tester:
         self.middle = vdd / 2
         self.code = None
         self.centre = None
-        self.a200 = None
-        session.step(["save v(rfin) v(wake)", "set wr_singlescale", "set wr_vecnames"])
+        self.figures = {}
+        session.step(["save v(rfin) v(wake) v(xdut.filt) v(xdut.ibias)", "set wr_singlescale", "set wr_vecnames"])
 
     def select_code(self, code):
         if code != self.code:
@@ -220,7 +294,7 @@ class Tester:
             self.code = code
 
     def run(self, source, stop, step):
-        """Run a transient with the given source settings and return its wake record."""
+        """Run a transient with the given source settings and return its record."""
         path = os.path.join(self.folder, WAVE)
         if os.path.exists(path):
             os.remove(path)
@@ -228,149 +302,124 @@ class Tester:
         table = read_table(path)
         return column(table, "time"), column(table, "v(rfin)"), column(table, "v(wake)")
 
-    def ramp(self, points, step, rise_window, fall_window):
-        times = [time for time, _ in points]
-        if any(later <= earlier for earlier, later in zip(times, times[1:])):
-            raise MeasurementError("ramp times must rise")
-        vector = " ".join(f"{time:.9g} {level:.9g}" for time, level in points)
-        source = [f"alter @vramp[pwl] = [ {vector} ]", f"alter @vsine[sin] = [ 0 0 {LOW_FREQUENCY:g} ]"]
-        time, rfin, wake = self.run(source, points[-1][0], step)
-        return ramp_trips(time, rfin, wake, self.vdd, rise_window, fall_window)
-
-    def coarse_ramp(self):
-        bottom, top = self.middle + RAMP_BOTTOM, self.middle + RAMP_TOP
-        turn = DWELL + (top - bottom) / COARSE_RATE
-        stop = turn + (top - bottom) / COARSE_RATE
-        points = [(0, bottom), (DWELL, bottom), (turn, top), (stop, bottom)]
-        return self.ramp(points, COARSE_STEP, (DWELL, turn), (turn, stop))
-
-    def fine_ramp(self, rough_high, rough_low, rate):
-        """Fast to each rough trip, then slowly across a window around it."""
-        slow = 2 * FINE_WINDOW / rate
-        points = [(0, self.middle + RAMP_BOTTOM)]
-
-        # approach and cross the rising trip
-        time = APPROACH
-        points.append((time, rough_high - FINE_WINDOW))
-        time += DWELL
-        points.append((time, rough_high - FINE_WINDOW))
-        rise_window = (time, time + slow)
-        time += slow
-        points.append((time, rough_high + FINE_WINDOW))
-
-        # approach and cross the falling trip
-        time += APPROACH
-        points.append((time, rough_low + FINE_WINDOW))
-        time += DWELL
-        points.append((time, rough_low + FINE_WINDOW))
-        fall_window = (time, time + slow)
-        time += slow
-        points.append((time, rough_low - FINE_WINDOW))
-        return self.ramp(points, FINE_STEP_VOLTS / rate, rise_window, fall_window)
-
     def window(self):
-        """Centre and half-width of the hysteresis window referred to rfin."""
+        """Centre and half-width of the hysteresis window referred to rfin, at the start code."""
         self.select_code(START_CODE)
-        rough_high, rough_low = self.coarse_ramp()
-        print(f"coarse ramp at {COARSE_RATE:g} mV/ms: wake rises at {1e3 * rough_high:.3f} mV "
-              f"and falls at {1e3 * rough_low:.3f} mV", file=sys.stderr)
+        points, rise_window, fall_window = window_ramp(self.middle)
+        vector = " ".join(f"{time:.9g} {level:.9g}" for time, level in points)
+        source = [f"alter @vramp[pwl] = [ {vector} ]",
+                  f"alter @vrfsine[sin] = [ 0 0 {LOW_FREQUENCY:g} ]",
+                  f"alter @vvcmsine[sin] = [ 0 0 {LOW_FREQUENCY:g} ]"]
+        time, rfin, wake = self.run(source, points[-1][0], RAMP_STEP)
+        high, low = ramp_trips(time, rfin, wake, self.vdd, rise_window, fall_window)
+        say(f"window ramp from {1e3 * RAMP_BOTTOM:+g} to {1e3 * RAMP_TOP:+g} mV about vcm at "
+            f"{RAMP_RATE:g} mV/ms: wake rises at {1e3 * (high - self.middle):+.3f} mV and falls at "
+            f"{1e3 * (low - self.middle):+.3f} mV")
+        self.centre = (high + low) / 2
+        half_width = (high - low) / 2
+        self.figures.update(centre_mv=1e3 * (self.centre - self.middle), half_width_mv=1e3 * half_width)
+        return self.centre, half_width
 
-        readings = []
-        for rate in (FINE_RATE, FINE_RATE / 2):
-            high, low = self.fine_ramp(rough_high, rough_low, rate)
-            centre, half_width = (high + low) / 2, (high - low) / 2
-            print(f"fine ramp at {rate:g} mV/ms: centre {1e3 * centre:.4f} mV, "
-                  f"half-width {1e3 * half_width:.4f} mV", file=sys.stderr)
-            readings.append((centre, half_width))
-
-        # check the rate halving
-        (centre, half_width), (slower_centre, slower_half_width) = readings
-        moved_centre = slower_centre - centre
-        moved_width = slower_half_width - half_width
-        print(f"halving the ramp rate moves the centre by {1e6 * moved_centre:+.1f} uV "
-              f"and the half-width by {1e6 * moved_width:+.1f} uV", file=sys.stderr)
-        if max(abs(moved_centre), abs(moved_width)) > RAMP_TOLERANCE * half_width:
-            raise MeasurementError("the window reading depends on the ramp rate")
-        return centre, half_width
-
-    def sine_toggles(self, code, frequency, amplitude):
+    def tone_toggles(self, pin, code, frequency, amplitude):
+        """Whether a tone on one pin, with rfin held at the window centre, toggles wake."""
+        if pin not in PINS:
+            raise MeasurementError(f"no tone source on {pin}")
         self.select_code(code)
         period = 1 / frequency
         settle = SETTLE_PERIODS[frequency] * period
         stop = settle + JUDGE_PERIODS * period
+        rfin_amplitude, vcm_amplitude = (amplitude, 0.0) if pin == "rfin" else (0.0, amplitude)
         source = ["alter @vramp[pwl] = [ 0 0 1 0 ]",
-                  f"alter @vsine[sin] = [ {self.centre:.9g} {amplitude:.9g} {frequency:g} ]"]
+                  f"alter @vrfsine[sin] = [ {self.centre:.9g} {rfin_amplitude:.9g} {frequency:g} ]",
+                  f"alter @vvcmsine[sin] = [ 0 {vcm_amplitude:.9g} {frequency:g} ]"]
         time, _, wake = self.run(source, stop, period / POINTS_PER_PERIOD)
         return toggles(time, wake, self.vdd, settle, stop)
 
-    def threshold(self, code, frequency, limits, steps):
-        """Smallest amplitude that toggles wake at a code and frequency, by bisection between two amplitudes."""
+    def threshold(self, pin, code, frequency, limits, steps):
+        """Smallest tone on a pin that toggles wake at a code and frequency, by bisection."""
         def toggles_at(amplitude):
-            result = self.sine_toggles(code, frequency, amplitude)
-            print(f"  code {code:2d}, {frequency:g} Hz at {1e3 * amplitude:.4f} mV: "
-                  f"{'toggles' if result else 'still'}", file=sys.stderr)
+            result = self.tone_toggles(pin, code, frequency, amplitude)
+            say(f"  {pin} {frequency:g} Hz at {1e3 * amplitude:.4f} mV: {'toggles' if result else 'still'}")
             return result
 
-        print(f"bisecting the {frequency:g} Hz threshold at code {code} between {1e3 * limits[0]:.4f} and "
-              f"{1e3 * limits[1]:.4f} mV in {steps} steps", file=sys.stderr)
-        return bisect(toggles_at, limits[0], limits[1], steps)
-
-    def low_tone(self, code, limits, steps):
-        return self.threshold(code, LOW_FREQUENCY, limits, steps)
+        say(f"bisecting the {pin} {frequency:g} Hz threshold at code {code} between {1e3 * limits[0]:.4f} "
+            f"and {1e3 * limits[1]:.4f} mV in {steps} steps")
+        found = bisect(toggles_at, limits[0], limits[1], steps)
+        say(f"{pin} {frequency:g} Hz threshold {1e3 * found:.4f} mV at code {code}")
+        return found
 
     def test_tone(self, code, amplitude):
-        result = self.sine_toggles(code, TEST_FREQUENCY, amplitude)
+        result = self.tone_toggles("rfin", code, TEST_FREQUENCY, amplitude)
         verdict = "toggles, corner above" if result else "still, corner below"
-        print(f"code {code:2d}, {TEST_FREQUENCY:g} Hz at {1e3 * amplitude:.4f} mV: {verdict} "
-              f"{TARGET_KHZ:g} kHz", file=sys.stderr)
+        say(f"code {code:2d}, rfin {TEST_FREQUENCY:g} Hz at {1e3 * amplitude:.4f} mV: {verdict}")
         return result
 
-    def test_threshold(self, code, a200):
-        limits = tuple(fraction * a200 for fraction in RATIO_LIMITS)
-        return self.threshold(code, TEST_FREQUENCY, limits, RATIO_STEPS)
-
-    def measure_window(self):
-        self.centre, half_width = self.window()
-        print(f"window centre {1e3 * self.centre:.4f} mV ({1e3 * (self.centre - self.middle):.4f} mV above vcm), "
-              f"half-width {1e3 * half_width:.4f} mV", file=sys.stderr)
-        return half_width
-
-    def characterise(self, codes):
-        """a200 and a4k at each code, with the window read as the trim reads it."""
-        half_width = self.measure_window()
-        limits = tuple(fraction * half_width for fraction in BISECTION_LIMITS)
-        amplitudes = {}
-        for code in codes:
-            a200 = self.low_tone(code, limits, BISECTION_STEPS)
-            a4k = self.test_threshold(code, a200)
-            print(f"code {code}: a200 {1e3 * a200:.4f} mV, a4k {1e3 * a4k:.4f} mV, ratio {a4k / a200:.4f}",
-                  file=sys.stderr)
-            amplitudes[code] = a200, a4k
-        return amplitudes
+    def references(self, code, half_width):
+        """b200, b4k and a200 at a code, with rfin at the window centre."""
+        b200 = self.threshold("vcm", code, LOW_FREQUENCY, [f * half_width for f in LOW_LIMITS], LOW_STEPS)
+        b4k = self.threshold("vcm", code, TEST_FREQUENCY, [f * b200 for f in TEST_LIMITS], TEST_STEPS)
+        a200 = self.threshold("rfin", code, LOW_FREQUENCY, [f * b200 for f in RFIN_LIMITS], RFIN_STEPS)
+        return b200, b4k, a200
 
     def trim(self):
-        half_width = self.measure_window()
+        """The code nearest a 4 kHz corner, and whether the final check passes it."""
+        _, half_width = self.window()
 
-        # measure a200 at the start code
-        limits = tuple(fraction * half_width for fraction in BISECTION_LIMITS)
-        a200 = self.low_tone(START_CODE, limits, BISECTION_STEPS)
-        print(f"a200 {1e3 * a200:.4f} mV at code {START_CODE}", file=sys.stderr)
-        self.a200 = a200
+        # measure the references at the start code
+        b200, b4k, a200 = self.references(START_CODE, half_width)
+        reference = reference_amplitude(b4k, b200, a200)
+        say(f"b200 {1e3 * b200:.4f} mV, b4k {1e3 * b4k:.4f} mV, a200 {1e3 * a200:.4f} mV: "
+            f"rfin test tone {1e3 * reference:.4f} mV at {TEST_FREQUENCY:g} Hz")
+        self.figures.update(b200_mv=1e3 * b200, b4k_mv=1e3 * b4k, a200_mv=1e3 * a200,
+                            test_tone_mv=1e3 * reference)
 
         # test one bit at a time from the MSB
-        code = bit_search(lambda trial: self.test_tone(trial, RATIO * a200))
-        print(f"largest code below {TARGET_KHZ:g} kHz: {code}", file=sys.stderr)
+        below = bit_search(lambda trial: self.test_tone(trial, reference))
+        say(f"largest code below {TARGET_KHZ:g} kHz: {below}")
 
         # pick the nearer code with a sixth test on code + 1
-        def far_above(next_code):
-            # Measure a200 again here. The filter offset moves the window by about 1 % of a200 across
-            # the codes, which is close to half a code step.
-            recheck = tuple(fraction * a200 for fraction in RECHECK_LIMITS)
-            next_a200 = self.low_tone(next_code, recheck, RECHECK_STEPS)
-            print(f"a200 {1e3 * next_a200:.4f} mV at code {next_code}", file=sys.stderr)
-            return self.test_tone(next_code, nearer_amplitude(code, next_a200))
+        code = nearer_code(below, lambda next_code: self.test_tone(next_code, nearer_amplitude(below, reference)))
+        say(f"nearer code: {code}")
 
-        return nearer_code(code, far_above)
+        # check the corner with a tone at each edge of the window
+        bound = verify_bound(code)
+        say(f"checking code {code} within {100 * bound:.2f} % of {TARGET_KHZ:g} kHz")
+        above_low = self.test_tone(code, scaled_amplitude(reference, -bound))
+        above_high = self.test_tone(code, scaled_amplitude(reference, bound))
+        accepted = verify_verdict(above_low, above_high)
+        say(f"code {code} {'passes' if accepted else 'fails'} the final check")
+        self.figures.update(verify_rejected=0 if accepted else 1)
+        return code
+
+    def code_settling(self, codes=STEP_CODES):
+        """Settling of filt and the filter bias after a step of the code each way, in seconds."""
+        first, second = codes
+        self.select_code(first)
+        up, down = STEP_LEAD, STEP_LEAD + STEP_HOLD
+        stop = down + STEP_HOLD
+        source = ["alter @vramp[pwl] = [ 0 0 1 0 ]",
+                  f"alter @vrfsine[sin] = [ {self.centre:.9g} 0 {LOW_FREQUENCY:g} ]",
+                  f"alter @vvcmsine[sin] = [ 0 0 {LOW_FREQUENCY:g} ]"]
+        for bit, vector in step_vectors(first, second, self.vdd, up, down).items():
+            source.append(f"alter @vstep{bit}[pwl] = [ {vector} ]")
+        path = os.path.join(self.folder, WAVE)
+        if os.path.exists(path):
+            os.remove(path)
+        try:
+            self.session.step(source + [f"tran {STEP_POINT:.6g} {stop:.6g} 0 {STEP_POINT:.6g}",
+                                        f"wrdata {WAVE} v(xdut.filt) v(xdut.ibias)"])
+        finally:
+            self.session.step([f"alter @vstep{bit}[pwl] = [ 0 0 1 0 ]" for bit in range(BITS)])
+        table = read_table(path)
+        time = column(table, "time")
+        settling = {}
+        for name, tolerance in (("v(xdut.filt)", SETTLED_FILT), ("v(xdut.ibias)", SETTLED_BIAS)):
+            signal = column(table, name)
+            settling[name, "up"] = settle_time(time, signal, up, down, tolerance)
+            settling[name, "down"] = settle_time(time, signal, down, stop, tolerance)
+        for (name, way), value in settling.items():
+            say(f"{name} settles {1e6 * value:.1f} us after the code step {way}")
+        return max(settling.values())
 
 
 @contextlib.contextmanager
@@ -384,47 +433,14 @@ def tester_session(run):
         yield Tester(session, run.folder, TRIM_VDD)
 
 
-@contextlib.contextmanager
-def corner_session(run):
-    """An AC session on the receiver at 27 C and 1.8 V."""
+def trim_corner(run, code):
+    """Corner from env to filt at the code, at 27 C and 1.8 V."""
     netlist = netlist_at(run.folder, run.netlist, TRIM_TEMP, run.restore, run.res)
     deck = os.path.join(run.folder, "pin_corner.sp")
     with open(deck, "w") as handle:
         handle.write(trim_deck(header_at(run.header, TRIM_TEMP, TRIM_VDD), netlist))
     with Session(deck, run.folder, os.path.join(run.folder, "pin_corner.log")) as session:
-        yield session
-
-
-def pin_search(run):
-    with tester_session(run) as tester:
-        return tester.trim(), tester.a200
-
-
-def trim_corner(run, code):
-    """Corner from env to filt at the code, at 27 C and 1.8 V."""
-    with corner_session(run) as session:
         return corner_khz(session, code, TRIM_VDD)
-
-
-def ratio_characterisation(run, ac_code):
-    """a200, a4k and their ratio at the two codes whose corners bracket the target."""
-    corners = {}
-    with corner_session(run) as session:
-        def corner_of(code):
-            if code not in corners:
-                corners[code] = corner_khz(session, code, TRIM_VDD)
-            return corners[code]
-
-        below, above = bracketing_codes(corner_of, ac_code)
-    print(f"codes {below} and {above} bracket {TARGET_KHZ:g} kHz at {corners[below]:.4f} and "
-          f"{corners[above]:.4f} kHz", file=sys.stderr)
-
-    with tester_session(run) as tester:
-        amplitudes = tester.characterise((below, above))
-    rows = {"below": (below, corners[below], *amplitudes[below]),
-            "above": (above, corners[above], *amplitudes[above])}
-    ratio = interpolated_ratio([(corner, a4k / a200) for _, corner, a200, a4k in rows.values()])
-    return rows, ratio
 
 
 def held_corners(run, code):
@@ -437,7 +453,7 @@ def held_corners(run, code):
             handle.write(trim_deck(header_at(run.header, temp, HELD_SUPPLIES[0]), netlist))
         with Session(deck, run.folder, os.path.join(run.folder, f"pin_held_{temp:g}C.log")) as session:
             for vdd in HELD_SUPPLIES:
-                print(f"holding code {code} at {temp:g} C and {vdd:g} V", file=sys.stderr)
+                say(f"holding code {code} at {temp:g} C and {vdd:g} V")
                 session.step([f"alter vsupply dc={vdd:g}"])
                 corners[temp, vdd] = corner_khz(session, code, vdd)
     return corners
@@ -458,67 +474,45 @@ def ac_search(run):
     """The AC search's code, with its figures kept off the bench's own."""
     with contextlib.redirect_stdout(io.StringIO()):
         ac_code, ac_corner = trimmed_code(run)
-    print(f"AC search: code {ac_code}, corner {ac_corner:.4f} kHz", file=sys.stderr)
+    say(f"AC search: code {ac_code}, corner {ac_corner:.4f} kHz")
     return ac_code
 
 
-def ratio_bench(run):
+def main():
+    run, status = start_run()
+    if run is None:
+        return status
+
     try:
         ac_code = ac_search(run)
-        print(f"characterising the 4 kHz to 200 Hz toggling ratio at {TRIM_TEMP:g} C and {TRIM_VDD:g} V",
-              file=sys.stderr)
-        rows, ratio = ratio_characterisation(run, ac_code)
-    except (SimulationError, MeasurementError, OSError) as error:
-        print(f"bench failed: {error}", file=sys.stderr)
-        return 1
-
-    for side, (code, corner, a200, a4k) in rows.items():
-        print(f"code_{side} = {code}")
-        print(f"fc_{side}_khz = {corner:.4f}")
-        print(f"a200_{side}_mv = {1e3 * a200:.4f}")
-        print(f"a4k_{side}_mv = {1e3 * a4k:.4f}")
-        print(f"ratio_{side} = {a4k / a200:.5f}")
-    print(f"ratio = {ratio:#.4g}")
-    print(f"cpu time {cpu_seconds():.1f} s", file=sys.stderr)
-    return 0
-
-
-def trim_bench(run):
-    try:
-        ac_code = ac_search(run)
-        print(f"tester's trim at {TRIM_TEMP:g} C and {TRIM_VDD:g} V through rfin and wake", file=sys.stderr)
-        code, a200 = pin_search(run)
-        print(f"pin code {code}, AC code {ac_code}", file=sys.stderr)
+        say(f"tester's trim at {TRIM_TEMP:g} C and {TRIM_VDD:g} V through rfin, vcm and wake")
+        with tester_session(run) as tester:
+            code = tester.trim()
+            settling = tester.code_settling()
+        say(f"pin code {code}, AC code {ac_code}")
 
         corner = trim_corner(run, code)
+        margin = corner_margin_pct(corner, code)
         held = held_corners(run, code)
     except (SimulationError, MeasurementError, OSError) as error:
-        print(f"bench failed: {error}", file=sys.stderr)
+        say(f"bench failed: {error}")
         return 1
 
     print(f"code = {code}")
     print(f"ac_code = {ac_code}")
-    print(f"a200_mv = {1e3 * a200:.4f}")
     print(f"code_error = {abs(code - ac_code)}")
+    for name, value in tester.figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"settle_us = {1e6 * settling:.1f}")
     print(f"fc_khz = {corner:.4f}")
+    print(f"fc_error_pct = {100 * (corner / TARGET_KHZ - 1):.3f}")
+    print(f"fc_margin_pct = {margin:.3f}")
     for (temp, vdd), value in held.items():
         print(f"{held_name(temp, vdd)} = {value:.4f}")
     print(f"fc_held_min_khz = {min(held.values()):.4f}")
     print(f"fc_held_max_khz = {max(held.values()):.4f}")
-    print(f"cpu time {cpu_seconds():.1f} s", file=sys.stderr)
+    say(f"cpu time {cpu_seconds():.1f} s")
     return 0
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--characterise", action="store_true",
-                        help="measure the 4 kHz to 200 Hz toggling ratio at a 4 kHz corner")
-    options = parser.parse_args(argv)
-
-    run, status = start_run()
-    if run is None:
-        return status
-    return ratio_bench(run) if options.characterise else trim_bench(run)
 
 
 if __name__ == "__main__":
