@@ -571,7 +571,44 @@ CPU time
    the fine ramps that went, and the settling run adds about 4 s.
 
 Mismatch
-   @@MISMATCH@@
+   Ten fixed-seed samples at tt (``signoff sim verify/mismatch.toml pin_trim --corner tt -j 2``)
+   meet the pin_corner row, which holds the corner at the pin code, at 27 C and 1.8 V, within
+   half a code step plus 1 % of 4 kHz. The least margin is 0.93 % (sample 3) and the largest
+   2.84 %. Every window ramp crossed both trips, with the centre between 52.8 and 84.1 mV above
+   ``vcm``, and every part passed the final check. The pin code equals the AC code in seven
+   samples and lies one code below it in three, each near a tie:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 16 12 12 30 30
+
+      * - Sample
+        - Pin code
+        - AC code
+        - Corner at the pin code (kHz)
+        - Corner at the AC code (kHz)
+      * - 1
+        - 12
+        - 13
+        - 3.9299 (margin 1.03 %)
+        - 4.0639
+      * - 3
+        - 12
+        - 13
+        - 3.9258 (margin 0.93 %)
+        - 4.0645
+      * - 8
+        - 9
+        - 10
+        - 3.9223 (margin 1.06 %)
+        - 4.0710
+
+   In each, the AC code lies 0.15 to 0.24 % nearer 4 kHz than the pin code. The sixth test's
+   tone a_test/(1 + 1/(2(16 + code))) assumes that the toggling amplitude falls as 1/corner,
+   which holds for a Butterworth response. With the filter's Q of about 0.75 and the detector, it
+   falls 1.15 to 1.23 times as fast (from the same script's runs), so the sixth test's tie lies
+   about 0.3 % of the corner below the AC search's. The nominal corners are 0.38 % or more from it,
+   so the goal holds there, and under mismatch the row holds the corner, not the code.
 
 Model fall delay at 0.8 V
    With the 11:4 comparator the model's worst fall delay read 285.2 us against the transistors'
