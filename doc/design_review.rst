@@ -132,10 +132,10 @@ Second review
        the smallest 200 Hz amplitude that toggles ``wake``, and judges each bit with a 4 kHz sine
        of a characterised multiple of it, with a sixth test on code + 1 (W3). The command bench
        ``pin_trim`` runs it at each corner beside the AC search.
-     - Pin-trim bench (``signoff sim signoff/lfwake.toml pin_trim --corner CORNER``): codes 11,
-       20 and 4 against the AC search's 11, 19 and 5 at tt, slow_cold and fast_hot, and corners
-       held at the pin code of 3.758 to 4.237 kHz at 0 and 70 C and 1.62 and 1.98 V, inside the
-       filter-corner row. The equal-code goal is out of reach for this procedure (W3).
+     - Pin-trim bench (``signoff sim signoff/lfwake.toml pin_trim --corner CORNER``), with the
+       ``vcm`` tones of X5: codes 11, 19 and 5, equal to the AC search's at tt, slow_cold and
+       fast_hot, and corners held at the pin code of 3.798 to 4.169 kHz at 0 and 70 C and 1.62
+       and 1.98 V, inside the filter-corner row.
    * - S2
      - wake has no specified load, and a current-starved last stage cannot switch a 10 pF pin
        before the 375 us sample.
@@ -261,14 +261,11 @@ extracted OTA, and the records from ``make model``.
      - Five go/no-go tests keep the largest code under 4 kHz, one code low half the time, and the
        tank's coil shorts ``rfin`` to ``vcm`` for the tester's levels.
      - serious
-     - A sixth test on code + 1, ``vcm`` and ``rfin`` from the tester's own sources with no tank,
-       and a characterised ratio of toggling amplitudes in place of sqrt(2)
-       (``make pin-ratio``, 1.687 at tt).
-     - Pin code 11, 20 and 4 against the AC code 11, 19 and 5. The ratio spreads from 1.653 to
-       1.719 over the corners, and three recorded attempts (``doc/design_notes.rst``, Trim
-       through the pins) show that no single ratio gives the AC code at all three, so the goal
-       stands in ``signoff/pending`` with its best figure of one code. Corners held at the pin
-       code 3.758 to 4.237 kHz.
+     - A sixth test on code + 1, and ``vcm`` and ``rfin`` from the tester's own sources with no
+       tank. A characterised ratio of toggling amplitudes in place of sqrt(2) left the pin code
+       one off at slow_cold and fast_hot, and the ``vcm`` tones of X5 replace it.
+     - Pin code 11, 19 and 5, equal to the AC code at tt, slow_cold and fast_hot (pin-trim
+       bench). Corners held at the pin code 3.798 to 4.169 kHz.
    * - W4
      - Parameters from each corner's own temperature alone would show the model's corner flat
        over temperature while the transistors drift.

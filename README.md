@@ -35,14 +35,15 @@ Every figure is from `signoff run signoff/lfwake.toml`, with the worst value ove
 | Model against transistors, filter corner | within 5 % | 1.27 % | slow_cold | model and extracted OTA | `signoff sim signoff/lfwake.toml model --corner slow_cold` |
 | Model receiver decodes at 0.3 and 0.8 V (project goal) | 0 bit errors | 0 | all | model | `signoff sim signoff/lfwake.toml model --corner tt` |
 | Model's worst wake delays against the transistors' (project goal) | within 8 us | rise +2.9 us, fall +6.8 us | fast_hot rise, slow_cold fall | model and extracted OTA | `signoff sim signoff/lfwake.toml model --corner slow_cold` |
-| Pin trim code against the AC search's (project goal) | 0 codes | 1 code, out of reach | slow_cold, fast_hot | extracted OTA | `signoff sim signoff/lfwake.toml pin_trim --corner slow_cold` |
-| Corner held at the pin code (project goal) | 3.6 to 4.4 kHz | 3.76 to 4.24 kHz | fast_hot 0 C 1.62 V, slow_cold 70 C 1.98 V | extracted OTA | `signoff sim signoff/lfwake.toml pin_trim --corner fast_hot` |
+| Pin trim code against the AC search's (project goal) | 0 codes | 0 | all | extracted OTA | `signoff sim signoff/lfwake.toml pin_trim --corner slow_cold` |
+| Corner held at the pin code (project goal) | 3.6 to 4.4 kHz | 3.80 to 4.17 kHz | tt, fast_hot | extracted OTA | `signoff sim signoff/lfwake.toml pin_trim --corner fast_hot` |
+| Pin code's corner under 10 mismatch samples, within half a step plus 1 % of 4 kHz (project goal) | margin at least 0 % | 0.93 % | tt, sample 3 | extracted OTA | `signoff sim verify/mismatch.toml pin_trim --corner tt` |
 
 The decode bench searches the trim code first with the AC search, and then runs the pattern at that code and at the corner's own supply and temperature. It counts each wake-up with no field between 0.5 ms and the first bit as a bit error, and prints the rise and fall delays of `wake` and the time left before the bit sample by the later of them.
 
 The model bench finds the trimmed code, measures the blocks at that code and corner (OTA gm, linear range and excess phase, the capacitances on n1 and out and the coupling between each OTA's inputs at 4 kHz, the detector's follower, sink and hold, the comparator's trips and delay), writes them into the model's instance lines, and compares the model filter with the transistor filter. It also decodes the pattern through the model receiver. The planted fault `c1_unit_on_out` (one C1 unit wired to out) fails the overshoot row at every corner (24.4 to 25.9 %) and moves the model bench's C1 and C2 from 3940 and 1858 fF to 2675 and 3129 fF, and the model's Q from 0.754 to 1.245 (transistors 0.751 to 1.237), at tt in a patched copy ([doc/design_review.rst](doc/design_review.rst), W5).
 
-The pin-trim bench runs the tester's procedure through `rfin` and `wake` ([datasheet](doc/datasheet.rst), Trim procedure). It lands on the AC search's code at tt and one code from it at slow_cold and fast_hot, because the ratio of the toggling amplitudes at 4 kHz and 200 Hz spreads by about 2 % over the corners. Three recorded attempts ([doc/design_notes.rst](doc/design_notes.rst), Trim through the pins) show the equal-code goal out of reach for this procedure, so it stands in the pending list with its best figure. The corners held at the pin code meet the filter-corner row.
+The pin-trim bench runs the tester's procedure through `rfin`, `vcm` and `wake` ([datasheet](doc/datasheet.rst), Trim procedure). A tone on `vcm` reaches only the replica gates, so the comparator sees it with no filter in its path, and the ratio of the smallest toggling `vcm` tones at 4 kHz and 200 Hz carries the comparator's own dynamics. The 4 kHz `rfin` test tone is taken from that ratio, so no characterised constant is needed, and the pin code equals the AC search's code at the three corners. Under ten mismatch samples at tt the pin code lies one below the AC code in three samples, each within 0.25 % of a tie, and every sample's corner meets its bound ([doc/design_notes.rst](doc/design_notes.rst), Trim through the pins).
 
 Outside CI, `make crossings` holds the same rows and the design budgets at eight crossings of process, supply, temperature and passives and at the three corners, and `make mismatch` runs ten mismatch samples of decode, start-up and THD. Every row and budget holds there ([doc/design_review.rst](doc/design_review.rst)). `make model` runs the model's long records: bit errors and delays against carrier level from 0.1 to 1.0 V, and the corner from 0 to 70 C with the code held, each at the three corners ([datasheet](doc/datasheet.rst), Typical curves).
 
@@ -72,7 +73,6 @@ make test
 | `make mismatch` | Runs the short fixed-seed mismatch runs of decode, startup and THD (`verify/mismatch.toml`, outside CI) |
 | `make layout` | Draws linear_ota into `build/layout/` |
 | `make extract` | Matches the drawn OTA and writes its extracted netlist (`signoff extract`) |
-| `make pin-ratio` | Characterises the pin trim's ratio of 4 kHz to 200 Hz toggling amplitudes at tt. Run it again after any change to the detector or comparator, and put its `ratio` into `scripts/pin_trim.py` |
 | `make model-build` | Compiles `model/lfwake.va` with OpenVAF into `build/model/lfwake.osdi`, on every run |
 | `make model` | Builds the model, then runs its long records at the three corners (`model_records` bench, about 3 minutes on 3 cores) and writes `doc/model_sensitivity.*`, `doc/model_trim_temperature.*` and `doc/filter_response.csv` |
 | `make datasheet` | Runs every row at the three corners into `build/datasheet/signoff`, then writes the characteristics table of `doc/datasheet.rst`, `doc/startup.png` and `doc/filter_response.png` (`scripts/datasheet.py`) |
@@ -94,7 +94,7 @@ make test
 |---|---|
 | `cells/` | One subcircuit a file: the five blocks, the filter level `gmc_lowpass` and the top `lfwake` |
 | `benches/` | ngspice testbenches, one a figure group, and the reader tank model |
-| `scripts/` | Trim search, THD, decode, pin trim, the model bench and its long records, the waveform measurements, the datasheet generator and the layout picture (Python) |
+| `scripts/` | One bench a script (trim, THD, decode, supply events, pin trim, the model bench and its long records), the run set-up (`run_setup.py`), the stimulus (`stimulus.py`), the waveform measurements, the progress lines of `make test`, the datasheet generator and the layout picture (Python) |
 | `model/` | Verilog-A model of the detector, filter and comparator |
 | `layout/` | Magic script of the drawn linear_ota |
 | `signoff/` | The sign-off configurations (`lfwake.toml` for the receiver, `linear_ota.toml` for the drawn OTA), the locked limits and the pending list |
@@ -106,6 +106,6 @@ make test
 
 The trim code is binary, with trim4 as the MSB, and the corner rises with the code. The search sets each bit from the MSB down and keeps it while the corner measured from env to filt stays at or below 4 kHz, then takes whichever of the final code and the next is closer to 4 kHz. That takes six AC runs at 27 C and 1.8 V. The code is then held at every temperature and supply. Note that ngspice 45 leaves out the body temperature coefficient of res_xhigh_po. The trim, THD, decode, pin-trim and model benches put back the kit's tc1 and tc2 on every res_xhigh_po body, for the resistor corner that the run's header names, and say so in their log. The other benches (supply, threshold, startup, step, dac and the block benches) run without it, so their reference current is about 1.1 % high at 0 C and 1.8 % low at 70 C against the kit's coefficients (reference bench, tt, which prints both: `signoff sim signoff/lfwake.toml reference --corner tt`).
 
-That AC search needs env and filt, which no pin reaches. A tester trims the part through `rfin` and `wake` instead, by the procedure in the [datasheet](doc/datasheet.rst), which the pin-trim bench runs at each corner.
+That AC search needs env and filt, which no pin reaches. A tester trims the part through `rfin`, `vcm` and `wake` instead, by the procedure in the [datasheet](doc/datasheet.rst), which the pin-trim bench runs at each corner.
 
 The receiver holds no logic. Its trim pins are static, so it has no logic bench, OpenROAD flow or logic fault.
