@@ -2,10 +2,13 @@ envelope detector and comparator behind the reader tank
 
 .param carrier=0.3
 
-* power the blocks and stand in for the reference
+* power the blocks
 vsup vdd 0 {vdd}
-ibias_det vdd ibias_det 20n
-ibias_cmp vdd ibias_cmp 20n
+
+* bias both blocks from the reference, its spare outputs loaded as in the receiver
+xref vdd 0 iref_dac ibias_det ibias_cmp iref_grd ptat_reference
+xldac iref_dac iref_dac 0 0 sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlgrd iref_grd iref_grd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * shape the envelope, scaled to {carrier}
 * Settle, ramp the peak from 0.1 to 0.35 V, send a 500 us burst at {carrier}, then one at 0.8 V.
@@ -27,13 +30,22 @@ cpin out 0 10p
 * add wire loads
 cwire_env env 0 5f
 cwire_thr thr 0 5f
+cwire_det ibias_det 0 3f
+cwire_cmp ibias_cmp 0 5f
 
 .control
 set num_threads=1
-save v(vdd) v(ook) v(rfin) v(vcm) v(env) v(thr) v(out)
+save @m.xref.xm6.msky130_fd_pr__pfet_01v8[id] v(vdd) v(ook) v(rfin) v(vcm) v(env) v(thr) v(out)
 tran 0.1u 3500u 0 0.2u
 
 let half = 0.5*v(vdd)[0]
+
+* check the detector's bias
+let iref_na = -1
+meas tran iref_a avg @m.xref.xm6.msky130_fd_pr__pfet_01v8[id] from=250u to=300u
+let iref_na = abs(iref_a)*1e9
+echo "iref_na = $&iref_na"
+
 let peak = v(rfin) - v(vcm)
 let margin = v(env) - v(thr)
 

@@ -1,7 +1,10 @@
 linear_ota block bench: junctions, gm against common mode, input and output capacitance
-* bias as in gmc_lowpass, 20 nA into the nbias diode
+* bias the nbias diode from the reference, as in gmc_lowpass
 vdd vdd 0 {vdd}
-ibn vdd nbias 20n
+xref vdd 0 nbias iref_det iref_cmp iref_grd ptat_reference
+xldet iref_det iref_det 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlcmp iref_cmp iref_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlgrd iref_grd iref_grd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNB1 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNB2 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNB3 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -26,5 +26,5 @@ XMT1 vdd vcm thr thr sky130_fd_pr__nfet_01v8_lvt w=33 l=0.35 ad=9.57 as=9.57 pd=
 XMT2 vdd vcm thr thr sky130_fd_pr__nfet_01v8_lvt w=33 l=0.35 ad=9.57 as=9.57 pd=66.58 ps=66.58
 
 * hold the peak
-XCH env vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2.05 pF with the 0.12 pF filter input holds droop under 8 mV/us and ripple under 70 mVpp at fast_hot with 20 nA of bias
+XCH env vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.59 pF holds droop under 8 mV/us and ripple under 70 mVpp at fast_hot, where the reference gives 25.6 nA
 .ends

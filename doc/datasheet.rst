@@ -87,6 +87,11 @@ Operating conditions
      -
      - 0.8
      - V
+   * - Largest carrier peak at ``rfin`` that was run (decode bench)
+     -
+     -
+     - 1.5
+     - V
    * - Carrier peak at ``rfin`` while keyed off
      -
      -

@@ -80,6 +80,23 @@ Hold capacitor against the real filter load
    6.16 to 7.73 mV/us at the three corners and the eight crossings (``signoff sim
    verify/crossings.toml detector --corner CORNER``).
 
+Droop and ripple with the reference as bias
+   The detector bench fed the detector and the comparator from ideal 20 nA sources. It now biases
+   both from the reference's schematic, with the DAC and guard outputs loaded by diodes as in the
+   reference bench. The reference gives 16.6, 20.0 and 25.6 nA at slow_cold, tt and fast_hot, and
+   with the 32 x 32 um MIM the bench read 5.16, 6.98 and 8.94 mV/us of droop and 46.2, 57.3 and
+   74.4 mVpp of ripple, both over budget at fast_hot. A 35 x 35 um MIM gave 8.22 mV/us and 63.2 mVpp
+   at fast_hot, still over 8 mV/us. The MIM is now 36 x 36 um (2.59 pF), and the bench reads
+   4.17, 5.71 and 7.93 mV/us of droop and 37.3, 46.2 and 60.0 mVpp of ripple at slow_cold, tt and
+   fast_hot (``signoff sim signoff/lfwake.toml detector --corner CORNER``). The slower droop costs
+   sample margin at 0.8 V carrier, which falls from 129.4 to 120.6 us at tt and from 98.2 to
+   80.4 us at slow_cold, and reads 156.4 us at fast_hot. At 0.3 V the margin reads 189.0, 170.6
+   and 210.4 us at tt, slow_cold and fast_hot, and every run decodes with no bit error (decode
+   bench). At tt the rising trip reads 167.9 mV and the release 68.0 mV (``signoff sim
+   signoff/lfwake.toml threshold --corner tt --samples 0``), and the threshold sigma 12.1 mV on 30
+   samples (``--samples 30``). The droop at slow_cold is below the 6 mV/us floor of the crossings'
+   droop budget, which was set with a fixed 20 nA of bias.
+
 Measurements inside ``.control``
    A ``meas`` threshold written as ``{vdd/2}`` failed, because parameters are not vectors in the
    control language. Levels are now taken from ``v(vdd)[0]``, and every figure is preset to a
@@ -486,3 +503,118 @@ Model fall delay at 0.8 V
    above it (12.7 %/V at tt, 14.3 %/V at slow_cold, 10.9 %/V at fast_hot), and the model's sink
    rises with env by that tilt. The worst fall delay is then 283.6 us
    (``signoff sim signoff/lfwake.toml model --corner slow_cold``).
+
+Strong fields
+-------------
+
+A carrier above the specification's 0.8 V peak lifts env toward the supply, and the fall of
+``wake`` after a keyed-off bit then takes longer. The figures below are from ``signoff sim
+signoff/lfwake.toml decode --corner CORNER --at carrier=1.5``, and the crossing from ``signoff sim
+verify/crossings.toml decode --corner ff_1v62_70c --at carrier=1.5``.
+
+Decode at 1.5 V without a limit on env
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Hold MIM
+        - Bit errors
+        - Fall delay (us)
+        - Sample margin (us)
+      * - tt
+        - 32 x 32 um
+        - 0
+        - 316.8
+        - 58.2
+      * - slow_cold
+        - 32 x 32 um
+        - 0
+        - 358.6
+        - 16.5
+      * - tt
+        - 36 x 36 um
+        - 0
+        - 332.5
+        - 42.6
+      * - slow_cold
+        - 36 x 36 um
+        - 3
+        - 386.8
+        - -11.8
+      * - fast_hot
+        - 36 x 36 um
+        - 0
+        - 279.5
+        - 95.5
+      * - ff, 1.62 V, 70 C
+        - 36 x 36 um
+        - 0
+        - 269.4
+        - 105.6
+
+   With the 32 x 32 um MIM every run decodes the pattern, but the margin misses the 75 us goal at
+   tt and slow_cold. The 36 x 36 um MIM that the droop budget needs (Envelope detector, Droop and
+   ripple with the reference as bias) droops more slowly from a high env, and slow_cold then loses
+   3 bits at 1.5 V.
+
+Where the release time goes
+   Two effects add to the fall delay. The tank rings down with a time constant of 2L/R = 51 us,
+   so a 1.5 V field takes 32 us to fall to 0.8 V, and the follower holds env up for that long
+   whatever the limit. The filter then slews from its level at the end of the burst, because its
+   OTAs leave their linear range. At slow_cold and 0.8 V, env is back at env_off 150 us after the
+   carrier stops, while filt is still 0.28 V above thr. A higher env at the end of the burst
+   therefore costs about 1.4 us of fall delay for every 10 mV at slow_cold.
+
+Bound on a limit
+   In a scratch copy of the project, the follower's drain was fed from a behavioural source at
+   thr + 0.73 V, which held env at env_off + 0.80 V. At slow_cold and 1.5 V the fall delay read
+   312.8 us (margin 62.2 us), and with thr + 0.90 V it read 336.2 us (38.8 us). Even the ideal
+   ceiling moved the 0.8 V figures, because it lowers the follower's drain at rest: env_off fell
+   by 3.9 mV through the follower's DIBL, and the fall delay at 0.8 V moved from 276.2 to
+   272.9 us. Extended to a ceiling exactly at the level of a 0.8 V field, the fall delay at 1.5 V
+   would be about 301 us, a margin of about 74 us. The 75 us goal at 1.5 V and slow_cold is
+   therefore out of reach for a limit that leaves the 0.8 V field untouched, by about 1 us, before
+   the 18 us that the larger hold MIM costs at slow_cold.
+
+Reference for the limit
+   A limit at env_off + 0.72 V needs a fixed 0.72 V above env_off, and a limit at vdd - 0.3 V a
+   fixed 0.3 V below the supply. With no current drawn below a 0.8 V field, the only quiet nodes
+   are vdd, vcm, thr and ibias, so the offset must come from a device threshold. The source-gate
+   voltage of a pfet_01v8 at 0.5 nA spans 626 to 828 mV over the corners and crossings (W1 L4,
+   a DC sweep in a scratch deck), and that of an lvt pfet 50 to 436 mV. The limit must also move
+   by at least 0.27 V between ff, 1.62 V, 70 C (where it must sit at 1.32 V) and fast_hot (where
+   a 0.8 V field reaches 1.559 V), for 0.36 V of supply, which a reference on vcm or thr cannot
+   give.
+
+Limit loop, attempt 1
+   A pfet from env (gate on a node one lvt nfet diode below thr, in the replica's sink path)
+   pulled a comparator node against five series mirror units (about 1 nA), and that node drove a
+   pfet in series with the follower's drain. At tt the cell drew no extra current at rest and
+   env_off did not move, but the sense drew 0.53 nA at 0.8 V. At 1.5 V the loop ran as a
+   relaxation oscillation of 24 us period, with env at env_off + 0.775 V on average and
+   305 mVpp (a burst deck of the detector alone in a scratch copy). Not kept.
+
+Limit loop, attempt 2
+   The same loop with 50 fF on the comparator node and a 0.25 nA pull-down oscillated harder,
+   with 480 to 600 mVpp on env, and the weaker pull-down let the sense throttle the follower at
+   0.8 V. The loop holds two integrators, the hold MIM and the comparator node, and at these
+   currents a zero that steadies it needs a time constant of about 100 us, tens of pF with any
+   resistor the cell can hold. Not kept.
+
+OTA over the env range
+   With no limit, a 1.5 V field holds env within about 50 mV of the supply (burst deck at tt in a
+   scratch copy), above the 0.45 V to vdd - 0.3 V that the OTA bench sweeps. Biased from the
+   reference, the OTA bench reads 72.5, 107.5 and 89.5 mV of worst junction forward bias at tt,
+   slow_cold and fast_hot, and 82.5 mV at ff, 1.62 V, 70 C (``signoff sim
+   verify/crossings.toml ota --corner ff_1v62_70c``). The bench does not print vds - vdsat of
+   the tie sink or the output cascode, so those margins were not recorded, and no run covers env
+   above vdd - 0.3 V.
+
+Model
+   The model takes the hold from its block run, so the larger MIM reaches it without a change.
+   At tt the model corner is 0.757 % from the transistors', and its worst rise and fall delays
+   read 141.0 and 257.7 us against the transistors' 137.0 and 254.5 us (``signoff sim
+   signoff/lfwake.toml model --corner tt``). With no limit in the cell the model needs no term for
+   one.
+
+The cell carries no limit on env. Decode at 1.5 V stands with the figures above.
