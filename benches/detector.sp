@@ -11,10 +11,12 @@ xldac iref_dac iref_dac 0 0 sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6
 xlgrd iref_grd iref_grd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * shape the envelope, scaled to {carrier}
-* Settle, ramp the peak from 0.1 to 0.35 V, send a 500 us burst at {carrier}, then one at 0.8 V.
+* Settle, ramp the peak from 0.1 to 0.35 V, send a 500 us burst at {carrier}, then one at 0.8 V
+* and one at 1.5 V.
 vook ook 0 pwl(0 0 300u 0 301u {0.1/carrier} 1300u {0.35/carrier} 1301u 0
 + 1800u 0 1801u 1 2300u 1 2301u 0
-+ 2800u 0 2801u {0.8/carrier} 3300u {0.8/carrier} 3301u 0)
++ 2800u 0 2801u {0.8/carrier} 3300u {0.8/carrier} 3301u 0
++ 3800u 0 3801u {1.5/carrier} 4300u {1.5/carrier} 4301u 0)
 
 * reader field and tank
 .include benches/reader_tank.sp
@@ -36,7 +38,7 @@ cwire_cmp ibias_cmp 0 5f
 .control
 set num_threads=1
 save @m.xref.xm6.msky130_fd_pr__pfet_01v8[id] v(vdd) v(ook) v(rfin) v(vcm) v(env) v(thr) v(out)
-tran 0.1u 3500u 0 0.2u
+tran 0.1u 4400u 0 0.2u
 
 let half = 0.5*v(vdd)[0]
 
@@ -107,6 +109,18 @@ while probe < 1300u
   let probe = probe + 2u
 end
 echo "vth_avg_mv = $&vth_avg_mv"
+
+* measure the limited level over the last 100 us at 1.5 V
+let env_strong_v = -1
+let env_strong_top = 9
+meas tran env_strong_v avg v(env) from=4200u to=4300u
+meas tran env_strong_top max v(env) from=4200u to=4300u
+let strong_rise_v = env_strong_v - env_off_v
+let strong_head_v = v(vdd)[0] - env_strong_top
+echo "env_strong_v = $&env_strong_v"
+echo "env_strong_top_v = $&env_strong_top"
+echo "strong_rise_v = $&strong_rise_v"
+echo "strong_head_v = $&strong_head_v"
 
 * time the comparator fall after the {carrier} burst stops
 let fall_time = 9

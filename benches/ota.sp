@@ -27,7 +27,19 @@ rdn inng_s inng 10k
 vo outg cm 0 ac 0
 xgm vdd 0 inpg inng outg nbias linear_ota
 
+* copy the tie sink and the output cascode of the follower for their saturation voltages
+* Extraction renumbers the OTA's devices, so each copy takes its terminal voltages from the
+* follower's labelled nets and reports vdsat at the same operating point on either netlist.
+ersd rsd 0 xfol.r 0 1
+ersg rsg 0 nbias 0 1
+xrs rsd rsg 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+ecd cd 0 outf 0 1
+ecg cg 0 xfol.x2 0 1
+ecs cs 0 xfol.c2 0 1
+xc2 cd cg cs 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
 .save v(vdd) v(inpf) v(outf) v(inpg) v(inng) v(xfol.x1) v(xfol.x2) v(xgm.x1) v(xgm.x2) i(vif) i(vdp) i(vo)
+.save v(xfol.r) v(xfol.c2) @m.xrs.msky130_fd_pr__nfet_01v8[vdsat] @m.xc2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 
 .control
 set num_threads=1
@@ -37,6 +49,8 @@ let centre = v(vdd)/2 + 0.075
 let lo = centre - 0.4
 let hi = centre + 0.4
 set vtop = $&vtop
+let vstrong = v(vdd) - 0.05
+set vstrong = $&vstrong
 set centre = $&centre
 set lo = $&lo
 set hi = $&hi
@@ -95,5 +109,25 @@ meas ac gout find goutv at=100
 let cout_ff = 1e15*abs(yout)/(2*pi*4k)
 let rout_mohm = 1e-6/abs(gout)
 print cout_ff rout_mohm
+
+* sweep the follower again up to the top of env under a strong field
+* A 1.5 V carrier lifts env's ripple tops to 0.055 V under the supply at ff, 1.62 V, 70 C, so this
+* sweep ends 0.05 V under it.
+echo "sweeping common mode 0.45 V to $vstrong V for the saturation margins"
+alter vo ac = 0
+alter vcm dc = 0.9
+dc vcm 0.45 $vstrong 0.005
+
+* find the least vds - vdsat of the tie sink and the output cascode, and the worst forward bias
+let rs_margin = v(xfol.r) - @m.xrs.msky130_fd_pr__nfet_01v8[vdsat]
+let cascode_margin = v(outf) - v(xfol.c2) - @m.xc2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let rs_margin_mv = 1000*vecmin(rs_margin)
+let cascode_margin_mv = 1000*vecmin(cascode_margin)
+let top = length(rs_margin) - 1
+let rs_top_mv = 1000*rs_margin[top]
+let cascode_top_mv = 1000*cascode_margin[top]
+let fwds = max(v(xfol.x1) - v(inpf), v(xfol.x2) - v(outf))
+let fwd_strong_mv = 1000*vecmax(fwds)
+print rs_margin_mv rs_top_mv cascode_margin_mv cascode_top_mv fwd_strong_mv
 .endc
 .end

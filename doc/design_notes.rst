@@ -577,14 +577,14 @@ Bound on a limit
    the 18 us that the larger hold MIM costs at slow_cold.
 
 Reference for the limit
-   A limit at env_off + 0.72 V needs a fixed 0.72 V above env_off, and a limit at vdd - 0.3 V a
-   fixed 0.3 V below the supply. With no current drawn below a 0.8 V field, the only quiet nodes
-   are vdd, vcm, thr and ibias, so the offset must come from a device threshold. The source-gate
-   voltage of a pfet_01v8 at 0.5 nA spans 626 to 828 mV over the corners and crossings (W1 L4,
-   a DC sweep in a scratch deck), and that of an lvt pfet 50 to 436 mV. The limit must also move
-   by at least 0.27 V between ff, 1.62 V, 70 C (where it must sit at 1.32 V) and fast_hot (where
-   a 0.8 V field reaches 1.559 V), for 0.36 V of supply, which a reference on vcm or thr cannot
-   give.
+   A limit at env_off + 0.72 V needs a fixed 0.72 V above env_off. With no current drawn below a
+   0.8 V field, the only quiet nodes are vdd, vcm, thr and ibias, so the offset must come from a
+   device threshold. The source-gate voltage of a pfet_01v8 at 0.5 nA spans 626 to 828 mV over
+   the corners and crossings (W1 L4, a DC sweep in a scratch deck), and that of an lvt pfet 50 to
+   436 mV. Note that vdd - 0.3 V cannot hold at ff, 1.62 V, 70 C for any limit that leaves a
+   0.8 V field untouched, because that field alone holds env at 1.325 V with ripple tops at
+   1.364 V, 0.256 V under the supply (``signoff sim verify/crossings.toml detector --corner
+   ff_1v62_70c``).
 
 Limit loop, attempt 1
    A pfet from env (gate on a node one lvt nfet diode below thr, in the replica's sink path)
@@ -601,20 +601,239 @@ Limit loop, attempt 2
    currents a zero that steadies it needs a time constant of about 100 us, tens of pF with any
    resistor the cell can hold. Not kept.
 
+Shunt limit, attempt 3
+   The cell now limits env with no loop. A pfet_01v8_hvt (XML, W2 L1) shunts env to vss from its
+   own n-well, tied to env. Its gate sits at knee, one wide pfet_01v8_lvt diode (XMD, W40 L0.5)
+   below thr, in series with the replica's own 5 nA sink, so the limit adds no current and no
+   ideal source. Both devices are pfets, so their thresholds move together over process, and the
+   knee spreads much less than that of one device on thr. A DC sweep of env in a scratch deck
+   (detector and diode on a 20 nA bias, thr held at its bench value) puts 1 nA of shunt current
+   at the levels below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - 0.1 nA at env_off +
+        - 1 nA at env_off +
+        - 1 uA at env_off +
+      * - tt
+        - 0.664 V
+        - 0.749 V
+        - 1.116 V
+      * - slow_cold
+        - 0.591 V
+        - 0.672 V
+        - 1.024 V
+      * - fast_hot
+        - 0.642 V
+        - 0.736 V
+        - 1.125 V
+      * - ff, 1.62 V, 70 C
+        - 0.642 V
+        - 0.736 V
+        - 1.125 V
+
+   The knee spans 0.077 V at 1 nA, with slow_cold lowest, which is where the release is slowest.
+   The same sweep with a pfet_01v8 alone on thr spread 0.20 V, and an hvt pfet alone 0.23 V.
+
+   The shunt alone held the average of env at a 1.5 V field only 0.04 to 0.18 V lower, and its
+   ripple tops still reached the supply, because the follower sources milliamps at each carrier
+   peak with its drain on vdd (a burst deck of the detector alone in a scratch copy). A 500 kOhm
+   res_xhigh_po (XRD) now feeds the follower's drain. It drops under 0.1 V at the 190 nA peaks
+   of a 0.8 V field and caps the peaks of a stronger one, and it closes no loop.
+
+   The detector bench, a plain deck, leaves out the res_xhigh_po body coefficient of XRD, which
+   the decode bench restores. It now ends with a 1.5 V burst (``signoff sim signoff/lfwake.toml detector
+   --corner CORNER``, the crossing from ``verify/crossings.toml``).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - env_off (V)
+        - env at 0.8 V (V)
+        - env at 1.5 V, average (V)
+        - env at 1.5 V, ripple top (V)
+        - Droop (mV/us)
+        - Ripple (mVpp)
+      * - tt
+        - 0.673
+        - 1.352
+        - 1.586 (env_off + 0.914)
+        - 1.663 (vdd - 0.137)
+        - 5.70
+        - 46.2
+      * - slow_cold
+        - 0.522
+        - 1.208
+        - 1.377 (env_off + 0.855)
+        - 1.448 (vdd - 0.172)
+        - 4.19
+        - 38.7
+      * - fast_hot
+        - 0.842
+        - 1.508
+        - 1.750 (env_off + 0.907)
+        - 1.845 (vdd - 0.135)
+        - 7.90
+        - 60.0
+      * - ff, 1.62 V, 70 C
+        - 0.661
+        - 1.325
+        - 1.511 (env_off + 0.850)
+        - 1.566 (vdd - 0.055)
+        - 7.76
+        - 58.2
+
+   At a 0.8 V field env moved by 1.7 mV at tt and the droop and ripple stay within budget at
+   every corner. The supply current at tt reads 0.418 uA as before (``signoff sim
+   signoff/lfwake.toml supply --corner tt``). The threshold bench reads a rising trip of
+   169.1 mV and a release of 68.8 mV at tt (``signoff sim signoff/lfwake.toml threshold --corner
+   tt --samples 0``).
+
+   Decode with the limit (``signoff sim signoff/lfwake.toml decode --corner CORNER --at
+   carrier=LEVEL``, the crossing from ``verify/crossings.toml``):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Carrier (V)
+        - Bit errors
+        - Rise delay (us)
+        - Fall delay (us)
+        - Sample margin (us)
+      * - tt
+        - 0.3
+        - 0
+        - 137.6
+        - 185.4
+        - 189.6
+      * - tt
+        - 0.8
+        - 0
+        - 86.8
+        - 254.0
+        - 121.0
+      * - tt
+        - 1.5
+        - 0
+        - 71.0
+        - 301.1
+        - 73.9
+      * - slow_cold
+        - 0.3
+        - 0
+        - 136.7
+        - 203.0
+        - 172.0
+      * - slow_cold
+        - 0.8
+        - 0
+        - 89.1
+        - 292.2
+        - 82.8
+      * - slow_cold
+        - 1.5
+        - 0
+        - 74.3
+        - 333.7
+        - 41.3
+      * - fast_hot
+        - 0.3
+        - 0
+        - 141.2
+        - 164.4
+        - 210.6
+      * - fast_hot
+        - 0.8
+        - 0
+        - 84.4
+        - 218.4
+        - 156.6
+      * - fast_hot
+        - 1.5
+        - 0
+        - 67.0
+        - 259.8
+        - 115.2
+      * - ff, 1.62 V, 70 C
+        - 1.5
+        - 0
+        - 68.3
+        - 262.0
+        - 113.0
+
+   Every run decodes the pattern, and the 0.3 and 0.8 V margins are unchanged or slightly
+   larger. At 1.5 V the margin misses the 75 us goal by 1.1 us at tt and by 33.7 us at slow_cold.
+
+Sample margin at 1.5 V
+   The shunt turns on by one decade for every 80 to 90 mV of env, and at 1.5 V it must take the
+   20 to 70 nA that the follower delivers through XRD, 2.3 to 2.8 decades above the 0.1 nA that
+   it may draw at a 0.8 V field (scratch burst deck). env therefore settles 0.17 to 0.24 V above
+   its level at a 0.8 V field, where the ideal ceiling of Bound on a limit held it about 0.11 V
+   above. A steeper knee
+   needs gain, which brings back the loop of attempts 1 and 2, and even the ideal ceiling left
+   62.2 us at slow_cold. With three attempts recorded, the 1.5 V margin goal is out of reach, with
+   its best figure 41.3 us at slow_cold, while the pattern decodes with no bit error at
+   every corner and at ff, 1.62 V, 70 C. At that crossing, a 1.5 V field holds env's ripple tops
+   0.055 V under the supply, above the vdd - 0.3 V that the limit aimed at (Reference for the
+   limit).
+
 OTA over the env range
-   With no limit, a 1.5 V field holds env within about 50 mV of the supply (burst deck at tt in a
-   scratch copy), above the 0.45 V to vdd - 0.3 V that the OTA bench sweeps. Biased from the
-   reference, the OTA bench reads 72.5, 107.5 and 89.5 mV of worst junction forward bias at tt,
-   slow_cold and fast_hot, and 82.5 mV at ff, 1.62 V, 70 C (``signoff sim
-   verify/crossings.toml ota --corner ff_1v62_70c``). The bench does not print vds - vdsat of
-   the tie sink or the output cascode, so those margins were not recorded, and no run covers env
-   above vdd - 0.3 V.
+   The OTA bench now sweeps its follower a second time, from 0.45 V to vdd - 0.05 V, which covers
+   the ripple tops of a 1.5 V field at every corner above. It prints the least vds - vdsat of the
+   tie sink XRS and the output cascode XC2A/B over that sweep, the same margins at its top, and
+   the worst junction forward bias. The saturation voltages come from copies of the two devices in
+   the bench that take their terminal voltages from the follower's nets, because extraction
+   renumbers the OTA's devices (``signoff sim signoff/lfwake.toml ota --corner CORNER``, the
+   crossing from ``verify/crossings.toml``, extracted OTA).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - XRS, least (mV)
+        - XRS at the top (mV)
+        - Cascode, least (mV)
+        - Cascode at the top (mV)
+        - Forward bias, worst (mV)
+      * - tt
+        - 70.6
+        - 1281
+        - 143.3
+        - 336.3
+        - 72.1
+      * - slow_cold
+        - -8.5
+        - 955
+        - 163.5
+        - 352.2
+        - 105.8
+      * - fast_hot
+        - 235.7
+        - 1611
+        - 61.6
+        - 274.5
+        - 89.4
+      * - ff, 1.62 V, 70 C
+        - 228.5
+        - 1254
+        - 66.9
+        - 239.1
+        - 82.0
+
+   Both margins are least below the top of the sweep, so the strong field costs the OTA no
+   headroom. At slow_cold, XRS sits 8.5 mV under the model's vdsat at its least, away from the top
+   of the range, so the limit does not move it, and the gm rows there are met with it (2.6 %
+   spread, same run). The forward bias stays under the 200 mV budget.
 
 Model
-   The model takes the hold from its block run, so the larger MIM reaches it without a change.
-   At tt the model corner is 0.757 % from the transistors', and its worst rise and fall delays
-   read 141.0 and 257.7 us against the transistors' 137.0 and 254.5 us (``signoff sim
-   signoff/lfwake.toml model --corner tt``). With no limit in the cell the model needs no term for
-   one.
+   The model takes the hold from its block run, and its sink is read at env_off and 0.3 V above,
+   far below the knee, so the limit needs no term in the model. At tt the model corner is 0.757 %
+   from the transistors', and its worst rise and fall delays read 141.4 and 257.4 us against the
+   transistors' 137.6 and 254.0 us (``signoff sim signoff/lfwake.toml model --corner tt``).
 
-The cell carries no limit on env. Decode at 1.5 V stands with the figures above.
+The cell carries the shunt limit of attempt 3. Decode at 1.5 V has no bit error at every corner
+and at ff, 1.62 V, 70 C, and its margin goal stands out of reach with the figures above.
