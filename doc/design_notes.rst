@@ -80,6 +80,23 @@ Hold capacitor against the real filter load
    6.16 to 7.73 mV/us at the three corners and the eight crossings (``signoff sim
    verify/crossings.toml detector --corner CORNER``).
 
+Droop and ripple with the reference as bias
+   The detector bench fed the detector and the comparator from ideal 20 nA sources. It now biases
+   both from the reference's schematic, with the DAC and guard outputs loaded by diodes as in the
+   reference bench. The reference gives 16.6, 20.0 and 25.6 nA at slow_cold, tt and fast_hot, and
+   with the 32 x 32 um MIM the bench read 5.16, 6.98 and 8.94 mV/us of droop and 46.2, 57.3 and
+   74.4 mVpp of ripple, both over budget at fast_hot. A 35 x 35 um MIM gave 8.22 mV/us and 63.2 mVpp
+   at fast_hot, still over 8 mV/us. The MIM is now 36 x 36 um (2.59 pF), and the bench reads
+   4.17, 5.71 and 7.93 mV/us of droop and 37.3, 46.2 and 60.0 mVpp of ripple at slow_cold, tt and
+   fast_hot (``signoff sim signoff/lfwake.toml detector --corner CORNER``). The slower droop costs
+   sample margin at 0.8 V carrier, which falls from 129.4 to 120.6 us at tt and from 98.2 to
+   80.4 us at slow_cold, and reads 156.4 us at fast_hot. At 0.3 V the margin reads 189.0, 170.6
+   and 210.4 us at tt, slow_cold and fast_hot, and every run decodes with no bit error (decode
+   bench). At tt the rising trip reads 167.9 mV and the release 68.0 mV (``signoff sim
+   signoff/lfwake.toml threshold --corner tt --samples 0``), and the threshold sigma 12.1 mV on 30
+   samples (``--samples 30``). The droop at slow_cold is below the 6 mV/us floor of the crossings'
+   droop budget, which was set with a fixed 20 nA of bias.
+
 Measurements inside ``.control``
    A ``meas`` threshold written as ``{vdd/2}`` failed, because parameters are not vectors in the
    control language. Levels are now taken from ``v(vdd)[0]``, and every figure is preset to a
@@ -630,3 +647,337 @@ Model fall delay at 0.8 V
    above it (12.7 %/V at tt, 14.3 %/V at slow_cold, 10.9 %/V at fast_hot), and the model's sink
    rises with env by that tilt. The worst fall delay is then 283.6 us
    (``signoff sim signoff/lfwake.toml model --corner slow_cold``).
+
+Strong fields
+-------------
+
+A carrier above the specification's 0.8 V peak lifts env toward the supply, and the fall of
+``wake`` after a keyed-off bit then takes longer. The figures below are from ``signoff sim
+signoff/lfwake.toml decode --corner CORNER --at carrier=1.5``, and the crossing from ``signoff sim
+verify/crossings.toml decode --corner ff_1v62_70c --at carrier=1.5``.
+
+Decode at 1.5 V without a limit on env
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Hold MIM
+        - Bit errors
+        - Fall delay (us)
+        - Sample margin (us)
+      * - tt
+        - 32 x 32 um
+        - 0
+        - 316.8
+        - 58.2
+      * - slow_cold
+        - 32 x 32 um
+        - 0
+        - 358.6
+        - 16.5
+      * - tt
+        - 36 x 36 um
+        - 0
+        - 332.5
+        - 42.6
+      * - slow_cold
+        - 36 x 36 um
+        - 3
+        - 386.8
+        - -11.8
+      * - fast_hot
+        - 36 x 36 um
+        - 0
+        - 279.5
+        - 95.5
+      * - ff, 1.62 V, 70 C
+        - 36 x 36 um
+        - 0
+        - 269.4
+        - 105.6
+
+   With the 32 x 32 um MIM every run decodes the pattern, but the margin misses the 75 us goal at
+   tt and slow_cold. The 36 x 36 um MIM that the droop budget needs (Envelope detector, Droop and
+   ripple with the reference as bias) droops more slowly from a high env, and slow_cold then loses
+   3 bits at 1.5 V.
+
+Where the release time goes
+   Two effects add to the fall delay. The tank rings down with a time constant of 2L/R = 51 us,
+   so a 1.5 V field takes 32 us to fall to 0.8 V, and the follower holds env up for that long
+   whatever the limit. The filter then slews from its level at the end of the burst, because its
+   OTAs leave their linear range. At slow_cold and 0.8 V, env is back at env_off 150 us after the
+   carrier stops, while filt is still 0.28 V above thr. A higher env at the end of the burst
+   therefore costs about 1.4 us of fall delay for every 10 mV at slow_cold.
+
+Bound on a limit
+   In a scratch copy of the project, the follower's drain was fed from a behavioural source at
+   thr + 0.73 V, which held env at env_off + 0.80 V. At slow_cold and 1.5 V the fall delay read
+   312.8 us (margin 62.2 us), and with thr + 0.90 V it read 336.2 us (38.8 us). Even the ideal
+   ceiling moved the 0.8 V figures, because it lowers the follower's drain at rest: env_off fell
+   by 3.9 mV through the follower's DIBL, and the fall delay at 0.8 V moved from 276.2 to
+   272.9 us. Extended to a ceiling exactly at the level of a 0.8 V field, the fall delay at 1.5 V
+   would be about 301 us, a margin of about 74 us. The 75 us goal at 1.5 V and slow_cold is
+   therefore out of reach for a limit that leaves the 0.8 V field untouched, by about 1 us, before
+   the 18 us that the larger hold MIM costs at slow_cold.
+
+Reference for the limit
+   A limit at env_off + 0.72 V needs a fixed 0.72 V above env_off. With no current drawn below a
+   0.8 V field, the only quiet nodes are vdd, vcm, thr and ibias, so the offset must come from a
+   device threshold. The source-gate voltage of a pfet_01v8 at 0.5 nA spans 626 to 828 mV over
+   the corners and crossings (W1 L4, a DC sweep in a scratch deck), and that of an lvt pfet 50 to
+   436 mV. Note that vdd - 0.3 V cannot hold at ff, 1.62 V, 70 C for any limit that leaves a
+   0.8 V field untouched, because that field alone holds env at 1.325 V with ripple tops at
+   1.364 V, 0.256 V under the supply (``signoff sim verify/crossings.toml detector --corner
+   ff_1v62_70c``).
+
+Limit loop, attempt 1
+   A pfet from env (gate on a node one lvt nfet diode below thr, in the replica's sink path)
+   pulled a comparator node against five series mirror units (about 1 nA), and that node drove a
+   pfet in series with the follower's drain. At tt the cell drew no extra current at rest and
+   env_off did not move, but the sense drew 0.53 nA at 0.8 V. At 1.5 V the loop ran as a
+   relaxation oscillation of 24 us period, with env at env_off + 0.775 V on average and
+   305 mVpp (a burst deck of the detector alone in a scratch copy). Not kept.
+
+Limit loop, attempt 2
+   The same loop with 50 fF on the comparator node and a 0.25 nA pull-down oscillated harder,
+   with 480 to 600 mVpp on env, and the weaker pull-down let the sense throttle the follower at
+   0.8 V. The loop holds two integrators, the hold MIM and the comparator node, and at these
+   currents a zero that steadies it needs a time constant of about 100 us, tens of pF with any
+   resistor the cell can hold. Not kept.
+
+Shunt limit, attempt 3
+   The cell now limits env with no loop. A pfet_01v8_hvt (XML, W2 L1) shunts env to vss from its
+   own n-well, tied to env. Its gate sits at knee, one wide pfet_01v8_lvt diode (XMD, W40 L0.5)
+   below thr, in series with the replica's own 5 nA sink, so the limit adds no current and no
+   ideal source. Both devices are pfets, so their thresholds move together over process, and the
+   knee spreads much less than that of one device on thr. A DC sweep of env in a scratch deck
+   (detector and diode on a 20 nA bias, thr held at its bench value) puts 1 nA of shunt current
+   at the levels below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - 0.1 nA at env_off +
+        - 1 nA at env_off +
+        - 1 uA at env_off +
+      * - tt
+        - 0.664 V
+        - 0.749 V
+        - 1.116 V
+      * - slow_cold
+        - 0.591 V
+        - 0.672 V
+        - 1.024 V
+      * - fast_hot
+        - 0.642 V
+        - 0.736 V
+        - 1.125 V
+      * - ff, 1.62 V, 70 C
+        - 0.642 V
+        - 0.736 V
+        - 1.125 V
+
+   The knee spans 0.077 V at 1 nA, with slow_cold lowest, which is where the release is slowest.
+   The same sweep with a pfet_01v8 alone on thr spread 0.20 V, and an hvt pfet alone 0.23 V.
+
+   The shunt alone held the average of env at a 1.5 V field only 0.04 to 0.18 V lower, and its
+   ripple tops still reached the supply, because the follower sources milliamps at each carrier
+   peak with its drain on vdd (a burst deck of the detector alone in a scratch copy). A 500 kOhm
+   res_xhigh_po (XRD) now feeds the follower's drain. It drops under 0.1 V at the 190 nA peaks
+   of a 0.8 V field and caps the peaks of a stronger one, and it closes no loop.
+
+   The detector bench, a plain deck, leaves out the res_xhigh_po body coefficient of XRD, which
+   the decode bench restores. It now ends with a 1.5 V burst (``signoff sim signoff/lfwake.toml detector
+   --corner CORNER``, the crossing from ``verify/crossings.toml``).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - env_off (V)
+        - env at 0.8 V (V)
+        - env at 1.5 V, average (V)
+        - env at 1.5 V, ripple top (V)
+        - Droop (mV/us)
+        - Ripple (mVpp)
+      * - tt
+        - 0.673
+        - 1.352
+        - 1.586 (env_off + 0.914)
+        - 1.663 (vdd - 0.137)
+        - 5.70
+        - 46.2
+      * - slow_cold
+        - 0.522
+        - 1.208
+        - 1.377 (env_off + 0.855)
+        - 1.448 (vdd - 0.172)
+        - 4.19
+        - 38.7
+      * - fast_hot
+        - 0.842
+        - 1.508
+        - 1.750 (env_off + 0.907)
+        - 1.845 (vdd - 0.135)
+        - 7.90
+        - 60.0
+      * - ff, 1.62 V, 70 C
+        - 0.661
+        - 1.325
+        - 1.511 (env_off + 0.850)
+        - 1.566 (vdd - 0.055)
+        - 7.76
+        - 58.2
+
+   At a 0.8 V field env moved by 1.7 mV at tt and the droop and ripple stay within budget at
+   every corner. The supply current at tt reads 0.418 uA as before (``signoff sim
+   signoff/lfwake.toml supply --corner tt``). The threshold bench reads a rising trip of
+   169.1 mV and a release of 68.8 mV at tt (``signoff sim signoff/lfwake.toml threshold --corner
+   tt --samples 0``).
+
+   Decode with the limit (``signoff sim signoff/lfwake.toml decode --corner CORNER --at
+   carrier=LEVEL``, the crossing from ``verify/crossings.toml``):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Carrier (V)
+        - Bit errors
+        - Rise delay (us)
+        - Fall delay (us)
+        - Sample margin (us)
+      * - tt
+        - 0.3
+        - 0
+        - 137.6
+        - 185.4
+        - 189.6
+      * - tt
+        - 0.8
+        - 0
+        - 86.8
+        - 254.0
+        - 121.0
+      * - tt
+        - 1.5
+        - 0
+        - 71.0
+        - 301.1
+        - 73.9
+      * - slow_cold
+        - 0.3
+        - 0
+        - 136.7
+        - 203.0
+        - 172.0
+      * - slow_cold
+        - 0.8
+        - 0
+        - 89.1
+        - 292.2
+        - 82.8
+      * - slow_cold
+        - 1.5
+        - 0
+        - 74.3
+        - 333.7
+        - 41.3
+      * - fast_hot
+        - 0.3
+        - 0
+        - 141.2
+        - 164.4
+        - 210.6
+      * - fast_hot
+        - 0.8
+        - 0
+        - 84.4
+        - 218.4
+        - 156.6
+      * - fast_hot
+        - 1.5
+        - 0
+        - 67.0
+        - 259.8
+        - 115.2
+      * - ff, 1.62 V, 70 C
+        - 1.5
+        - 0
+        - 68.3
+        - 262.0
+        - 113.0
+
+   Every run decodes the pattern, and the 0.3 and 0.8 V margins are unchanged or slightly
+   larger. At 1.5 V the margin misses the 75 us goal by 1.1 us at tt and by 33.7 us at slow_cold.
+
+Sample margin at 1.5 V
+   The shunt turns on by one decade for every 80 to 90 mV of env, and at 1.5 V it must take the
+   20 to 70 nA that the follower delivers through XRD, 2.3 to 2.8 decades above the 0.1 nA that
+   it may draw at a 0.8 V field (scratch burst deck). env therefore settles 0.17 to 0.24 V above
+   its level at a 0.8 V field, where the ideal ceiling of Bound on a limit held it about 0.11 V
+   above. A steeper knee
+   needs gain, which brings back the loop of attempts 1 and 2, and even the ideal ceiling left
+   62.2 us at slow_cold. With three attempts recorded, the 1.5 V margin goal is out of reach, with
+   its best figure 41.3 us at slow_cold, while the pattern decodes with no bit error at
+   every corner and at ff, 1.62 V, 70 C. At that crossing, a 1.5 V field holds env's ripple tops
+   0.055 V under the supply, above the vdd - 0.3 V that the limit aimed at (Reference for the
+   limit).
+
+OTA over the env range
+   The OTA bench now sweeps its follower a second time, from 0.45 V to vdd - 0.05 V, which covers
+   the ripple tops of a 1.5 V field at every corner above. It prints the least vds - vdsat of the
+   tie sink XRS and the output cascode XC2A/B over that sweep, the same margins at its top, and
+   the worst junction forward bias. The saturation voltages come from copies of the two devices in
+   the bench that take their terminal voltages from the follower's nets, because extraction
+   renumbers the OTA's devices (``signoff sim signoff/lfwake.toml ota --corner CORNER``, the
+   crossing from ``verify/crossings.toml``, extracted OTA).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - XRS, least (mV)
+        - XRS at the top (mV)
+        - Cascode, least (mV)
+        - Cascode at the top (mV)
+        - Forward bias, worst (mV)
+      * - tt
+        - 70.6
+        - 1281
+        - 143.3
+        - 336.3
+        - 72.1
+      * - slow_cold
+        - -8.5
+        - 955
+        - 163.5
+        - 352.2
+        - 105.8
+      * - fast_hot
+        - 235.7
+        - 1611
+        - 61.6
+        - 274.5
+        - 89.4
+      * - ff, 1.62 V, 70 C
+        - 228.5
+        - 1254
+        - 66.9
+        - 239.1
+        - 82.0
+
+   Both margins are least below the top of the sweep, so the strong field costs the OTA no
+   headroom. At slow_cold, XRS sits 8.5 mV under the model's vdsat at its least, away from the top
+   of the range, so the limit does not move it, and the gm rows there are met with it (2.6 %
+   spread, same run). The forward bias stays under the 200 mV budget.
+
+Model
+   The model takes the hold from its block run, and its sink is read at env_off and 0.3 V above,
+   far below the knee, so the limit needs no term in the model. At tt the model corner is 0.757 %
+   from the transistors', and its worst rise and fall delays read 141.4 and 257.4 us against the
+   transistors' 137.6 and 254.0 us (``signoff sim signoff/lfwake.toml model --corner tt``).
+
+The cell carries the shunt limit of attempt 3. Decode at 1.5 V has no bit error at every corner
+and at ff, 1.62 V, 70 C, and its margin goal stands out of reach with the figures above.
