@@ -4,9 +4,20 @@ hysteresis comparator alone, slow triangle and steps past the trips
 .param high_step=0.08
 .param low_step=-0.08
 
-* power the comparator and stand in for the reference
+* power the comparator and bias it from the reference
+* The other outputs carry the DAC's and the detector's input diodes.
 vsup vdd 0 {vdd}
-ibias vdd ibias 20n
+xref vdd 0 ndac ndet ibias ngrd ptat_reference
+xldac ndac ndac 0 0 sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xldet1 ndet ndet 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xldet2 ndet ndet 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xldet3 ndet ndet 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xldet4 ndet ndet 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwire_dac ndac 0 3f
+cwire_det ndet 0 3f
+cwire_cmp ibias 0 5f
+cwire_grd ngrd 0 5f
+.nodeset v(xref.nr)=0.085 v(xref.nx)=0.07
 
 * drive inn through the replica's impedance and inp through the filter's
 * The triangle spans +/-100 mV at 0.06 mV/us and holds 0.3 ms at each end. The steps follow from
@@ -20,8 +31,10 @@ vinp inpx 0 pwl(0 {vinn-0.1} 3.333m {vinn+0.1} 3.633m {vinn+0.1} 6.967m {vinn-0.
 rinp inpx inp 1meg
 cinp inp 0 5f
 
-* load out with the 10 pF wake pin
-XC vdd 0 inp inn ibias out hysteresis_comparator
+* load the comparator with the wake guard and the guard with the 10 pF pin
+XC vdd 0 inp inn ibias data hysteresis_comparator
+cwire_data data 0 3f
+XG vdd 0 ngrd data out wake_guard
 cpin out 0 10p
 
 .control
@@ -49,7 +62,7 @@ echo "rise_trip_mv = $&rise_trip_mv"
 echo "fall_trip_mv = $&fall_trip_mv"
 echo "hyst_mv = $&hyst_mv"
 
-* average the rest current at the triangle ends, 20 nA bias included
+* average the rest current at the triangle ends, the reference and the guard included
 let high_rest = -1
 let low_rest = -1
 meas tran high_rest avg i(vsup) from=3.4m to=3.6m

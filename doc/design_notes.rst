@@ -486,3 +486,150 @@ Model fall delay at 0.8 V
    above it (12.7 %/V at tt, 14.3 %/V at slow_cold, 10.9 %/V at fast_hot), and the model's sink
    rises with env by that tilt. The worst fall delay is then 283.6 us
    (``signoff sim signoff/lfwake.toml model --corner slow_cold``).
+
+Wake guard
+----------
+
+The wake guard sits between the comparator and the ``wake`` pin. It holds the pin low from
+power-up and after every supply event until the supply has been back in range for t_hold, and
+then passes the comparator's output, which is high while the carrier is on, through a NAND gate
+to the pin driver. The driver moved from the comparator to the guard unchanged (W4 and W2, L0.5),
+and its edges into 10 pF read 0.42 to 0.51 us (comparator bench, all three corners).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - ``vdd``, ``vss``
+     - Supply
+   * - ``iref``
+     - Bias from the reference's guard output (5.2 nA at tt)
+   * - ``data``
+     - Comparator output
+   * - ``wake``
+     - Pin, 10 pF
+
+The hold node ``h`` hangs from ``vdd`` on a 2.2 pF MIM. A reset pulls it to ``vdd``, and a 0.8 nA
+copy of ``iref`` then discharges it through the pfet P1. P1's gate comes from P2, a matched diode
+under a copy of the reference resistor that carries a 6 nA copy of ``iref``. P1 can no longer carry
+the discharge once ``vdd - h`` reaches 6 nA times R plus n UT ln(7.5), about 95 mV at tt, and its
+drain falls. Both terms and the discharge are set by the PTAT reference, so t_hold goes as C R and
+neither temperature nor supply moves it otherwise. A Schmitt stage with a 1.5 nA pull-up squares
+the drain, and its output latches ``h`` to ``vss``, where the inverter that enables the NAND sees a
+full swing.
+
+Two detectors reset ``h`` and keep the count stopped:
+
+- A level detector holds the reset while ``vdd`` is below the drop across two hvt pfet diodes and
+  the gate drive of an nfet at 1.5 nA. On a 10 ms ramp to 2 V it lets go at 1.39 V at tt, 1.50 V at
+  slow_cold and 1.25 V at fast_hot, and resets at 1.38, 1.49 and 1.24 V on the way down (the guard
+  and the reference alone, run outside the repository). It runs from the reference, so it covers
+  slow ramps and the dips that leave the reference running.
+- A drop detector keeps a level ``mem`` about 0.3 V below ``vdd`` on a 0.2 pF MIM, with its pfets
+  in a well on ``mem`` so that the level survives a dip. Once ``vdd`` falls 0.5 V or more below
+  ``mem``, an lvt pfet lifts ``z`` to ``mem``, above ``vdd``, and an nfet pulls ``h`` to ``vdd``. It
+  needs no bias, so it covers the dips to 0 V and 0.8 V, at which the reference stops (0.05 to
+  0.95 nA from its guard output at 0.8 V, a DC sweep of the reference at the three corners, run
+  outside the repository).
+
+The discharge, the Schmitt pull-up and the count enable are all copies of ``iref``, so the count
+starts only once the reference runs again. At tt the guard draws 10.1 nA from ``vdd`` with the
+pin released and 12.5 nA while it holds, the Schmitt stage's 1.5 nA included, besides the 5.2 nA
+that the reference delivers into ``iref`` (the guard and the reference alone, run outside the
+repository). Counted with ``iref``, the guard therefore draws 15.3 nA released and 17.7 nA while
+it holds, above the 15 nA of the plan. The receiver's supply current rose from 0.418 to 0.434 uA
+(``signoff sim signoff/lfwake.toml supply --corner tt``).
+
+Supply events
+   The supply-events bench runs the receiver with the board's ``vcm`` fixture at the trimmed code
+   in three records. The first ramps the supply in 1 us, dips it to 0 V, 0.8 V and 1.2 V at 1, 2
+   and 3 ms (1 us fall, 20 us low, 10 us return), steps it 0.1 V into the supply range at 4 ms and
+   back at 4.6 ms (10 us edges), and then sends the pattern at 0.3 V carrier from 5.5 ms. The
+   second is a 100 us ramp and the third a 10 ms ramp, each with no field. ``false_wakes`` counts
+   the edges of ``wake`` above half the momentary supply from the time the supply first passes
+   0.6 V, up to the pattern, in all three records. ``hold_us`` runs on the 100 us ramp from the
+   supply passing 1.62 V (99 % of its final level at slow_cold, whose supply is 1.62 V) to the first
+   sample at which the guard's enable node ``xguard.en`` lies above half the supply. The pattern is
+   judged by the decode measurement, with its time axis moved so that the first bit falls at 1 ms.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - false_wakes
+        - bit_errors
+        - margin_us
+        - hold_us
+        - CPU time
+      * - tt
+        - 0
+        - 0
+        - 191.59
+        - 473.75
+        - 164 s
+      * - slow_cold
+        - 0
+        - 0
+        - 174.39
+        - 620.73
+        - 167 s
+      * - fast_hot
+        - 0
+        - 0
+        - 212.39
+        - 340.93
+        - 187 s
+
+   The figures are from ``signoff sim signoff/lfwake.toml supply_events --corner CORNER``. Before
+   the guard, the same dip to 0.8 V at slow_cold woke the part from 670.7 to 740.9 us, and every
+   100 us ramp lifted ``wake`` above half the supply for 0.7 to 2.6 us.
+
+   At the eight crossings of ``verify/crossings.toml`` every record reads no false wake-up and the
+   pattern no bit error, with the least sample margin 178.79 us (fs, 1.62 V, 0 C). The hold reads
+   346.25 us at ff, 1.62 V, 70 C, 383.19 us at ss with low passives, 1.62 V, 0 C, 413.43 and
+   416.25 us at the two sf crossings, 434.93 and 501.11 us at the two fs crossings, 518.25 us at
+   ss, 1.62 V, 70 C and 555.43 us at ff with high passives, 1.98 V, 70 C (``signoff sim
+   verify/crossings.toml supply_events --corner CROSSING``, 171 to 264 s of CPU each).
+
+Other rows with the guard
+   The decode bench reads no bit error and no false wake-up at 0.3 and 0.8 V carrier at the three
+   corners, and the least sample margin is 98.19 us (slow_cold, 0.8 V), as before. Start-up reads
+   55.1, 64.1 and 46.0 us, and THD at tt -50.49 dB. The model bench at tt reads a corner error of
+   0.76 %, model wake delays of 140.5 and 247.7 us against the transistors' 136.8 and 245.4 us, and
+   no bit error. These are ``signoff sim signoff/lfwake.toml BENCH --corner CORNER`` for decode
+   (tt, slow_cold, fast_hot), startup (the three corners), thd (tt) and model (tt). The model's
+   comparator block run now loads the comparator with the guard and measures the pin at the
+   guard's output, as in the receiver. The comparator bench biases the comparator from the
+   reference and loads it with the guard, and its delays at 40 mV overdrive read 12.0 to 19.0 us.
+
+A collapse alone leaves the hold released
+   The plan's reset by coupling assumed that a collapse and return of the supply brings ``h`` back
+   near ``vdd``. Once released, ``h`` sits at ``vss``, and during a dip to 0 V the junctions on
+   ``h`` clamp it about 0.45 V below ``vss``, so after the return ``vdd - h`` is still about 0.45 V.
+   That is far past the 95 mV trip, which a 15 nA budget and one copy of the reference resistor
+   cannot raise much. The drop detector resets ``h`` actively, and the MIM to ``vdd`` keeps ``h``
+   where the reset left it while nothing is powered.
+
+Reset undone after the 0.8 V dip
+   In the first draft the reset pulled ``h`` to ``vdd`` at the 0.8 V dip, but the count restarted
+   10 us after the return and ``h`` latched low again, so there was no hold. P1's gate ``g`` carries
+   0.26 pF on a 6 nA sink, and it had been lifted to ``vdd`` during the dip, so P1 stayed off, its
+   drain stayed low and the Schmitt stage fired as soon as its pull-up had current. Both
+   detectors now pull ``g`` and the Schmitt output low while they reset, and the hold after the
+   0.8 V dip reads 500 us at tt (the guard and the reference alone, run outside the repository).
+
+hvt bins at ss
+   An hvt pfet of W0.42 at L8 to L20, and an nfet of W0.42 L20, stop ngspice at the ss corner with
+   a negative Pclm in the kit's bin. The level detector uses W1 L8 hvt pfets and a W0.42 L8 nfet.
+   Four pfets in series set the level at 1.43, 1.53 and 1.29 V (tt, slow_cold, fast_hot), 20 mV
+   inside the 1.55 V ceiling at slow_cold, so two are used.
+
+Hold centring
+   A 44 um MIM held for 786 us at tt. With 33 um the hold read 458.8, 606.7 and 319.3 us from the
+   end of the ramp (tt, slow_cold, fast_hot), only 6 % above the floor at fast_hot. Part of that is
+   the ramp itself, because the count starts when the level detector lets go, 35 us before the end
+   of a 1.98 V ramp. The hold is now read from the supply passing 1.62 V, where the supply is back
+   in range, and the MIM is 33.25 um, so the three corners sit 11 to 14 % inside the window. The
+   spread of 1.82 to 1 between slow_cold and fast_hot is the C R spread of the passive corners
+   (about 1.7 to 1) and the pfets' slope factor in the ln term.

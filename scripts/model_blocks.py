@@ -140,7 +140,7 @@ cwake wake 0 10p
 * extra sink on env for the follower slope
 ienv xdut.env 0 dc 0
 
-* comparator on a reference of its own, inn through the replica's impedance, inp through the filter's
+* comparator and wake guard on a reference of their own, inn through the replica's impedance, inp through the filter's
 xspare vdd 0 spare_dac spare_det iref_spare spare_grd ptat_reference
 vinn innsource 0 dc {{vdd/2}}
 rinn innsource inn 6.8meg
@@ -150,7 +150,10 @@ vtriangle inpsource innsource pwl(0 {-TRIANGLE:g} {RAMP_START:g} {-TRIANGLE:g} {
 + {STEP_DOWN:g} {TRIANGLE:g} {STEP_DOWN + EDGE:g} {-TRIANGLE:g})
 rinp inpsource inp 1meg
 cinp inp 0 5f
-xcomparator vdd 0 inp inn iref_spare trip hysteresis_comparator
+xcomparator vdd 0 inp inn iref_spare trip_data hysteresis_comparator
+xguard vdd 0 spare_grd trip_data trip wake_guard
+cwire_data trip_data 0 3f
+cwire_grd spare_grd 0 5f
 ctrip trip 0 10p
 
 {string_nodeset("xdut.xreference")}

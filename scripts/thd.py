@@ -29,7 +29,8 @@ xreference vdd 0 iref_dac iref_det iref_cmp iref_grd ptat_reference
 xdac vdd 0 iref_dac ibias trim0 trim1 trim2 trim3 trim4 trim_dac
 xdetector vdd 0 vcm vcm iref_det envdummy thrdummy envelope_detector
 xfilter vdd 0 in filt ibias gmc_lowpass
-xcomparator vdd 0 filt thr iref_cmp wake hysteresis_comparator
+xcomparator vdd 0 filt thr iref_cmp data hysteresis_comparator
+xguard vdd 0 iref_grd data wake wake_guard
 
 vthr thrsrc 0 dc {centre:.4f}
 rthr thrsrc thr 1meg

@@ -148,3 +148,51 @@ def thd_db(time, signal, frequency, periods, harmonics=9):
         raise MeasurementError("no fundamental")
     distortion = math.sqrt(sum(a * a for a in amplitudes[1:]))
     return 20 * math.log10(max(distortion, 1e-30) / fundamental)
+
+
+def supply_rise(time, supply, level):
+    """First time the supply rises past a level."""
+    for when, sense in crossings(time, supply, level):
+        if sense > 0:
+            return when
+    raise MeasurementError(f"the supply never rises past {level:g} V")
+
+
+def above_half_supply(time, signal, supply, start, stop):
+    """Samples of [start, stop] and whether signal lies above half the momentary supply at each."""
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    level = np.interp(grid, time, signal) - 0.5 * np.interp(grid, time, supply)
+    return grid, level > 0
+
+
+def supply_false_wakes(time, wake, supply, start_level, stop):
+    """Edges of wake above half the momentary supply, from the supply's first rise past start_level to stop.
+
+    Returns (count, time of the first edge or None). A pin already above half the supply at the
+    start counts as one edge. Every sample of the record is read, so a glitch one sample wide counts.
+    """
+    start = supply_rise(time, supply, start_level)
+    grid, high = above_half_supply(time, wake, supply, start, stop)
+    edges = np.nonzero(high[1:] & ~high[:-1])[0] + 1
+    count = int(high[0]) + len(edges)
+    if not count:
+        return 0, None
+    return count, float(grid[0] if high[0] else grid[edges[0]])
+
+
+def release_time(time, enable, supply, start_level, settled_level):
+    """Hold of an enable node on a supply ramp: (ramp end, release time).
+
+    The ramp ends when the supply first rises past settled_level. The release is the first sample
+    after the supply rises past start_level at which the enable lies above half the supply, so a
+    release before the ramp end gives a negative hold.
+    """
+    start = supply_rise(time, supply, start_level)
+    ramp_end = supply_rise(time, supply, settled_level)
+    grid, high = above_half_supply(time, enable, supply, start, time[-1])
+    if not np.any(high):
+        raise MeasurementError("the enable never rises above half the supply")
+    return ramp_end, float(grid[np.argmax(high)])

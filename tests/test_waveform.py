@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from waveform import (MeasurementError, crossings, decode, false_wakes, first_crossing,
-                      peak_amplitude, read_table, thd_db)
+                      peak_amplitude, read_table, release_time, supply_false_wakes, thd_db)
 
 VDD = 1.8
 BIT = 500e-6
@@ -186,3 +186,76 @@ def test_false_wakes_window_outside_the_run():
     time = np.linspace(0, 1e-3, 101)
     with pytest.raises(MeasurementError):
         false_wakes(time, np.zeros_like(time), 0.5e-3, 2e-3, 1.8)
+
+
+def ramp_supply(step=0.1e-6, stop=1e-3, ramp=100e-6):
+    time = np.arange(0, stop, step)
+    return time, np.minimum(time / ramp, 1.0) * VDD
+
+
+def pulse(time, start, length, level):
+    return np.where((time >= start) & (time < start + length), level, 0.0)
+
+
+def test_supply_false_wakes_counts_a_short_glitch_above_half_the_supply():
+    print("one 1 us glitch at 50 us, 0.9 V against 0.45 V of half supply")
+    time, supply = ramp_supply()
+    wake = pulse(time, 50e-6, 1e-6, 0.9 * VDD / 1.8)
+    count, first = supply_false_wakes(time, wake, supply, 0.6, time[-1])
+    assert count == 1
+    assert first == pytest.approx(50e-6, abs=0.2e-6)
+
+
+def test_supply_false_wakes_ignores_levels_under_half_the_supply_and_before_the_start():
+    time, supply = ramp_supply()
+    below = pulse(time, 50e-6, 1e-6, 0.4)
+    early = pulse(time, 20e-6, 5e-6, 1.0)
+    assert supply_false_wakes(time, below, supply, 0.6, time[-1]) == (0, None)
+    assert supply_false_wakes(time, early, supply, 0.6, time[-1]) == (0, None)
+
+
+def test_supply_false_wakes_counts_each_edge_and_one_already_high():
+    time, supply = ramp_supply()
+    two = pulse(time, 200e-6, 10e-6, VDD) + pulse(time, 400e-6, 10e-6, VDD)
+    count, first = supply_false_wakes(time, two, supply, 0.6, time[-1])
+    assert count == 2
+    assert first == pytest.approx(200e-6, abs=0.2e-6)
+    assert supply_false_wakes(time, two, supply, 0.6, 300e-6)[0] == 1
+    high = np.full_like(time, VDD)
+    count, first = supply_false_wakes(time, high, supply, 0.6, time[-1])
+    assert count == 1
+    assert first == pytest.approx(100e-6 * 0.6 / VDD, rel=1e-2)
+
+
+def test_supply_false_wakes_rejects_a_supply_that_never_rises_and_a_bad_window():
+    time, supply = ramp_supply()
+    with pytest.raises(MeasurementError):
+        supply_false_wakes(time, np.zeros_like(time), supply * 0.2, 0.6, time[-1])
+    with pytest.raises(MeasurementError):
+        supply_false_wakes(time, np.zeros_like(time), supply, 0.6, time[-1] + 1e-3)
+    with pytest.raises(MeasurementError):
+        supply_false_wakes(time, np.zeros_like(time), supply, 0.6, 10e-6)
+
+
+def test_release_time_from_the_ramp_end():
+    print("enable at 600 us after a ramp that reaches 99 % at 99 us")
+    time, supply = ramp_supply()
+    enable = np.where(time >= 600e-6, supply, 0.0)
+    ramp_end, release = release_time(time, enable, supply, 0.6, 0.99 * VDD)
+    assert ramp_end == pytest.approx(99e-6, abs=0.2e-6)
+    assert release == pytest.approx(600e-6, abs=0.2e-6)
+
+
+def test_release_time_before_the_ramp_end_gives_a_negative_hold():
+    time, supply = ramp_supply()
+    enable = np.where(time >= 70e-6, supply, 0.0)
+    ramp_end, release = release_time(time, enable, supply, 0.6, 0.99 * VDD)
+    assert release - ramp_end == pytest.approx(-29e-6, abs=0.5e-6)
+
+
+def test_release_time_fails_when_the_guard_never_lets_go():
+    time, supply = ramp_supply()
+    with pytest.raises(MeasurementError):
+        release_time(time, np.zeros_like(time), supply, 0.6, 0.99 * VDD)
+    with pytest.raises(MeasurementError):
+        release_time(time, supply, supply, 0.6, 1.1 * VDD)
