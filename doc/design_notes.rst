@@ -633,3 +633,15 @@ Hold centring
    in range, and the MIM is 33.25 um, so the three corners sit 11 to 14 % inside the window. The
    spread of 1.82 to 1 between slow_cold and fast_hot is the C R spread of the passive corners
    (about 1.7 to 1) and the pfets' slope factor in the ln term.
+
+Hold under mismatch
+   With ten samples at each of the three corners, the hold read 408.75 to 547.75 us at tt (sigma
+   42.7 us), 522.23 to 697.23 us at slow_cold (sigma 58.7 us) and 295.93 to 368.43 us at fast_hot
+   (sigma 18.7 us), so sample 8 at fast_hot misses the 300 us floor and slow_cold comes within 3 us
+   of the ceiling (``signoff sim verify/mismatch.toml supply_events -j 2``). No sample woke the part.
+   A sigma of about 9 % is several times what the pair P1 and P2 alone gives. Most of the trip
+   distance is the n UT ln(7.5) term, which divides by the discharge current, so the mismatch
+   between the single W1 L4 input diode and the 6 nA and 0.8 nA mirrors, and that of the
+   reference's guard output, reaches t_hold almost in full. Mirror units of four times the area
+   at the same W/L would halve the first part. That change has not been made or run, and the row
+   stands missed until it is.
