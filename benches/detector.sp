@@ -1,14 +1,13 @@
-envelope detector and comparator behind the reader tank
+envelope detector, comparator and guard behind the reader tank
 
 .param carrier=0.3
 
 * power the blocks
 vsup vdd 0 {vdd}
 
-* bias both blocks from the reference, its spare outputs loaded as in the receiver
+* bias the blocks from the reference, its DAC output loaded as in the receiver
 xref vdd 0 iref_dac ibias_det ibias_cmp iref_grd ptat_reference
 xldac iref_dac iref_dac 0 0 sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlgrd iref_grd iref_grd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * shape the envelope, scaled to {carrier}
 * Settle, ramp the peak from 0.1 to 0.35 V, send a 500 us burst at {carrier}, then one at 0.8 V
@@ -27,7 +26,8 @@ xtank vdd emf rfin vcm reader_tank
 XD vdd 0 rfin vcm ibias_det env thr envelope_detector
 XCF env 0 sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ 0.12 pF, the drawn OTA's input (122 to 125 fF extracted)
 XC vdd 0 env thr ibias_cmp out hysteresis_comparator
-cpin out 0 10p
+XG vdd 0 iref_grd out wake wake_guard
+cpin wake 0 10p
 
 * add wire loads
 cwire_env env 0 5f

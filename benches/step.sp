@@ -7,7 +7,7 @@ vsupply vdd 0 {vdd}
 xreference vdd 0 iref_dac iref_det iref_cmp iref_grd ptat_reference
 xdac vdd 0 iref_dac ibias 0 0 0 0 vdd trim_dac
 
-* detector and comparator as the reference's other loads
+* detector, comparator and guard as the reference's other loads
 xdetector vdd 0 vcm vcm iref_det envidle thr envelope_detector
 vcm vcm 0 {vdd/2}
 
@@ -16,7 +16,8 @@ vin src 0 pwl(0 0.6 1m 0.6 1.001m 0.65)
 rsrc src in 10k
 
 xfilter vdd 0 in out ibias gmc_lowpass
-xcomparator vdd 0 out thr iref_cmp wake hysteresis_comparator
+xcomparator vdd 0 out thr iref_cmp data hysteresis_comparator
+xguard vdd 0 iref_grd data wake wake_guard
 cload wake 0 10p
 
 * estimated wire loads
