@@ -10,19 +10,22 @@ SKY130 and takes one trim at 27 C, which you run on the tester through its pins.
 The carrier reaches a MOS envelope detector, whose output is cleaned by a second-order gm-C
 low-pass of wide-linear-range subthreshold OTAs with a 4 kHz corner. A hysteresis comparator
 slices the filtered envelope against a threshold that a replica of the detector takes from
-``vcm``, so the threshold follows the detector over process, supply and temperature. A PTAT
+``vcm``, so the threshold follows the detector over process, supply and temperature. A wake
+guard passes the comparator's output to ``wake`` only once the supply has been in range for a
+hold time of 300 to 700 us, so ``wake`` stays low through power-up and supply events. A PTAT
 beta-multiplier reference biases every block, so gm/C and with it the filter corner stay nearly
 flat over temperature. A 5-bit current DAC on static pins sets the filter bias.
 
 ::
 
              tank to vcm
-   rfin ──► envelope_detector ──env──► gmc_lowpass ──filt──► hysteresis_comparator ──► wake
-   vcm  ──►   (replica on vcm) ──thr────────────────────────────────▲
-                                            ▲ ibias
-   ptat_reference ──iref_dac──► trim_dac ───┘  (trim4..trim0, static pins)
-         ├──────────iref_det──► envelope_detector
-         └──────────iref_cmp──► hysteresis_comparator
+   rfin ──► envelope_detector ──env──► gmc_lowpass ──filt──► hysteresis_comparator ──data──► wake_guard ──► wake
+   vcm  ──►   (replica on vcm) ──thr────────────────────────────────▲                                ▲
+                                            ▲ ibias                                                │
+   ptat_reference ──iref_dac──► trim_dac ───┘  (trim4..trim0, static pins)                          │
+         ├──────────iref_det──► envelope_detector                                                  │
+         ├──────────iref_cmp──► hysteresis_comparator                                              │
+         └──────────iref_grd───────────────────────────────────────────────────────────────────────┘
 
 The receiver holds no logic. Its trim pins are static, so it needs no clock, register or reset.
 
@@ -53,7 +56,9 @@ Pins
      - Filter trim code, ``trim4`` the MSB. Tie each pin to ``vdd`` or ``vss``.
    * - ``wake``
      - digital out
-     - High while the reader's carrier is on, after the delays given below. Drives up to 10 pF.
+     - High while the reader's carrier is on, after the delays given below. Held low from
+       power-up and after a supply event until the supply has been in range for the guard's
+       hold time. Drives up to 10 pF.
 
 Operating conditions
 --------------------
@@ -578,10 +583,22 @@ Tuning of the tank
    gives 0.3 V when tuned gives 0.216 V, which the part still decoded with no bit error at the
    three corners but which lies below the specified 0.3 V.
 
+Power-up and supply events
+   The wake guard holds ``wake`` low while the supply is below a level of 1.24 to 1.50 V (1.39 V
+   at tt) or the reference has stopped, and for a hold time after the supply is back above it.
+   The hold is timed on a MIM against a copy of the reference resistor, so it goes as R C and
+   reads 348, 474 and 617 us at fast_hot, tt and slow_cold after a 100 us supply ramp, within
+   300 to 700 us (supply-events bench, ``signoff sim signoff/lfwake.toml supply_events
+   --corner CORNER``). Supply ramps of 1 us, 100 us and 10 ms, dips to 0, 0.8 and 1.2 V for
+   20 us, and steps of 0.1 V within the supply range gave no edge of ``wake`` above half the
+   supply with no field, at the three corners and the eight crossings, and the pattern that
+   followed decoded with no bit error. Expect ``wake`` to ignore the field for the hold time
+   after any such event, and start data no earlier than 1 ms after the supply ramp begins.
+
 Load on wake
-   The last inverter drives 10 pF with 10 to 90 % edges of 0.36 to 0.66 us over the corners
-   and crossings (comparator bench, ``make crossings``). Only the inner stages are starved, so a
-   larger load slows the edges in proportion but costs no quiescent current.
+   The guard's last inverter drives 10 pF with 10 to 90 % edges of 0.42 to 0.51 us at the three
+   corners (comparator bench, which loads the comparator with the guard). Only the inner stages
+   are starved, so a larger load slows the edges in proportion but costs no quiescent current.
 
 Static trim pins
    Tie each trim pin to ``vdd`` or ``vss``, for example from fuses or a register of the host
