@@ -35,6 +35,8 @@ cinp inp 0 5f
 XC vdd 0 inp inn ibias data hysteresis_comparator
 cwire_data data 0 3f
 XG vdd 0 ngrd data out wake_guard
+* Start the guard's resistor copy at the supply, away from the res_xhigh_po false branch.
+.nodeset v(xg.tx)={vdd} v(xg.t)={vdd}
 cpin out 0 10p
 
 .control

@@ -27,6 +27,8 @@ XD vdd 0 rfin vcm ibias_det env thr envelope_detector
 XCF env 0 sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ 0.12 pF, the drawn OTA's input (122 to 125 fF extracted)
 XC vdd 0 env thr ibias_cmp out hysteresis_comparator
 XG vdd 0 iref_grd out wake wake_guard
+* Start the guard's resistor copy at the supply, away from the res_xhigh_po false branch.
+.nodeset v(xg.tx)={vdd} v(xg.t)={vdd}
 cpin wake 0 10p
 
 * add wire loads

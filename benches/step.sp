@@ -18,6 +18,8 @@ rsrc src in 10k
 xfilter vdd 0 in out ibias gmc_lowpass
 xcomparator vdd 0 out thr iref_cmp data hysteresis_comparator
 xguard vdd 0 iref_grd data wake wake_guard
+* Start the guard's resistor copy at the supply, away from the res_xhigh_po false branch.
+.nodeset v(xguard.tx)={vdd} v(xguard.t)={vdd}
 cload wake 0 10p
 
 * estimated wire loads

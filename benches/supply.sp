@@ -17,6 +17,8 @@ bemf emf 0 v = 0.8/20 * v(key) * sin(2*3.14159265*125e3*time)
 xtank vdd emf rfin vcm reader_tank
 
 xdut vdd 0 rfin vcm trim0 trim1 trim2 trim3 trim4 wake lfwake
+* Start the guard's resistor copy at 0 V, away from the res_xhigh_po false branch.
+.nodeset v(xdut.xguard.tx)=0 v(xdut.xguard.t)=0
 cload wake 0 10p
 
 .control

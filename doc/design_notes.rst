@@ -405,6 +405,14 @@ Singular matrix at slow_cold
    The trim bench stopped with a singular matrix at the internal source node of the minimum
    width (W0.42) common-mode follower. It is W0.5 now.
 
+Well capacitance in the extraction
+   Magic extracts a well's capacitance to the substrate by area only, with no perimeter term.
+   The bulk-driven followers' wells are driven by the inputs, so the extracted OTA input reads
+   123 fF against about 137 fF with the kit's well diodes, and the filter's true corner lies about
+   0.9 % below the simulated one at a given code. The capacitance budget of the filter counts the
+   extracted value, and the trim takes up the difference on silicon. No run checks it beyond this
+   estimate.
+
 Verilog-A model
 ---------------
 

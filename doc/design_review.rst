@@ -440,3 +440,202 @@ OTA (``verify/mismatch.toml``). Every sample met its row.
 
 On 4 cores the simulations of ``make crossings`` took 486 s and those of ``make mismatch`` 257 s.
 Both end in SIGNOFF PARTIAL, because they run the spec rows alone.
+
+Review of the built receiver
+----------------------------
+
+The built receiver was read and run again outside the project, on the extracted OTA, with two
+held-out patterns at the three corners and eight crossings and with cases that a patch meets on a
+body. The figures below are from ``signoff sim signoff/lfwake.toml BENCH --corner CORNER`` unless
+stated otherwise, with the wake guard, the env limit and the 36 x 36 um hold MIM in the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 26 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - X1
+     - A 20 us supply dip to 0.8 V at slow_cold woke the part with no field for 70 us, because
+       the board's ``vcm`` sags, the replica follows it at once and the filter lags.
+     - serious
+     - ``wake_guard`` holds ``wake`` low after any supply event until the supply has been back in
+       range for the hold time.
+     - Supply-events bench (dips to 0, 0.8 and 1.2 V, 0.1 V steps, ramps of 1 us, 100 us and
+       10 ms): 0 false wake-ups and 0 bit errors after the events at tt, slow_cold and fast_hot,
+       and at the eight crossings (``signoff sim verify/crossings.toml supply_events --corner
+       CROSSING``).
+   * - X2
+     - ``wake`` rose above half the momentary supply for up to 2.6 us during the 100 us
+       power-up ramp at every corner, and the decode bench looked only from 0.5 ms.
+     - serious
+     - The guard holds ``wake`` low during the ramp. The supply-events bench counts edges from
+       the time the supply passes 0.6 V.
+     - Supply-events bench: 0 false wake-ups on each ramp at the three corners and the eight
+       crossings.
+   * - X3
+     - A carrier above 0.8 V drove env to the supply, and the fall delay at 1.6 V left 13 us
+       before the sample at slow_cold.
+     - serious
+     - A shunt limit on env (an hvt pfet below a knee one lvt diode under ``thr``) and 500 kohm
+       in the follower's drain. Decode at 1.5 V is its own row and goal.
+     - Decode at 1.5 V: 0 bit errors at tt, slow_cold, fast_hot and ff, 1.62 V, 70 C. Sample
+       margin 73.9, 41.3, 115.2 and 113.0 us, so the 75 us goal is missed at tt and slow_cold. Three
+       recorded attempts (``doc/design_notes.rst``, Strong fields) show it out of reach, and it
+       stands in ``signoff/pending`` with its best figure. The tank's ring-down alone costs 32 us
+       from 1.5 to 0.8 V.
+   * - X4
+     - The tester's window ramp started at ``vcm`` + 20 mV, so a part whose falling trip lay
+       below it never fell and the bench stopped.
+     - serious
+     - The ramp runs from ``vcm`` - 50 mV to ``vcm`` + 250 mV and back, with 1 ms dwells.
+     - Pin-trim bench under 10 mismatch samples at tt (``signoff sim verify/mismatch.toml
+       pin_trim --corner tt``): every ramp crossed both trips, with the window centre 52.8 to
+       84.1 mV above ``vcm``.
+   * - X5
+     - The out-of-reach record of the pin code was untrue, because a tone on ``vcm`` sees the
+       comparator without the filter and cancels its dynamics.
+     - serious
+     - The bit tests use an ``rfin`` tone of sqrt(2)·b4k·a200/b200 from the smallest toggling
+       ``vcm`` tones. The characterised ratio, its bench and the pending row went.
+     - Pin-trim bench: pin codes 11, 19 and 5 equal the AC search's at tt, slow_cold and
+       fast_hot. Under 10 samples at tt the corner at the pin code lies within its bound in every
+       sample (least margin 0.93 %), and three samples took the neighbouring code within 0.25 %
+       of a tie.
+   * - X6
+     - The block benches biased their blocks from ideal current sources, and the datasheet's
+       droop came from them. In the receiver the ripple reached 74 mVpp at fast_hot.
+     - serious
+     - The detector, comparator, OTA and filter benches bias their block from
+       ``ptat_reference``, and the filter from the DAC too. The hold MIM is 36 x 36 um.
+     - Detector bench: droop 5.70, 4.19 and 7.90 mV/us and ripple 46.2, 38.7 and 60.0 mVpp at
+       tt, slow_cold and fast_hot. The ripple and the droop's ceiling hold, and the droop's 6 mV/us
+       floor does not at tt and slow_cold, because the PTAT sink and the MIM's corner spread the
+       droop 1.9:1 against the floor's 1.33:1. The floor stood for the fall delay, which the
+       decode margin holds directly (82.8 us at slow_cold, 0.8 V). The floor is listed in
+       ``signoff/pending``.
+   * - X7
+     - The model as shipped is not the part: stale defaults, no subcircuit with the receiver's
+       pins.
+     - serious
+     - ``lfwake_model`` with parameter files per corner.
+     - Not built yet. It is listed in ``signoff/pending``.
+   * - X8
+     - The keyed-off carrier limit of 50 mV had no mismatch run behind it.
+     - serious
+     - The release level is printed under the threshold row's 30 samples (row release_level),
+       and the datasheet's limit is its -3 sigma value at the worst crossing.
+     - RELEASE_RESULT
+   * - X9
+     - The decode record ended 100 us after the last bit, so a ``wake`` stuck high after the
+       pattern passed, and the measurement read the module's own pattern.
+     - moderate
+     - The record runs one bit past the pattern, whose zero is sampled and whose fall is
+       timed. The pattern is an argument.
+     - ``tests/test_waveform.py`` and ``tests/test_measure.py``: a record with ``wake`` stuck high
+       after a pattern that ends in one fails with one bit error, and another pattern decodes
+       only when it is passed.
+   * - X10
+     - A detuned tank leaves less than 0.3 V at ``rfin`` from a field that gives 0.3 V tuned.
+     - minor
+     - The datasheet states the tolerance and the field it costs.
+     - Decode with the tuning capacitor scaled by 0.95, 0.98, 1.02 and 1.05 at the three corners:
+       0.239, 0.290, 0.268 and 0.216 V at ``rfin``, and no bit error in any run.
+   * - X11
+     - Magic extracts the driven wells by area only, so the OTA input reads 123 fF against 137 fF
+       with the kit's well diodes.
+     - minor
+     - Stated in the capacitance budget (``doc/design_notes.rst``, Well capacitance in the
+       extraction). The trim takes up the 0.9 % corner shift.
+     - None beyond the statement.
+   * - X12
+     - The README called the OTA's mirror load interleaved, the datasheet gave a 99.1 um height
+       and the README a DAC bound of above 0 LSB.
+     - minor
+     - The documents now describe the mirror load's two lower devices side by side at the
+       row's centre with no dummies, the 98.8 um height, and a bound of at least 0 LSB.
+     - Reading.
+   * - X13
+     - At slow_cold rest the OTA's tie sink has 8 mV above vdsat, and the THD row tests the input
+       only to vdd - 0.3 V.
+     - minor
+     - The OTA bench sweeps a follower to vdd - 0.05 V as well and prints vds - vdsat of the tie
+       sink and the output cascode.
+     - OTA bench: tie sink least -8.5 mV (slow_cold, away from the top of the range), output
+       cascode least 61.6 mV (fast_hot), junction forward bias at most 105.8 mV, over the range
+       that a 1.5 V field reaches at the three corners and ff, 1.62 V, 70 C.
+   * - X14
+     - ``scripts/trim.py`` held two benches and every helper, ``decode.py`` doubled as the
+       stimulus library, and the pin-trim ratio was a copied constant.
+     - minor
+     - ``run_setup.py`` holds the run set-up and the deck and kit helpers, ``stimulus.py`` the
+       supply, pins and keyed field, and each bench script holds one bench. ``make test`` prints
+       a line as each bench run starts (``scripts/progress.py``).
+     - Reading, and ``tests/test_progress.py``.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 26 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - Y1
+     - During a dip to 0 V nothing powered can reset a hold MIM to vss, so the hold shrinks after
+       the dip.
+     - serious
+     - The hold MIM hangs from vdd. A collapse alone still left the hold released, because the
+       junctions on the hold node clamp it 0.45 V below vss during the dip, so a drop detector
+       that needs no bias resets it (``doc/design_notes.rst``, Wake guard).
+     - Supply-events bench, dip to 0 V: no false wake-up at the three corners and eight crossings.
+   * - Y2
+     - A guard that counts from the reference lets go at 1.05 to 1.3 V on a 10 ms ramp, where the
+       filter sits below its input floor.
+     - serious
+     - The guard counts only above a level of 1.24 to 1.50 V (two hvt pfet diodes and an nfet)
+       and resets below it.
+     - Supply-events bench, 1 us and 10 ms ramps: no false wake-up at the three corners and eight
+       crossings.
+   * - Y3
+     - A timer on the PTAT current with a fixed or vdd-following trip spreads 2.1:1 or more.
+     - serious
+     - The trip is a copy of iref times a copy of the reference resistor, so the hold goes as
+       C R. The units that set it are W2 L8.
+     - Hold 474 us at tt, 617 us at slow_cold and 348 us at fast_hot, 346 to 555 us at the eight
+       crossings (from the first W1 L4 units), HOLD_MISMATCH
+   * - Y4
+     - A limit at env_off + 0.9 V costs 20 to 38 us of droop at 1.5 V, and lies above the
+       filter's top at slow_cold.
+     - serious
+     - The shunt's knee lies one lvt diode below ``thr``. Its 1 nA point sits 0.67 to 0.75 V above
+       env_off over the corners.
+     - At 1.5 V env averages env_off + 0.85 to 0.91 V, and its ripple tops come within 0.055 to
+       0.17 V of the supply, so the plan's vdd - 0.3 V is not met. At ff, 1.62 V, 70 C a 0.8 V
+       field alone lifts env's tops to vdd - 0.256 V, so no limit that leaves the 0.8 V field
+       alone can meet it (``doc/design_notes.rst``, Strong fields).
+   * - Y5
+     - The pin trim holds env 64 mV above the AC search's level, and under mismatch a part near a
+       tie takes the other neighbour.
+     - serious
+     - Code equality is held at the three corners, and under mismatch the bound is on the corner
+       at the pin code.
+     - See X5.
+   * - Y6
+     - An unstarved Schmitt stage crossing a slow ramp draws microamps.
+     - minor
+     - The Schmitt stage's pull-up is a 1.5 nA copy of iref.
+     - The guard draws 10.1 nA released and 12.5 nA while it holds at tt, besides the 5.2 nA of
+       the reference's guard output. Supply bench: 0.434 uA at tt.
+   * - Y7
+     - The part draws 0.29 to 0.54 uA by trim code, so a fixed model supply current is wrong.
+     - minor
+     - The model subcircuit scales its supply current by code.
+     - Not built yet, with X7.

@@ -7,7 +7,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import BIT_TIME, DATA_START, PATTERN, measure_decode  # noqa: E402
-from run_setup import ROOT, run_batch, say, start_run  # noqa: E402
+from run_setup import ROOT, guard_nodeset, run_batch, say, start_run  # noqa: E402
 from spice import SimulationError  # noqa: E402
 from stimulus import keyed_field, pin_ties, supply_ramp  # noqa: E402
 from trim import trimmed_code  # noqa: E402
@@ -35,6 +35,7 @@ def decode_deck(header_text, netlist, code, carrier, tune=1.0):
 {keyed_field(carrier, tune=tune)}
 
 xdut vdd 0 rfin vcm trim0 trim1 trim2 trim3 trim4 wake lfwake
+{guard_nodeset("xdut.xguard", 0)}
 cload wake 0 10p
 
 .control

@@ -14,8 +14,8 @@ from model_measure import (admittance_matrix, comparator_trips, corner_hz, droop
                            edge_time, excess_pole, filter_capacitance, fit_comparator, follower_slope, sink_tilt,
                            q_from_overshoot, step_overshoot, switch_delay, tanh_range)
 from spice import Session, SimulationError, figures  # noqa: E402
-from run_setup import (FILTER_PROBE, RECEIVER_PROBE, ROOT, header_at, netlist_at, reference_na,  # noqa: E402
-                       string_nodeset)
+from run_setup import (FILTER_PROBE, RECEIVER_PROBE, ROOT, guard_nodeset, header_at, netlist_at,  # noqa: E402
+                       reference_na, string_nodeset)
 from stimulus import pin_ties  # noqa: E402
 from waveform import MeasurementError, column, read_table  # noqa: E402
 
@@ -158,6 +158,8 @@ ctrip trip 0 10p
 
 {string_nodeset("xdut.xreference")}
 {string_nodeset("xspare")}
+{guard_nodeset("xdut.xguard")}
+{guard_nodeset("xguard")}
 .save v(vcm) v(xdut.env) v(xdut.thr) v(inpsource) v(innsource) v(trip)
 .save {RECEIVER_PROBE} {SPARE_PROBE} {FOLLOWER_PROBE}
 .end

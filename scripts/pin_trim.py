@@ -13,8 +13,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from spice import Session, SimulationError  # noqa: E402
-from run_setup import (RECEIVER_PROBE, ROOT, header_at, netlist_at, reference_na, say, start_run,  # noqa: E402
-                       string_nodeset)
+from run_setup import (RECEIVER_PROBE, ROOT, guard_nodeset, header_at, netlist_at, reference_na, say,  # noqa: E402
+                       start_run, string_nodeset)
 from trim import (BITS, TARGET_KHZ, TOP_CODE, TRIM_TEMP, TRIM_VDD, corner_khz, set_code,  # noqa: E402
                   trim_deck, trimmed_code)
 from waveform import MeasurementError, column, crossings, read_table  # noqa: E402
@@ -270,6 +270,7 @@ rrfin rfdrive rfin {SOURCE_OHMS}
 xdut vdd 0 rfin vcm trim0 trim1 trim2 trim3 trim4 wake lfwake
 cwake wake 0 10p
 {string_nodeset("xdut.xreference")}
+{guard_nodeset("xdut.xguard")}
 .end
 """
 

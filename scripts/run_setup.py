@@ -95,6 +95,15 @@ def string_nodeset(reference):
     return f".nodeset v({reference}.nr)=0.085 v({reference}.nx)=0.07"
 
 
+def guard_nodeset(guard, level="{vdd}"):
+    """Start the guard's resistor copy at the supply, or at 0 V for a deck that starts on a ramp.
+
+    The copy hangs from vdd through res_xhigh_po, whose false branch caught one mismatch sample
+    at the start of a supply ramp, with the copy's foot at -2.1 V and the guard never released.
+    """
+    return f".nodeset v({guard}.tx)={level} v({guard}.t)={level}"
+
+
 def reference_na(session, probe):
     """Reference output current at the operating point, checked against its window."""
     values = figures(session.step(["op", f"let iref_na = abs({probe})*1e9", "print iref_na"]))

@@ -10,7 +10,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import BIT_TIME, DATA_START, PATTERN, measure_decode  # noqa: E402
-from run_setup import RECEIVER_PROBE, ROOT, run_batch, say, start_run  # noqa: E402
+from run_setup import RECEIVER_PROBE, ROOT, guard_nodeset, run_batch, say, start_run  # noqa: E402
 from spice import SimulationError, figures  # noqa: E402
 from stimulus import keyed_field, pin_ties  # noqa: E402
 from trim import trimmed_code  # noqa: E402
@@ -89,6 +89,7 @@ xtank vdd emf rfin vcm reader_tank"""
 {field}
 
 xdut vdd 0 rfin vcm trim0 trim1 trim2 trim3 trim4 wake lfwake
+{guard_nodeset("xdut.xguard", 0)}
 cload wake 0 10p
 
 .control

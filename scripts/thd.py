@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from run_setup import FILTER_PROBE, ROOT, reference_na, say, start_run, string_nodeset  # noqa: E402
+from run_setup import FILTER_PROBE, ROOT, guard_nodeset, reference_na, say, start_run, string_nodeset  # noqa: E402
 from spice import Session, SimulationError  # noqa: E402
 from trim import set_code, trim_sources, trimmed_code  # noqa: E402
 from waveform import MeasurementError, read_table, thd_db  # noqa: E402
@@ -39,6 +39,7 @@ cwake wake 0 10p
 vsine src 0 dc {centre:.4f} sin({centre:.4f} {THD_AMPLITUDE} {THD_FREQUENCY:g})
 rsource src in 10k
 {string_nodeset("xreference")}
+{guard_nodeset("xguard")}
 .end
 """
 

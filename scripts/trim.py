@@ -6,8 +6,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from run_setup import (RECEIVER_PROBE, ROOT, header_at, reference_na, say, start_run,  # noqa: E402
-                       string_nodeset)
+from run_setup import (RECEIVER_PROBE, ROOT, guard_nodeset, header_at, reference_na, say,  # noqa: E402
+                       start_run, string_nodeset)
 from spice import Session, SimulationError, figures  # noqa: E402
 from waveform import MeasurementError  # noqa: E402
 
@@ -71,6 +71,7 @@ vemf emf 0 dc 0 ac 1
 xdut vdd 0 rfin vcm trim0 trim1 trim2 trim3 trim4 wake lfwake
 cwake wake 0 10p
 {string_nodeset("xdut.xreference")}
+{guard_nodeset("xdut.xguard")}
 .end
 """
 

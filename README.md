@@ -1,6 +1,6 @@
 # lfwake
 
-lfwake is a 125 kHz on-off-keyed wake-up receiver for a wearable patch chip on SKY130. It slices the field of a reader into data on the `wake` pin, from a weak field of 300 mV carrier peak at the pin to a reader against the skin at 0.8 V, and draws about 0.42 uA from a 1.8 V supply. A parallel LC tank (2 mH, Q 20, 810 pF) sits between `rfin` and the mid-supply return `vcm`. A MOS envelope detector turns the carrier into a baseband level, a second-order gm-C low-pass of wide-linear-range subthreshold OTAs cleans it, and a hysteresis comparator slices it against a threshold taken from a replica of the detector. A PTAT beta-multiplier reference biases every block, and a 5-bit current DAC trims the filter corner once at 27 C.
+lfwake is a 125 kHz on-off-keyed wake-up receiver for a wearable patch chip on SKY130. It slices the field of a reader into data on the `wake` pin, from a weak field of 300 mV carrier peak at the pin to a reader against the skin at 0.8 V, and draws about 0.42 uA from a 1.8 V supply. A parallel LC tank (2 mH, Q 20, 810 pF) sits between `rfin` and the mid-supply return `vcm`. A MOS envelope detector turns the carrier into a baseband level, a second-order gm-C low-pass of wide-linear-range subthreshold OTAs cleans it, and a hysteresis comparator slices it against a threshold taken from a replica of the detector. A wake guard holds `wake` low from power-up and after any supply event until the supply has been back in range for 300 to 700 us, so a patch on a body never wakes its host on a supply dip. A PTAT beta-multiplier reference biases every block, and a 5-bit current DAC trims the filter corner once at 27 C.
 
 The OTA is the design's core. Each input drives the n-well of a bulk-driven pfet_01v8_lvt in a pseudo-resistive divider of pfets, so a large input swing reaches a weak-inversion nfet pair as a few tens of millivolts, and gm stays within 10 % of its centre value over a 0.8 Vpp input range (5.6 % at worst, ota bench on the extracted OTA at the sf, 1.62 V, 0 C crossing, `signoff sim verify/crossings.toml ota --corner sf_1v62_0c`).
 
@@ -8,12 +8,13 @@ The [datasheet](doc/datasheet.rst) is the user guide: pins, operating conditions
 
 ```
             tank to vcm
-  rfin ──► envelope_detector ──env──► gmc_lowpass ──filt──► hysteresis_comparator ──► wake
-  vcm  ──►   (replica on vcm) ──thr────────────────────────────────▲
-                                           ▲ ibias
-  ptat_reference ──iref_dac──► trim_dac ───┘  (trim4..trim0, static pins)
-        ├──────────iref_det──► envelope_detector
-        └──────────iref_cmp──► hysteresis_comparator
+  rfin ──► envelope_detector ──env──► gmc_lowpass ──filt──► hysteresis_comparator ──data──► wake_guard ──► wake
+  vcm  ──►   (replica on vcm) ──thr────────────────────────────────▲                                ▲
+                                           ▲ ibias                                                 │
+  ptat_reference ──iref_dac──► trim_dac ───┘  (trim4..trim0, static pins)                          │
+        ├──────────iref_det──► envelope_detector                                                   │
+        ├──────────iref_cmp──► hysteresis_comparator                                               │
+        └──────────iref_grd────────────────────────────────────────────────────────────────────────┘
 ```
 
 ## Results
@@ -49,6 +50,21 @@ Outside CI, `make crossings` holds the same rows and the design budgets at eight
 
 What is not met stands in [signoff/pending](signoff/pending), which CI prints.
 
+## Views
+
+Each block has the views below. A block without layout is simulated from its schematic with estimated wire loads in every receiver row.
+
+| Block | Schematic | Layout | DRC | LVS | Extracted simulation | Model |
+|---|---|---|---|---|---|---|
+| `ptat_reference` | `cells/ptat_reference.spice` | not drawn | | | | bias taken as measured in the model's block runs |
+| `trim_dac` | `cells/trim_dac.spice` | not drawn | | | | bias taken as measured at the trimmed code |
+| `envelope_detector` | `cells/envelope_detector.spice` | not drawn | | | | `lfwake_detector` in `model/lfwake.va` |
+| `linear_ota` | `cells/linear_ota.spice` | `layout/linear_ota.tcl` | 0 errors, KLayout deck and Magic | match, netgen | every row of `lfwake.toml` that holds it (capacitance only) | transconductor of `lfwake_filter` |
+| `gmc_lowpass` (level) | `cells/gmc_lowpass.spice` | not drawn | | | its two OTAs | `lfwake_filter` |
+| `hysteresis_comparator` | `cells/hysteresis_comparator.spice` | not drawn | | | | `lfwake_comparator` |
+| `wake_guard` | `cells/wake_guard.spice` | not drawn | | | | none |
+| `lfwake` (top) | `cells/lfwake.spice` | not drawn | | | with the drawn OTA | the three modules, wired in the model bench |
+
 ## Layout
 
 ![linear_ota layout](doc/linear_ota.png)
@@ -76,7 +92,7 @@ make test
 | `make model-build` | Compiles `model/lfwake.va` with OpenVAF into `build/model/lfwake.osdi`, on every run |
 | `make model` | Builds the model, then runs its long records at the three corners (`model_records` bench, about 3 minutes on 3 cores) and writes `doc/model_sensitivity.*`, `doc/model_trim_temperature.*` and `doc/filter_response.csv` |
 | `make datasheet` | Runs every row at the three corners into `build/datasheet/signoff`, then writes the characteristics table of `doc/datasheet.rst`, `doc/startup.png` and `doc/filter_response.png` (`scripts/datasheet.py`) |
-| `make test` | Runs the pytest suite, draws the layout, builds the model, then `signoff run` on each configuration in `signoff/` |
+| `make test` | Runs the pytest suite, draws the layout, builds the model, then `signoff run` on each configuration in `signoff/`, printing a line as each bench run starts |
 
 `.ci/run` installs what the tests use and calls `make test`.
 
@@ -92,7 +108,7 @@ make test
 
 | Folder | Contents |
 |---|---|
-| `cells/` | One subcircuit a file: the five blocks, the filter level `gmc_lowpass` and the top `lfwake` |
+| `cells/` | One subcircuit a file: the six blocks, the filter level `gmc_lowpass` and the top `lfwake` |
 | `benches/` | ngspice testbenches, one a figure group, and the reader tank model |
 | `scripts/` | One bench a script (trim, THD, decode, supply events, pin trim, the model bench and its long records), the run set-up (`run_setup.py`), the stimulus (`stimulus.py`), the waveform measurements, the progress lines of `make test`, the datasheet generator and the layout picture (Python) |
 | `model/` | Verilog-A model of the detector, filter and comparator |
