@@ -1138,13 +1138,24 @@ Hold centring
    (about 1.7 to 1) and the pfets' slope factor in the ln term.
 
 Hold under mismatch
-   With ten samples at each of the three corners, the hold read 408.75 to 547.75 us at tt (sigma
-   42.7 us), 522.23 to 697.23 us at slow_cold (sigma 58.7 us) and 295.93 to 368.43 us at fast_hot
-   (sigma 18.7 us), so sample 8 at fast_hot misses the 300 us floor and slow_cold comes within 3 us
-   of the ceiling (``signoff sim verify/mismatch.toml supply_events -j 2``). No sample woke the part.
-   A sigma of about 9 % is several times what the pair P1 and P2 alone gives. Most of the trip
-   distance is the n UT ln(7.5) term, which divides by the discharge current, so the mismatch
-   between the single W1 L4 input diode and the 6 nA and 0.8 nA mirrors, and that of the
-   reference's guard output, reaches t_hold almost in full. Mirror units of four times the area
-   at the same W/L would halve the first part. That change has not been made or run, and the row
-   stands missed until it is.
+   With ten samples at each of the three corners and every guard mirror unit W1 L4, the hold
+   read 408.75 to 547.75 us at tt (sigma 42.7 us), 522.23 to 697.23 us at slow_cold (sigma
+   58.7 us) and 295.93 to 368.43 us at fast_hot (sigma 18.7 us), so sample 8 at fast_hot missed
+   the 300 us floor and slow_cold came within 3 us of the ceiling (``signoff sim
+   verify/mismatch.toml supply_events -j 2``). Most of the trip distance is the n UT ln(7.5) term,
+   which divides by the discharge current, so the mismatch between the single input diode and the
+   6 nA and 0.8 nA mirrors reaches t_hold almost in full. The input diode, the resistor branch and
+   the eight discharge units are now W2 L8, four times the area at the same W/L. The same run
+   then reads 454.25 to 516.75 us at tt (sigma 22.3 us), 576.04 to 663.53 us at slow_cold (sigma
+   31.1 us) and 328.43 to 368.43 us at fast_hot (sigma 14.1 us), and every sample meets the
+   guard_hold row. Nominal holds are 474, 617 and 348 us at tt, slow_cold and fast_hot
+   (``signoff sim signoff/lfwake.toml supply_events --corner CORNER``).
+
+False branch of the guard's resistor copy
+   In the first run above, tt sample 7 never released the guard in its 1.5 ms record. The
+   operating point at the start of the supply ramp had landed on the false branch of the kit's
+   res_xhigh_po body, with -4755 V across it and the foot of the resistor copy at -2.12 V, so the
+   trip never came. The same deck released at 558 us with the copy's two string nodes given a
+   nodeset at 0 V. Every deck that holds the guard now gives those nodes a nodeset, at 0 V where
+   the deck starts on a supply ramp and at the supply where it starts from a steady supply, as
+   the reference string already had.
