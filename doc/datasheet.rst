@@ -100,7 +100,7 @@ Operating conditions
    * - Carrier peak at ``rfin`` while keyed off
      -
      -
-     - 50
+     - 10
      - mV
    * - Data rate, 100 % OOK
      -
@@ -559,9 +559,11 @@ Settling of the vcm bias
 
 Keying
    Key the carrier 100 % on and off. ``wake`` falls only when the carrier peak at ``rfin``
-   drops below the release level, which lies between 57 and 85 mV peak over
-   the corners and crossings, while ``wake`` rises at 154 to 193 mV (threshold bench,
-   ``make crossings``). Keep the carrier below 50 mV peak while it is keyed off. The tank rings
+   drops below the release level, which lies between 57.7 and 84.4 mV peak over the corners and
+   crossings, while ``wake`` rises at 153 to 193 mV (threshold bench, ``signoff sim
+   verify/crossings.toml threshold --corner CROSSING``). Mismatch spreads the release with a
+   sigma of 15.7 mV (30 samples at tt, row release_level), so keep the carrier below 10 mV peak
+   while it is keyed off, the lowest release less three sigma. The tank rings
    down with a time constant of 51 us, which is part of the fall delay below.
 
 Delays of wake

@@ -528,7 +528,10 @@ stated otherwise, with the wake guard, the env limit and the 36 x 36 um hold MIM
      - serious
      - The release level is printed under the threshold row's 30 samples (row release_level),
        and the datasheet's limit is its -3 sigma value at the worst crossing.
-     - RELEASE_RESULT
+     - Threshold bench, 30 samples at tt: the release reads 67.1 mV on average with a sigma of
+       15.7 mV, 19.9 mV at the mean less three sigma (row release_level). At the crossings
+       (``signoff sim verify/crossings.toml threshold --corner CROSSING``) the release is
+       57.7 mV at its lowest (fs, 1.62 V, 0 C), so the keyed-off limit is 10 mV peak.
    * - X9
      - The decode record ended 100 us after the last bit, so a ``wake`` stuck high after the
        pattern passed, and the measurement read the module's own pattern.
@@ -610,7 +613,9 @@ Review of the plan beyond the specification
      - The trip is a copy of iref times a copy of the reference resistor, so the hold goes as
        C R. The units that set it are W2 L8.
      - Hold 474 us at tt, 617 us at slow_cold and 348 us at fast_hot, 346 to 555 us at the eight
-       crossings (from the first W1 L4 units), HOLD_MISMATCH
+       crossings (with the first W1 L4 units), and under ten mismatch samples 454 to 517 us at tt, 576 to
+       664 us at slow_cold and 328 to 368 us at fast_hot (``signoff sim verify/mismatch.toml
+       supply_events``, row guard_hold).
    * - Y4
      - A limit at env_off + 0.9 V costs 20 to 38 us of droop at 1.5 V, and lies above the
        filter's top at slow_cold.
