@@ -171,16 +171,16 @@ Verilog-A model with those transistors.
      - Limit
      - Worst at, source
    * - Supply current at 1.8 V, 27 C, transistors
-     - 0.4182
-     - 0.4182
-     - 0.4182
+     - 0.432
+     - 0.432
+     - 0.432
      - uA
      - at most 2.2
      - tt, extracted OTA
    * - Supply current at 1.8 V, 27 C (stretch)
-     - 0.4182
-     - 0.4182
-     - 0.4182
+     - 0.432
+     - 0.432
+     - 0.432
      - uA
      - at most 1 (stretch)
      - tt, extracted OTA
@@ -192,16 +192,16 @@ Verilog-A model with those transistors.
      - at least 3.6, at most 4.4
      - tt temp=0 vdd=1.62, extracted OTA
    * - Filter THD at 0.8 Vpp single-ended, 500 Hz, trimmed
-     - -51.85
-     - -50.5
-     - -49.48
+     - -51.84
+     - -50.49
+     - -49.47
      - dB
      - at most -36
      - slow_cold, extracted OTA
    * - Filter THD at 0.8 Vpp, 500 Hz (stretch)
-     - -51.85
-     - -50.5
-     - -49.48
+     - -51.84
+     - -50.49
+     - -49.47
      - dB
      - at most -42 (stretch)
      - slow_cold, extracted OTA
@@ -220,72 +220,93 @@ Verilog-A model with those transistors.
      - at most 0
      - tt carrier=0.3, extracted OTA
    * - Detection threshold referred to carrier peak, untrimmed, mismatch sigma
-     - 13.28
-     - 13.28
-     - 13.28
+     - 11.76
+     - 11.76
+     - 11.76
      - mV
      - at most 30
      - tt, sigma of 30 samples, extracted OTA
    * - Reference at 90% of final current, counted from the start of a 100 us supply ramp
-     - 46.14
-     - 55.12
-     - 64.1
+     - 46.24
+     - 55.1
+     - 64.08
      - us
      - at most 200
      - slow_cold, extracted OTA
    * - Filter small-step overshoot (loop stability)
-     - 5.565
+     - 5.567
      - 6.092
      - 6.571
      - %
      - at most 10
      - fast_hot, extracted OTA
    * - Trim DAC smallest code step, every corner with mismatch
-     - 0.8066
-     - 0.8232 to 0.9778
-     - 0.9816
+     - 0.7742
+     - 0.7934 to 0.9743
+     - 0.977
      - LSB
      - at least 0
      - slow_cold sample 4, extracted OTA
    * - Verilog-A model against transistors on the filter corner
      - 0.757
      - 0.757
-     - 1.267
+     - 1.268
      - %
      - at most 5
      - slow_cold, model against extracted OTA
+   * - Release level of wake referred to carrier peak, 30 mismatch samples
+     - 19.93
+     - 19.93 to 114.2
+     - 114.2
+     - mV
+     - at least 0 (stretch)
+     - tt, 3sigma of 30 samples, extracted OTA
    * - Time left before the 375 us bit sample by the latest edge of wake, at the trimmed code
-     - 98.16
-     - 129.4 to 191.4
-     - 212.2
+     - 82.79
+     - 121 to 189.6
+     - 210.6
      - us
      - at least 75 (stretch)
      - slow_cold carrier=0.8, extracted OTA
+   * - Time left before the 375 us bit sample at 1.5 V carrier peak, at the trimmed code
+     - 41.49
+     - 73.89
+     - 115.3
+     - us
+     - at least 75 (stretch)
+     - slow_cold carrier=1.5, extracted OTA
+   * - 8-bit pattern at 2 kb/s at 1.5 V carrier peak, at the trimmed code
+     - 0
+     - 0
+     - 0
+     - bits
+     - at most 0 (stretch)
+     - tt carrier=1.5, extracted OTA
    * - Rise delay of wake through the Verilog-A model, at the trimmed code
-     - 139.8
-     - 140.5
-     - 144.4
+     - 141.2
+     - 141.4
+     - 144.6
      - us
      - at most 300 (stretch)
      - fast_hot, model
    * - Fall delay of wake through the Verilog-A model, at the trimmed code
-     - 214
-     - 247.7
-     - 283.6
+     - 217.8
+     - 257.4
+     - 300.8
      - us
      - at most 300 (stretch)
      - slow_cold, model
    * - Rise delay of wake at the trimmed code, transistors
-     - 84.24
-     - 86.24 to 136.8
-     - 141.4
+     - 84.43
+     - 86.83 to 137.6
+     - 141.2
      - us
      - at most 300 (stretch)
      - fast_hot carrier=0.3, extracted OTA
    * - Fall delay of wake at the trimmed code, transistors
-     - 162.8
-     - 183.6 to 245.6
-     - 276.8
+     - 164.4
+     - 185.4 to 254
+     - 292.2
      - us
      - at most 300 (stretch)
      - slow_cold carrier=0.8, extracted OTA
@@ -296,27 +317,55 @@ Verilog-A model with those transistors.
      - bits
      - at most 0 (stretch)
      - tt, model
-   * - Code found through rfin and wake against the AC search's code, at 27 C and 1.8 V
+   * - Edges of wake above half the supply with no field through supply ramps, dips and steps
      - 0
      - 0
-     - 1
+     - 0
+     - edges
+     - at most 0 (stretch)
+     - tt, extracted OTA
+   * - Pattern 10110010 at 2 kb/s and 0.3 V carrier after the supply events, at the trimmed code
+     - 0
+     - 0
+     - 0
+     - bits
+     - at most 0 (stretch)
+     - tt, extracted OTA
+   * - Time from the end of a 100 us supply ramp to the wake guard's release
+     - 347.9
+     - 484.2
+     - 617.2
+     - us
+     - at least 300, at most 700 (stretch)
+     - fast_hot, extracted OTA
+   * - Code found through rfin, vcm and wake against the AC search's code, at 27 C and 1.8 V
+     - 0
+     - 0
+     - 0
      - codes
      - at most 0 (stretch)
-     - slow_cold, extracted OTA
+     - tt, extracted OTA
    * - Lowest filter corner at the pin code, held over 0 to 70 C and 1.62 to 1.98 V
-     - 3.758
      - 3.798
-     - 3.998
+     - 3.798
+     - 3.936
      - kHz
      - at least 3.6 (stretch)
-     - fast_hot, extracted OTA
+     - tt, extracted OTA
    * - Highest filter corner at the pin code, held over 0 to 70 C and 1.62 to 1.98 V
-     - 3.979
      - 4.058
-     - 4.237
+     - 4.058
+     - 4.169
      - kHz
      - at most 4.4 (stretch)
-     - slow_cold, extracted OTA
+     - fast_hot, extracted OTA
+   * - Part rejected by the final pair of 4 kHz tones at the pin code
+     - 0
+     - 0
+     - 0
+     - parts
+     - at most 0 (stretch)
+     - tt, extracted OTA
 
 .. end generated characteristics
 

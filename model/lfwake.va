@@ -13,10 +13,15 @@ module lfwake_detector(rfin, vcm, env, thr);
     (* type="instance" *) parameter real slope = 35e-3 from (0:inf);
     (* type="instance" *) parameter real vgs = 0.23;
     (* type="instance" *) parameter real offset = 87e-3;
+    (* type="instance" *) parameter real knee = 0.72 from (0:inf);
+    (* type="instance" *) parameter real kslope = 37e-3 from (0:inf);
 
     analog begin
         // follower charge against the sink, which rises with env
         I(env) <+ isink * (1 + tilt * (V(env) - V(vcm) + vgs)) - isink * limexp((V(rfin, env) - vgs) / slope);
+
+        // shunt limit, 1 nA at knee above env_off
+        I(env) <+ 1e-9 * limexp((V(env) - V(vcm) + vgs - knee) / kslope);
 
         // hold capacitance
         I(env) <+ ddt(hold * V(env));

@@ -38,7 +38,8 @@ def model_parameters(blocks):
     """Instance parameters of the model's detector, filter and comparator, from the block figures."""
     return {
         "detector": (f"isink={blocks.isink:.6g} tilt={blocks.tilt:.6g} hold={blocks.hold:.6g} slope={blocks.slope:.6g} "
-                     f"vgs={blocks.vcm - blocks.env_off:.6g} offset={blocks.thr_offset:.6g}"),
+                     f"vgs={blocks.vcm - blocks.env_off:.6g} offset={blocks.thr_offset:.6g} knee={blocks.knee:.6g} "
+                     f"kslope={blocks.kslope:.6g}"),
         "filter": (f"gm={blocks.gm:.6g} vlin={blocks.vlin:.6g} pole={blocks.pole:.6g} "
                    f"c1={blocks.c1:.6g} c2={blocks.c2:.6g} cx={blocks.cx:.6g}"),
         "comparator": (f"offset={blocks.cmp_offset:.6g} half={blocks.cmp_half:.6g} "

@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import IREF_DESIGN, IREF_WINDOW  # noqa: E402
 from model_measure import (admittance_matrix, comparator_trips, corner_hz, droop_rate,  # noqa: E402
-                           edge_time, excess_pole, filter_capacitance, fit_comparator, follower_slope, sink_tilt,
+                           edge_time, excess_pole, filter_capacitance, fit_comparator, follower_slope, shunt_knee, sink_tilt,
                            q_from_overshoot, step_overshoot, switch_delay, tanh_range)
 from spice import Session, SimulationError, figures  # noqa: E402
 from run_setup import (FILTER_PROBE, RECEIVER_PROBE, ROOT, guard_nodeset, header_at, netlist_at,  # noqa: E402
@@ -24,6 +24,9 @@ LOW_HZ = 10.0
 SOURCE = "10k"
 LOAD = 10e-12
 FOLLOWER_PROBE = "@m.xdut.xdetector.xmf.msky130_fd_pr__nfet_01v8_lvt[id]"
+SHUNT_PROBE = "@m.xdut.xdetector.xml.msky130_fd_pr__pfet_01v8_hvt[id]"
+# current pushed into env beyond the sink, for two points on the shunt limit
+SHUNT_PUSH = (3e-9, 30e-9)
 SPARE_PROBE = "@m.xspare.xm7.msky130_fd_pr__pfet_01v8[id]"
 EXTRA_SINK = 15e-9
 LIFT = 0.3
@@ -70,6 +73,8 @@ class Blocks:
     tilt: float
     hold: float
     slope: float
+    knee: float
+    kslope: float
     thr_offset: float
     ramp_offset: float
     ramp_half: float
@@ -207,6 +212,18 @@ def measure_detector(folder, header_text, netlist, code, vdd):
             f"alter vcm dc = {vcm:.6f}",
         ], ["env_high", "follower_high"])
 
+        # push current into env for two points on the shunt limit
+        shunt_points = []
+        for push in SHUNT_PUSH:
+            shunt_points.append(tuple(values_of(session, [
+                f"alter ienv dc = {-(follower + push):.6g}",
+                "op",
+                "let env_push = v(xdut.env)",
+                f"let shunt = abs({SHUNT_PROBE})",
+                "print env_push shunt",
+            ], ["env_push", "shunt"])))
+        session.step(["alter ienv dc = 0", "op"])
+
         # pulse rfin and run the comparator triangle
         say(f"detector pulse and comparator triangle around inn = {thr:.4f} V")
         wave = fresh(folder, "detector.txt")
@@ -228,6 +245,7 @@ def measure_detector(folder, header_text, netlist, code, vdd):
     release = PULSE_START + PULSE_LENGTH + EDGE
     droop = droop_rate(time, column(table, "env"), release + DROOP_WINDOW[0], release + DROOP_WINDOW[1])
     tilt = sink_tilt((env_off, follower), (env_high, follower_high))
+    knee, kslope = shunt_knee(shunt_points, env_off)
 
     # The droop is read above env_off, where the sink has risen by its tilt.
     window = (time >= release + DROOP_WINDOW[0]) & (time <= release + DROOP_WINDOW[1])
@@ -244,9 +262,11 @@ def measure_detector(folder, header_text, netlist, code, vdd):
                                        EDGE, math.log(2) * rout * LOAD)
 
     say(f"env_off {env_off:.4f} V, thr {thr:.4f} V, sink {follower * 1e9:.2f} nA, "
-        f"droop {droop * 1e-3:.3f} mV/us, hysteresis +/-{half * 1e3:.2f} mV, tau {tau * 1e6:.2f} us")
+        f"droop {droop * 1e-3:.3f} mV/us, shunt knee env_off + {knee:.4f} V, "
+        f"hysteresis +/-{half * 1e3:.2f} mV, tau {tau * 1e6:.2f} us")
     return {
         "env_off": env_off, "vcm": vcm, "isink": follower, "tilt": tilt, "hold": sink_in_window / droop, "slope": slope,
+        "knee": knee, "kslope": kslope,
         "thr_offset": thr - env_off, "ramp_offset": ramp_offset, "ramp_half": ramp_half,
         "cmp_offset": offset, "cmp_half": half, "cmp_tau": tau, "rout": rout, "edge": edge, "delay": delay,
     }

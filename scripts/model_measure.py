@@ -156,6 +156,20 @@ def sink_tilt(first, second):
     return tilt
 
 
+def shunt_knee(points, env_off, current=1e-9):
+    """Level above env_off at which the shunt limit carries current, and its volts per e-fold.
+
+    points are two (env, shunt current) operating points, in either order.
+    """
+    (env1, shunt1), (env2, shunt2) = sorted(points)
+    if shunt1 <= 0 or shunt2 <= shunt1 or env2 <= env1:
+        raise MeasurementError("the shunt currents do not rise with env")
+    kslope = (env2 - env1) / math.log(shunt2 / shunt1)
+    if not 10e-3 < kslope < 200e-3:
+        raise MeasurementError(f"shunt slope {kslope * 1e3:.1f} mV per e-fold is not that of a subthreshold device")
+    return env1 - env_off - kslope * math.log(shunt1 / current), kslope
+
+
 def droop_rate(time, env, start, stop):
     """Falling slope of env over [start, stop] in V/s, from a straight-line fit."""
     time = np.asarray(time, dtype=float)

@@ -310,7 +310,7 @@ def test_mim_area_follows_the_netlist():
 
 def test_model_parameters_carry_the_figures():
     figures = dict(code=13, temp=27.0, vdd=1.8, gm=66.7e-9, vlin=0.338, pole=48.5e3, c1=4.08e-12, c2=2.15e-12, cx=87e-15,
-                   c_out_read=1.93e-12, env_off=0.6726, vcm=0.9, isink=15.5e-9, tilt=0.2, hold=2.17e-12, slope=35.4e-3,
+                   c_out_read=1.93e-12, env_off=0.6726, vcm=0.9, isink=15.5e-9, tilt=0.2, hold=2.17e-12, slope=35.4e-3, knee=0.712, kslope=37.5e-3,
                    thr_offset=87e-3, ramp_offset=0.1e-3, ramp_half=12.6e-3, cmp_offset=0.1e-3, cmp_half=10.3e-3,
                    cmp_tau=7.5e-6, rout=19.6e3, edge=0.43e-6, delay=8.3e-6, fc_transistor=4.03e3,
                    q_transistor=0.766)
@@ -355,3 +355,26 @@ def test_sink_tilt_refuses_bad_points():
     with pytest.raises(MeasurementError):
         mm.sink_tilt((0.67, 15e-9), (0.97, 30e-9))
 
+
+
+def test_shunt_knee_of_a_known_exponential():
+    env_off, knee, kslope = 0.65, 0.70, 0.036
+
+    def point(current):
+        return (env_off + knee + kslope * math.log(current / 1e-9), current)
+
+    for points in ([point(2e-9), point(40e-9)], [point(40e-9), point(2e-9)]):
+        found_knee, found_slope = mm.shunt_knee(points, env_off)
+        assert found_knee == pytest.approx(knee, abs=1e-6)
+        assert found_slope == pytest.approx(kslope, rel=1e-6)
+
+
+def test_shunt_knee_refuses_bad_points():
+    with pytest.raises(MeasurementError):
+        mm.shunt_knee([(1.30, 2e-9), (1.40, 2e-9)], 0.65)
+    with pytest.raises(MeasurementError):
+        mm.shunt_knee([(1.30, 2e-9), (1.30, 20e-9)], 0.65)
+    with pytest.raises(MeasurementError):
+        mm.shunt_knee([(1.30, 0.0), (1.40, 20e-9)], 0.65)
+    with pytest.raises(MeasurementError):
+        mm.shunt_knee([(1.30, 2e-9), (2.30, 20e-9)], 0.65)
