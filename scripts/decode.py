@@ -7,11 +7,10 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import BIT_TIME, DATA_START, PATTERN, measure_decode  # noqa: E402
-from run_setup import ROOT, guard_nodeset, run_batch, say, start_run  # noqa: E402
-from spice import SimulationError  # noqa: E402
+from run_setup import ROOT, guard_nodeset, run_batch, run_bench, say  # noqa: E402
 from stimulus import keyed_field, pin_ties, supply_ramp  # noqa: E402
 from trim import trimmed_code  # noqa: E402
-from waveform import MeasurementError, read_table  # noqa: E402
+from waveform import read_table  # noqa: E402
 
 RECORD = DATA_START + (len(PATTERN) + 1) * BIT_TIME + 20e-6
 PROBE = "@m.xdut.xreference.xm5.msky130_fd_pr__pfet_01v8[id]"
@@ -54,31 +53,27 @@ wrdata decode.txt wake rfin vcm iref
 """
 
 
-def main():
-    run, status = start_run(extra=["carrier"])
-    if run is None:
-        return status
+def decode_bench(run):
     carrier = run.values["carrier"]
     # tolerance runs detune the tank by scaling its capacitor
     tune = float(os.environ.get("SIGNOFF_TUNE", "1"))
 
-    try:
-        code, _ = trimmed_code(run)
+    code, _ = trimmed_code(run)
 
-        # run the pattern at the corner's own supply and temperature
-        say(f"decoding at code {code}, {carrier:g} V carrier, tank x{tune:g}, {run.temp:g} C and {run.vdd:g} V")
-        deck = os.path.join(run.folder, "decode.sp")
-        with open(deck, "w") as handle:
-            handle.write(decode_deck(open(run.header).read(), run.held_netlist(), code, carrier, tune))
-        wave = os.path.join(run.folder, "decode.txt")
-        if os.path.exists(wave):
-            os.remove(wave)
-        run_batch(deck, run.folder, "decode.log")
-        measure_decode(read_table(wave), run.vdd, PATTERN)
-    except (SimulationError, MeasurementError, OSError) as error:
-        say(f"bench failed: {error}")
-        return 1
-    return 0
+    # run the pattern at the corner's own supply and temperature
+    say(f"decoding at code {code}, {carrier:g} V carrier, tank x{tune:g}, {run.temp:g} C and {run.vdd:g} V")
+    deck = os.path.join(run.folder, "decode.sp")
+    with open(deck, "w") as handle:
+        handle.write(decode_deck(open(run.header).read(), run.held_netlist(), code, carrier, tune))
+    wave = os.path.join(run.folder, "decode.txt")
+    if os.path.exists(wave):
+        os.remove(wave)
+    run_batch(deck, run.folder, "decode.log")
+    measure_decode(read_table(wave), run.vdd, PATTERN)
+
+
+def main():
+    return run_bench(decode_bench, extra=["carrier"])
 
 
 if __name__ == "__main__":

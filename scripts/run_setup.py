@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import IREF_DESIGN, IREF_WINDOW  # noqa: E402
 from spice import SimulationError, figures  # noqa: E402
+from waveform import MeasurementError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 IREF_WINDOW_NA = tuple(ratio * IREF_DESIGN * 1e9 for ratio in IREF_WINDOW)
@@ -179,6 +180,19 @@ def start_run(extra=()):
     except (SimulationError, OSError) as error:
         say(f"bench failed: {error}")
         return None, 1
+
+
+def run_bench(body, extra=()):
+    """Run body(run) on the run that signoff set up, and return the bench's exit status."""
+    run, status = start_run(extra)
+    if run is None:
+        return status
+    try:
+        body(run)
+    except (SimulationError, MeasurementError, OSError) as error:
+        say(f"bench failed: {error}")
+        return 1
+    return 0
 
 
 def run_batch(deck, folder, log_name):

@@ -10,7 +10,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import BIT_TIME, DATA_START, PATTERN, measure_decode  # noqa: E402
-from run_setup import RECEIVER_PROBE, ROOT, guard_nodeset, run_batch, say, start_run  # noqa: E402
+from run_setup import RECEIVER_PROBE, ROOT, guard_nodeset, run_batch, run_bench, say  # noqa: E402
 from spice import SimulationError, figures  # noqa: E402
 from stimulus import keyed_field, pin_ties  # noqa: E402
 from trim import trimmed_code  # noqa: E402
@@ -133,52 +133,47 @@ def judge_pattern(table, vdd, pattern_start):
     return values
 
 
+def events_bench(run, only=None):
+    code, _ = trimmed_code(run)
+    netlist = run.held_netlist()
+    header_text = open(run.header).read()
+    wakes = 0
+    for name, points, pattern_start, stop, step in runs(run.vdd):
+        if only and name != only:
+            continue
+        say(f"{name}: code {code}, {run.temp:g} C and {run.vdd:g} V, {stop * 1e3:g} ms")
+        wave = f"{name}.txt"
+        path = os.path.join(run.folder, wave)
+        if os.path.exists(path):
+            os.remove(path)
+        deck = os.path.join(run.folder, f"{name}.sp")
+        with open(deck, "w") as handle:
+            handle.write(event_deck(header_text, netlist, code, points, pattern_start, stop, step, wave))
+        run_batch(deck, run.folder, f"{name}.log")
+        table = read_table(path)
+        time, supply, wake = column(table, "time"), column(table, "supply"), column(table, "wake")
+
+        # count wake-ups with no field, up to the pattern where there is one
+        quiet_end = pattern_start if pattern_start is not None else time[-1]
+        count, first = supply_false_wakes(time, wake, supply, WAKE_FROM, quiet_end)
+        say(f"{name}: {count} false wake-ups" + (f", the first at {first * 1e6:.1f} us" if first else ""))
+        wakes += count
+
+        if name == "ramp_100us":
+            back = min(SUPPLY_LOW, SETTLED * run.vdd)
+            ramp_end, release = release_time(time, column(table, "enable"), supply, WAKE_FROM, back)
+            say(f"{name}: supply in range at {ramp_end * 1e6:.1f} us, guard released at {release * 1e6:.1f} us")
+            print(f"hold_us = {(release - ramp_end) * 1e6:.2f}")
+        if pattern_start is not None:
+            judge_pattern(table, run.vdd, pattern_start)
+    print(f"false_wakes = {wakes}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--only", choices=[name for name, *_ in runs(1.8)], help="one run alone")
     options = parser.parse_args(argv)
-    run, status = start_run()
-    if run is None:
-        return status
-
-    try:
-        code, _ = trimmed_code(run)
-        netlist = run.held_netlist()
-        header_text = open(run.header).read()
-        wakes = 0
-        for name, points, pattern_start, stop, step in runs(run.vdd):
-            if options.only and name != options.only:
-                continue
-            say(f"{name}: code {code}, {run.temp:g} C and {run.vdd:g} V, {stop * 1e3:g} ms")
-            wave = f"{name}.txt"
-            path = os.path.join(run.folder, wave)
-            if os.path.exists(path):
-                os.remove(path)
-            deck = os.path.join(run.folder, f"{name}.sp")
-            with open(deck, "w") as handle:
-                handle.write(event_deck(header_text, netlist, code, points, pattern_start, stop, step, wave))
-            run_batch(deck, run.folder, f"{name}.log")
-            table = read_table(path)
-            time, supply, wake = column(table, "time"), column(table, "supply"), column(table, "wake")
-
-            # count wake-ups with no field, up to the pattern where there is one
-            quiet_end = pattern_start if pattern_start is not None else time[-1]
-            count, first = supply_false_wakes(time, wake, supply, WAKE_FROM, quiet_end)
-            say(f"{name}: {count} false wake-ups" + (f", the first at {first * 1e6:.1f} us" if first else ""))
-            wakes += count
-
-            if name == "ramp_100us":
-                back = min(SUPPLY_LOW, SETTLED * run.vdd)
-                ramp_end, release = release_time(time, column(table, "enable"), supply, WAKE_FROM, back)
-                say(f"{name}: supply in range at {ramp_end * 1e6:.1f} us, guard released at {release * 1e6:.1f} us")
-                print(f"hold_us = {(release - ramp_end) * 1e6:.2f}")
-            if pattern_start is not None:
-                judge_pattern(table, run.vdd, pattern_start)
-        print(f"false_wakes = {wakes}")
-    except (SimulationError, MeasurementError, OSError) as error:
-        say(f"bench failed: {error}")
-        return 1
-    return 0
+    return run_bench(lambda run: events_bench(run, options.only))
 
 
 if __name__ == "__main__":

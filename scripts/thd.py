@@ -6,10 +6,10 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from run_setup import FILTER_PROBE, ROOT, guard_nodeset, reference_na, say, start_run, string_nodeset  # noqa: E402
-from spice import Session, SimulationError  # noqa: E402
+from run_setup import FILTER_PROBE, ROOT, guard_nodeset, reference_na, run_bench, say, string_nodeset  # noqa: E402
+from spice import Session  # noqa: E402
 from trim import set_code, trim_sources, trimmed_code  # noqa: E402
-from waveform import MeasurementError, read_table, thd_db  # noqa: E402
+from waveform import read_table, thd_db  # noqa: E402
 
 THD_FREQUENCY = 500.0
 THD_AMPLITUDE = 0.4
@@ -64,20 +64,15 @@ def distortion(folder, header, netlist, code, vdd):
     return thd_db(table["time"], table["v(filt)"], THD_FREQUENCY, periods)
 
 
-def main():
-    run, status = start_run()
-    if run is None:
-        return status
+def thd_bench(run):
+    code, _ = trimmed_code(run)
+    say(f"distortion at code {code}, {run.temp:g} C and {run.vdd:g} V")
+    thd = distortion(run.folder, run.header, run.held_netlist(), code, run.vdd)
+    print(f"thd_db = {thd:.2f}")
 
-    try:
-        code, _ = trimmed_code(run)
-        say(f"distortion at code {code}, {run.temp:g} C and {run.vdd:g} V")
-        thd = distortion(run.folder, run.header, run.held_netlist(), code, run.vdd)
-        print(f"thd_db = {thd:.2f}")
-    except (SimulationError, MeasurementError, OSError) as error:
-        say(f"bench failed: {error}")
-        return 1
-    return 0
+
+def main():
+    return run_bench(thd_bench)
 
 
 if __name__ == "__main__":

@@ -6,10 +6,9 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from run_setup import (RECEIVER_PROBE, ROOT, guard_nodeset, header_at, reference_na, say,  # noqa: E402
-                       start_run, string_nodeset)
+from run_setup import (RECEIVER_PROBE, ROOT, guard_nodeset, header_at, reference_na, run_bench,  # noqa: E402
+                       say, string_nodeset)
 from spice import Session, SimulationError, figures  # noqa: E402
-from waveform import MeasurementError  # noqa: E402
 
 TARGET_KHZ = 4.0
 TRIM_TEMP = 27.0
@@ -131,21 +130,16 @@ def trimmed_code(run):
     return code, corner
 
 
-def main():
-    run, status = start_run()
-    if run is None:
-        return status
+def trim_bench(run):
+    code, corner = trimmed_code(run)
+    say(f"holding code {code} at {run.temp:g} C and {run.vdd:g} V")
+    corner_held = held_corner(run.folder, run.header, run.held_netlist(), code, run.vdd)
+    print(f"fc_khz = {corner_held:.4f}")
+    print(f"drift_pct = {100 * (corner_held / corner - 1):.2f}")
 
-    try:
-        code, corner = trimmed_code(run)
-        say(f"holding code {code} at {run.temp:g} C and {run.vdd:g} V")
-        corner_held = held_corner(run.folder, run.header, run.held_netlist(), code, run.vdd)
-        print(f"fc_khz = {corner_held:.4f}")
-        print(f"drift_pct = {100 * (corner_held / corner - 1):.2f}")
-    except (SimulationError, MeasurementError, OSError) as error:
-        say(f"bench failed: {error}")
-        return 1
-    return 0
+
+def main():
+    return run_bench(trim_bench)
 
 
 if __name__ == "__main__":
