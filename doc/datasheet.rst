@@ -370,8 +370,9 @@ Verilog-A model with those transistors.
 .. end generated characteristics
 
 The figures below are not rows of the sign-off. They span the three corners and eight crossings
-of process, supply, temperature and passives that ``make crossings`` runs
-(``signoff run verify/crossings.toml --only spec``, extracted OTA, no mismatch).
+of process, supply, temperature and passives of ``verify/crossings.toml``, each run by
+``signoff sim verify/crossings.toml BENCH --corner POINT`` (threshold, supply, filter, trim,
+detector and comparator benches, extracted OTA, no mismatch).
 
 .. list-table::
    :header-rows: 1
@@ -383,24 +384,24 @@ of process, supply, temperature and passives that ``make crossings`` runs
      - Max
      - Unit
    * - Carrier peak at ``rfin`` that raises ``wake``
-     - 153.5
+     - 153.1
      - 169.1
      - 193.4
      - mV
    * - Carrier peak at ``rfin`` that releases ``wake``
-     - 57.3
+     - 57.7
      - 68.8
-     - 85.2
+     - 84.4
      - mV
    * - Supply current, the larger of idle and receiving a 0.8 V bit
-     - 0.343
-     - 0.418
-     - 0.541
+     - 0.354
+     - 0.432
+     - 0.559
      - uA
    * - Filter corner at code 16, before trim
-     - 3.59
-     - 4.58
-     - 5.46
+     - 3.54
+     - 4.59
+     - 6.09
      - kHz
    * - Trimmed code
      - 4
@@ -408,14 +409,19 @@ of process, supply, temperature and passives that ``make crossings`` runs
      - 20
      -
    * - Envelope droop after the carrier stops
-     - 6.16
-     - 6.98
-     - 7.73
+     - 4.19
+     - 5.70
+     - 7.91
      - mV/us
+   * - Envelope ripple at 0.8 V carrier peak
+     - 38.7
+     - 46.3
+     - 60.0
+     - mVpp
    * - ``wake`` 10 to 90 % edge into 10 pF
-     - 0.36
+     - 0.42
      - 0.43
-     - 0.66
+     - 0.52
      - us
 
 Typical curves
