@@ -334,8 +334,11 @@ drawn OTA, whose followers were tied by nfets, where the extraction moved the co
 Crossings and mismatch
 ----------------------
 
-``make crossings`` runs each block's shortest bench, the trim, THD and decode benches and the
-receiver's threshold bench once at the three corners and at eight crossings, with the extracted
+The tables of this section were run before the wake guard, the env limit and the 36 x 36 um hold
+MIM. The figures that these moved are in the review of the built receiver below and in the
+datasheet's table of the crossings. ``make crossings`` runs each block's shortest bench, the trim,
+THD and decode benches and the receiver's threshold bench once at the three corners and at eight
+crossings, with the extracted
 OTA (``verify/crossings.toml``, kept out of CI). Its rows hold each point to the specification's
 limits and to the plan's budgets. The crossings are ss at 1.62 V and 70 C with high passives, ff at
 1.62 V and 70 C with low passives, sf and fs at 1.62 V and 0 C and at 1.98 V and 70 C with typical
@@ -512,8 +515,8 @@ stated otherwise, with the wake guard, the env limit and the 36 x 36 um hold MIM
      - The detector, comparator, OTA and filter benches bias their block from
        ``ptat_reference``, and the filter from the DAC too. The hold MIM is 36 x 36 um.
      - Detector bench: droop 5.70, 4.19 and 7.90 mV/us and ripple 46.2, 38.7 and 60.0 mVpp at
-       tt, slow_cold and fast_hot. The ripple and the droop's ceiling hold, and the droop's 6 mV/us
-       floor does not at tt and slow_cold, because the PTAT sink and the MIM's corner spread the
+       tt, slow_cold and fast_hot. The ripple and the droop's ceiling hold at the three corners and
+       eight crossings, and the droop's 6 mV/us floor does not at six of the eleven points, because the PTAT sink and the MIM's corner spread the
        droop 1.9:1 against the floor's 1.33:1. The floor stood for the fall delay, which the
        decode margin holds directly (82.8 us at slow_cold, 0.8 V). The floor is listed in
        ``signoff/pending``.
