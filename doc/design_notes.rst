@@ -465,6 +465,17 @@ Comparator triangle of the model bench
    The model bench read the comparator's trips on a +/- 40 mV triangle, which barely crossed the
    +/- 32 to 39 mV trips of the 11:4 load. The triangle and the steps now reach 100 mV.
 
+Shunt limit in the model
+   Once the detector carried its shunt limit, the model's worst fall delay read 300.78 us at
+   slow_cold against the transistors' 292.21 us, 8.57 us apart, past the 8 us goal. At slow_cold
+   the shunt's knee is lowest, and a 0.8 V field already draws a few nA through it, which the model
+   left out. The model detector now carries the shunt as 1 nA times exp((env - env_off - knee) /
+   kslope). The model bench's detector run pushes 3 and 30 nA beyond the sink into env, reads the
+   shunt's current at both points, and fits knee and kslope (0.678 V and the slope of the
+   exponential at slow_cold). The worst fall delays then read 298.39 us on the model against
+   292.21 us (+6.18 us), and the worst rise 144.57 against 141.23 us (+3.34 us), at fast_hot
+   (``signoff sim signoff/lfwake.toml model --corner CORNER`` at the three corners).
+
 Trim through the pins
 ---------------------
 
@@ -1159,3 +1170,33 @@ False branch of the guard's resistor copy
    nodeset at 0 V. Every deck that holds the guard now gives those nodes a nodeset, at 0 V where
    the deck starts on a supply ramp and at the supply where it starts from a steady supply, as
    the reference string already had.
+
+Run time
+--------
+
+The CPU time of each bench that came with the wake guard, the env limit and the trim through
+``vcm``, from ``signoff sim signoff/lfwake.toml BENCH --corner CORNER`` on a shared machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow_cold
+     - fast_hot
+   * - supply_events (three records and the trim search)
+     - 164 s
+     - 167 s
+     - 187 s
+   * - decode at 1.5 V
+     - 77 s
+     - 76 s
+     - 72 s
+   * - pin_trim
+     - 117 s
+     - 114 s
+     - 130 s
+
+The spec rows alone at the three corners (``make datasheet``, ``signoff run signoff/lfwake.toml
+--only spec -j 4``) took 19 min 12 s on 4 cores and 72.8 CPU-minutes.
+

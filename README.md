@@ -19,26 +19,36 @@ The [datasheet](doc/datasheet.rst) is the user guide: pins, operating conditions
 
 ## Results
 
-Every figure is from `signoff run signoff/lfwake.toml`, with the worst value over the corners and conditions that the row names. linear_ota is drawn ([layout](#layout)), and every row that holds it simulates its extracted netlist (capacitance only). The other four blocks are simulated from their schematics with estimated wire loads. The model rows compare the Verilog-A model (`model/lfwake.va`), fitted at each corner by the model bench, with those transistors.
+Every figure is from `signoff run signoff/lfwake.toml`, with the worst value over the corners and conditions that the row names. linear_ota is drawn ([layout](#layout)), and every row that holds it simulates its extracted netlist (capacitance only). The other five blocks are simulated from their schematics with estimated wire loads ([views](#views)). The model rows compare the Verilog-A model (`model/lfwake.va`), fitted at each corner by the model bench, with those transistors.
 
 | Row | Limit | Figure | Worst at | Source | Command |
 |---|---|---|---|---|---|
-| Supply current, 1.8 V, 27 C | at most 2.2 uA (stretch 1 uA) | 0.418 uA | tt | extracted OTA | `signoff sim signoff/lfwake.toml supply --corner tt` |
+| Supply current, 1.8 V, 27 C | at most 2.2 uA (stretch 1 uA) | 0.432 uA | tt | extracted OTA | `signoff sim signoff/lfwake.toml supply --corner tt` |
 | Filter corner, trimmed at 27 C, held at 0 and 70 C, 1.62 and 1.98 V | 3.6 to 4.4 kHz | 3.80 to 4.17 kHz | tt 0 C 1.62 V, fast_hot 70 C 1.98 V | extracted OTA | `make trim CORNER=tt TEMP=0 VDD=1.62` |
 | Filter THD, 0.8 Vpp, 500 Hz | at most -36 dB (stretch -42 dB) | -49.5 dB | slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml thd --corner slow_cold` |
 | Decode 10110010 at 2 kb/s, 0.3 and 0.8 V, typical | 0 bit errors | 0 | tt | extracted OTA | `make sim CORNER=tt` |
 | Decode, every corner | 0 bit errors | 0 | all | extracted OTA | `make sim CORNER=slow_cold` |
-| Decode sample margin, at the trimmed code (project goal) | at least 75 us | 98.2 us | slow_cold, 0.8 V | extracted OTA | `make sim CORNER=slow_cold` |
-| Threshold sigma at the carrier, 30 samples | at most 30 mV | 13.3 mV | tt | extracted OTA | `signoff sim signoff/lfwake.toml threshold --corner tt --samples 30` |
+| Decode sample margin at 0.3 and 0.8 V, at the trimmed code (project goal) | at least 75 us | 82.8 us | slow_cold, 0.8 V | extracted OTA | `make sim CORNER=slow_cold` |
+| Decode at 1.5 V carrier peak (project goal) | 0 bit errors | 0 | all | extracted OTA | `signoff sim signoff/lfwake.toml decode --corner slow_cold --at carrier=1.5` |
+| Decode sample margin at 1.5 V (project goal) | at least 75 us | 41.5 us, out of reach | slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml decode --corner slow_cold --at carrier=1.5` |
+| Supply events with no field: edges of `wake` above half the supply (project goal) | 0 | 0 | all | extracted OTA | `signoff sim signoff/lfwake.toml supply_events --corner slow_cold` |
+| Pattern after the supply events (project goal) | 0 bit errors | 0 | all | extracted OTA | `signoff sim signoff/lfwake.toml supply_events --corner slow_cold` |
+| Wake guard hold after a 100 us ramp (project goal) | 300 to 700 us | 348 to 617 us | fast_hot, slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml supply_events --corner fast_hot` |
+| Threshold sigma at the carrier, 30 samples | at most 30 mV | 11.8 mV | tt | extracted OTA | `signoff sim signoff/lfwake.toml threshold --corner tt --samples 30` |
+| Release level, mean less three sigma of 30 samples (project row) | printed | 19.9 mV | tt | extracted OTA | `signoff sim signoff/lfwake.toml threshold --corner tt --samples 30` |
 | Bias start-up, 90 % within | at most 200 us | 64.1 us | slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml startup --corner slow_cold` |
 | Filter step overshoot | at most 10 % | 6.6 % | fast_hot | extracted OTA | `signoff sim signoff/lfwake.toml step --corner fast_hot` |
-| DAC smallest step, 20 samples | at least 0 LSB | 0.81 LSB | slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml dac --corner slow_cold` |
+| DAC smallest step, 20 samples | at least 0 LSB | 0.77 LSB | slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml dac --corner slow_cold` |
 | Model against transistors, filter corner | within 5 % | 1.27 % | slow_cold | model and extracted OTA | `signoff sim signoff/lfwake.toml model --corner slow_cold` |
 | Model receiver decodes at 0.3 and 0.8 V (project goal) | 0 bit errors | 0 | all | model | `signoff sim signoff/lfwake.toml model --corner tt` |
-| Model's worst wake delays against the transistors' (project goal) | within 8 us | rise +2.9 us, fall +6.8 us | fast_hot rise, slow_cold fall | model and extracted OTA | `signoff sim signoff/lfwake.toml model --corner slow_cold` |
+| Model's worst wake delays against the transistors' (project goal) | within 8 us | rise +3.3 us, fall +6.2 us | fast_hot rise, slow_cold fall | model and extracted OTA | `signoff sim signoff/lfwake.toml model --corner slow_cold` |
 | Pin trim code against the AC search's (project goal) | 0 codes | 0 | all | extracted OTA | `signoff sim signoff/lfwake.toml pin_trim --corner slow_cold` |
 | Corner held at the pin code (project goal) | 3.6 to 4.4 kHz | 3.80 to 4.17 kHz | tt, fast_hot | extracted OTA | `signoff sim signoff/lfwake.toml pin_trim --corner fast_hot` |
-| Pin code's corner under 10 mismatch samples, within half a step plus 1 % of 4 kHz (project goal) | margin at least 0 % | 0.93 % | tt, sample 3 | extracted OTA | `signoff sim verify/mismatch.toml pin_trim --corner tt` |
+| Part rejected by the tester's final check (project goal) | 0 | 0 | all | extracted OTA | `signoff sim signoff/lfwake.toml pin_trim --corner tt` |
+| Pin code's corner under 10 mismatch samples, within half a step plus 1 % of 4 kHz (outside CI) | margin at least 0 % | 0.93 % | tt, sample 3 | extracted OTA | `signoff sim verify/mismatch.toml pin_trim --corner tt` |
+| Wake guard hold under 10 mismatch samples a corner (outside CI) | 300 to 700 us | 328 to 664 us | fast_hot, slow_cold | extracted OTA | `signoff sim verify/mismatch.toml supply_events` |
+
+The wake guard sits between the comparator and the pin. It times its hold on a 2.2 pF MIM from vdd against a copy of the reference resistor, so the hold goes as R C. A level detector resets it below 1.24 to 1.50 V, and a drop detector that needs no bias resets it on a deep dip, when the reference has stopped. The supply-events bench runs the receiver with the board's `vcm` fixture through supply ramps of 1 us, 100 us and 10 ms, dips to 0, 0.8 and 1.2 V for 20 us and 0.1 V steps, in three records, and then decodes the pattern at 0.3 V ([doc/design_notes.rst](doc/design_notes.rst), Wake guard). The detector limits env with a shunt pfet whose knee sits one lvt diode below `thr`, so a field above 0.8 V no longer drives env to the supply. At 1.5 V the part decodes with no bit error at every corner, but the tank's ring-down and the filter's slew from the higher env leave 41.5 us before the sample at slow_cold. Three recorded attempts show the 75 us goal out of reach there ([doc/design_notes.rst](doc/design_notes.rst), Strong fields), so it stands in the pending list with its best figure.
 
 The decode bench searches the trim code first with the AC search, and then runs the pattern at that code and at the corner's own supply and temperature. It counts each wake-up with no field between 0.5 ms and the first bit as a bit error, and prints the rise and fall delays of `wake` and the time left before the bit sample by the later of them.
 
@@ -46,7 +56,7 @@ The model bench finds the trimmed code, measures the blocks at that code and cor
 
 The pin-trim bench runs the tester's procedure through `rfin`, `vcm` and `wake` ([datasheet](doc/datasheet.rst), Trim procedure). A tone on `vcm` reaches only the replica gates, so the comparator sees it with no filter in its path, and the ratio of the smallest toggling `vcm` tones at 4 kHz and 200 Hz carries the comparator's own dynamics. The 4 kHz `rfin` test tone is taken from that ratio, so no characterised constant is needed, and the pin code equals the AC search's code at the three corners. Under ten mismatch samples at tt the pin code lies one below the AC code in three samples, each within 0.25 % of a tie, and every sample's corner meets its bound ([doc/design_notes.rst](doc/design_notes.rst), Trim through the pins).
 
-Outside CI, `make crossings` holds the same rows and the design budgets at eight crossings of process, supply, temperature and passives and at the three corners, and `make mismatch` runs ten mismatch samples of decode, start-up and THD. Every row and budget holds there ([doc/design_review.rst](doc/design_review.rst)). `make model` runs the model's long records: bit errors and delays against carrier level from 0.1 to 1.0 V, and the corner from 0 to 70 C with the code held, each at the three corners ([datasheet](doc/datasheet.rst), Typical curves).
+Outside CI, `make crossings` holds the same rows and the design budgets at eight crossings of process, supply, temperature and passives and at the three corners, and `make mismatch` runs ten mismatch samples of decode, start-up, THD, the pin trim and the guard's hold. With the guard and the env limit in, the supply-events, threshold, supply, filter, trim, detector and comparator benches were run at every crossing and decode at 1.5 V at ff, 1.62 V, 70 C, and every row and budget held there except the detector droop's 6 mV/us floor, which is listed in the pending list ([doc/design_review.rst](doc/design_review.rst), Review of the built receiver). The other benches of `make crossings` were not run again. `make model` runs the model's long records: bit errors and delays against carrier level from 0.1 to 1.0 V, and the corner from 0 to 70 C with the code held, each at the three corners ([datasheet](doc/datasheet.rst), Typical curves).
 
 What is not met stands in [signoff/pending](signoff/pending), which CI prints.
 
@@ -86,7 +96,7 @@ make test
 | `make corners` | Runs every row at the three corners, with mismatch where a row asks for it |
 | `make trim CORNER=tt TEMP=27 VDD=1.8` | Searches the trim code at 27 C and 1.8 V, then prints the code and the corner held at TEMP and VDD |
 | `make crossings` | Runs the block, trim and decode benches once at each crossing of process, supply, temperature and passives (`verify/crossings.toml`, outside CI) |
-| `make mismatch` | Runs the short fixed-seed mismatch runs of decode, startup and THD (`verify/mismatch.toml`, outside CI) |
+| `make mismatch` | Runs the short fixed-seed mismatch runs of decode, startup, THD, the pin trim and the guard's hold (`verify/mismatch.toml`, outside CI) |
 | `make layout` | Draws linear_ota into `build/layout/` |
 | `make extract` | Matches the drawn OTA and writes its extracted netlist (`signoff extract`) |
 | `make model-build` | Compiles `model/lfwake.va` with OpenVAF into `build/model/lfwake.osdi`, on every run |
