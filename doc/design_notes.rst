@@ -994,9 +994,11 @@ OTA over the env range
 
 Model
    The model takes the hold from its block run, and its sink is read at env_off and 0.3 V above,
-   far below the knee, so the limit needs no term in the model. At tt the model corner is 0.757 %
-   from the transistors', and its worst rise and fall delays read 141.4 and 257.4 us against the
-   transistors' 137.6 and 254.0 us (``signoff sim signoff/lfwake.toml model --corner tt``).
+   far below the knee. At tt the model corner is 0.757 % from the transistors', and its worst rise
+   and fall delays read 141.4 and 257.4 us against the transistors' 137.6 and 254.0 us
+   (``signoff sim signoff/lfwake.toml model --corner tt``). At slow_cold, where the knee is
+   lowest, the model without a shunt term missed the 8 us delay goal, so the model now carries
+   one (Verilog-A model, Shunt limit in the model).
 
 The cell carries the shunt limit of attempt 3. Decode at 1.5 V has no bit error at every corner
 and at ff, 1.62 V, 70 C, and its margin goal stands out of reach with the figures above.
