@@ -444,9 +444,10 @@ points that they are compared with) and from the sign-off run that fills the tab
    model receiver at each corner, with the code from the AC search at 27 C and 1.8 V. Source:
    ``make model``. Every carrier from 0.2 to 1.0 V decodes with no bit
    error at every corner, and at 0.1 V the four ones of the pattern are missed. The rise delay
-   falls from 188 to 227 us at 0.2 V to 78 to 86 us at 1.0 V. The fall delay grows with the
-   carrier, because the envelope must droop further to the release level, and reaches 322 us at
-   1.0 V at slow_cold, which leaves 53 us before the 375 us sample.
+   falls from 190 to 226 us at 0.2 V to 79 to 87 us at 1.0 V. The fall delay grows with the
+   carrier, because the envelope must droop further to the release level, and reaches 318 us at
+   1.0 V at slow_cold, which leaves 57 us before the 375 us sample. The model carries the
+   detector's shunt limit, so a carrier above 0.8 V lifts env less than it would without it.
 
 .. figure:: model_trim_temperature.png
 

@@ -219,7 +219,7 @@ the rows are from ``signoff run signoff/lfwake.toml`` with the extracted OTA unl
      - Decode at 0.8 V, three corners and eight crossings (``make crossings``): rise 84.2 to 88.1
        us and fall 214.8 to 276.8 us, so a high pulse is up to 189 us longer than its bit, with at
        least 98 us left before the sample. The model's record of delays against carrier level
-       (``make model``) shows the fall growing to 322 us at 1.0 V at slow_cold, above the specified
+       (``make model``) shows the fall growing to 318 us at 1.0 V at slow_cold, above the specified
        0.8 V, and the datasheet gives the curves.
 
 Review of the revised plan
