@@ -1,5 +1,6 @@
 linear_ota block bench: junctions, gm against common mode, input and output capacitance
 * bias the nbias diode from the reference, as in gmc_lowpass
+.include cells/ptat_reference.spice
 vdd vdd 0 {vdd}
 xref vdd 0 nbias iref_det iref_cmp iref_grd ptat_reference
 xldet iref_det iref_det 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -79,7 +79,7 @@ Each block has the views below. A block without layout is simulated from its sch
 
 ![linear_ota layout](doc/linear_ota.png)
 
-`make layout` draws linear_ota into `build/layout/linear_ota.gds` from the kit's device generators, by the Magic script `layout/linear_ota.tcl` (61.1 by 98.8 um). Every device sits in its own guard ring. From the top, the rows hold the mirror load (its two lower devices side by side at the centre of the row between their cascodes, with no dummies), the divider sources as a cross-quad, the two bulk-driven followers in their own n-wells (mirrored), the lvt pfet diodes that tie the followers' gates, each in its own n-well, the cascodes and the input pair (each ABBA with dummies at the ends), the tail units, and the bias units. `signoff run signoff/linear_ota.toml` checks DRC in the kit's KLayout deck and Magic's full rules, LVS in netgen, and the OTA's gm at 20 nA of bias on the extracted netlist at the three corners (78.3 nS at tt). The picture is made by `$PYTHON_EXE scripts/layout_png.py`.
+`make layout` draws linear_ota into `build/layout/linear_ota.gds` from the kit's device generators, by the Magic script `layout/linear_ota.tcl` (61.1 by 98.8 um). Every device sits in its own guard ring. From the top, the rows hold the mirror load (its two lower devices side by side at the centre of the row between their cascodes, with no dummies), the divider sources as a cross-quad, the two bulk-driven followers in their own n-wells (mirrored), the lvt pfet diodes that tie the followers' gates, each in its own n-well, the cascodes and the input pair (each ABBA with dummies at the ends), the tail units, and the bias units. `signoff run signoff/linear_ota.toml` checks DRC in the kit's KLayout deck and Magic's full rules, LVS in netgen, and the OTA's gm on the extracted netlist at the three corners, with the nbias diode fed from the reference's schematic (68.7, 78.3 and 90.6 nS at slow_cold, tt and fast_hot). The picture is made by `$PYTHON_EXE scripts/layout_png.py`.
 
 ## Set-up and use
 
