@@ -4,7 +4,7 @@ lfwake 125 kHz wake-up receiver
 lfwake wakes a wearable patch chip when a reader comes near. It listens to the 125 kHz field of
 the reader through an external parallel LC tank, slices its on-off keying into data, and drives
 the data on the ``wake`` pin. It works from a weak field of 0.3 V carrier peak at the pin to a
-reader against the skin at 0.8 V, and draws about 0.42 uA from a 1.8 V supply. It is built on
+reader against the skin at 0.8 V, and draws about 0.43 uA from a 1.8 V supply. It is built on
 SKY130 and takes one trim at 27 C, which you run on the tester through its pins.
 
 The carrier reaches a MOS envelope detector, whose output is cleaned by a second-order gm-C
@@ -128,7 +128,7 @@ Electrical characteristics
 The table gives each figure at the three corners below, with its least, typical and greatest
 value and the corner or condition where it comes nearest to its limit. Every figure comes from
 ``signoff run signoff/lfwake.toml`` (``make datasheet`` runs it into ``build/datasheet/signoff``).
-The four analog blocks other than the OTA are simulated from their schematics with estimated
+The five analog blocks other than the OTA are simulated from their schematics with estimated
 wire loads, and the OTA from its extracted layout (capacitance only). The model row compares the
 Verilog-A model with those transistors.
 
@@ -290,9 +290,9 @@ Verilog-A model with those transistors.
      - at most 300 (stretch)
      - fast_hot, model
    * - Fall delay of wake through the Verilog-A model, at the trimmed code
-     - 217.8
-     - 257.4
-     - 300.8
+     - 217.7
+     - 257.1
+     - 298.4
      - us
      - at most 300 (stretch)
      - slow_cold, model
