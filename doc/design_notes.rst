@@ -939,7 +939,7 @@ Sample margin at 1.5 V
    above. A steeper knee
    needs gain, which brings back the loop of attempts 1 and 2, and even the ideal ceiling left
    62.2 us at slow_cold. With three attempts recorded, the 1.5 V margin goal is out of reach, with
-   its best figure 41.3 us at slow_cold, while the pattern decodes with no bit error at
+   its best figure 41.3 us at slow_cold (41.5 us in the whole sign-off run), while the pattern decodes with no bit error at
    every corner and at ff, 1.62 V, 70 C. At that crossing, a 1.5 V field holds env's ripple tops
    0.055 V under the supply, above the vdd - 0.3 V that the limit aimed at (Reference for the
    limit).
@@ -1200,5 +1200,7 @@ The CPU time of each bench that came with the wake guard, the env limit and the 
      - 130 s
 
 The spec rows alone at the three corners (``make datasheet``, ``signoff run signoff/lfwake.toml
---only spec -j 4``) took 19 min 12 s on 4 cores and 72.8 CPU-minutes.
+--only spec -j 4``) took 19 min 12 s on 4 cores and 72.8 CPU-minutes. The whole of ``.ci/run`` on a
+clean clone, both configurations with their faults, took 11 min 10 s on 8 cores and 71.5
+CPU-minutes, against the 30 minutes that CI aims at.
 

@@ -486,7 +486,7 @@ stated otherwise, with the wake guard, the env limit and the 36 x 36 um hold MIM
      - A shunt limit on env (an hvt pfet below a knee one lvt diode under ``thr``) and 500 kohm
        in the follower's drain. Decode at 1.5 V is its own row and goal.
      - Decode at 1.5 V: 0 bit errors at tt, slow_cold, fast_hot and ff, 1.62 V, 70 C. Sample
-       margin 73.9, 41.3, 115.2 and 113.0 us, so the 75 us goal is missed at tt and slow_cold. Three
+       margin 73.9, 41.5, 115.3 and 113.0 us, so the 75 us goal is missed at tt and slow_cold. Three
        recorded attempts (``doc/design_notes.rst``, Strong fields) show it out of reach, and it
        stands in ``signoff/pending`` with its best figure. The tank's ring-down alone costs 32 us
        from 1.5 to 0.8 V.
