@@ -5,7 +5,7 @@ hysteresis comparator alone, slow triangle and steps past the trips
 .param low_step=-0.08
 
 * power the comparator and bias it from the reference
-* The other outputs carry the DAC's and the detector's input diodes.
+* The other outputs carry diode loads of one DAC unit and four detector units.
 vsup vdd 0 {vdd}
 xref vdd 0 ndac ndet ibias ngrd ptat_reference
 xldac ndac ndac 0 0 sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -1,7 +1,7 @@
 gmc_lowpass block bench: corner, Q and THD
 vdd vdd 0 {vdd}
 
-* reference and DAC at code 16, the other outputs into their blocks' mirror diodes
+* reference and DAC at code 16, the other outputs into diode loads
 xref vdd 0 ndac ndet ncmp ngrd ptat_reference
 xdac vdd 0 ndac ibias 0 0 0 0 vdd trim_dac
 xldet ndet ndet 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

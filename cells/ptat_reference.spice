@@ -68,7 +68,8 @@ XM7C iref_cmp n2 p7x vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.5
 
 * guard output, 5 nA
 * Mirror units in series act as one longer device, so the output keeps the unit's matching.
-* Five units give 5 nA, not four, because the upper units' sources sit below their well.
+* A stack of L8 units does not scale as one device of the summed length: four gave 6.3 nA at tt
+* and five give 5.2 nA (reference bench).
 XM8A p8a n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM8B p8b n2 p8a vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM8C p8c n2 p8b vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -6,7 +6,7 @@
 * current keeps the unit's matching. The input, the resistor branch and the discharge set t_hold,
 * so their units are W2 L8, four times the area of the others, to halve their mismatch.
 XMB iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit takes the 5 nA
-XMSR g iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resistor branch, 6 nA with its drain high
+XMSR g iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resistor branch, 5.4 nA with its drain high
 XMSD1 d iref sd1 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight in series, 0.8 nA of discharge
 XMSD2 sd1 iref sd2 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSD3 sd2 iref sd3 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -15,12 +15,12 @@ XMSD5 sd4 iref sd5 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 p
 XMSD6 sd5 iref sd6 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSD7 sd6 iref sd7 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSD8 sd7 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSP1 pb iref sp1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four in series, 1.5 nA
+XMSP1 pb iref sp1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four in series, 1.0 nA at tt
 XMSP2 sp1 iref sp2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSP3 sp2 iref sp3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSP4 sp3 iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPB pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pfet bias of the starved pull-ups
-XMSX1 x iref sx1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four in series, 1.5 nA
+XMSX1 x iref sx1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four in series, 1.0 nA at tt
 XMSX2 sx1 iref sx2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSX3 sx2 iref sx3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSX4 sx3 iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -50,8 +50,8 @@ XRH19 t18 t19 vss sky130_fd_pr__res_high_po w=0.35 l=176
 XRH20 t19 t vss sky130_fd_pr__res_high_po w=0.35 l=176
 
 * time the hold from vdd down
-* P1 can carry the 0.8 nA discharge only while h stays above t - n*UT*ln(6/0.8), so d falls once
-* vdd - h reaches 6 nA * R + n*UT*ln(7.5), about 25 + 70 mV at tt. Both terms and the discharge
+* P1 can carry the 0.8 nA discharge only while h stays above t - n*UT*ln(5.4/0.8), so d falls once
+* vdd - h reaches 5.4 nA * R + n*UT*ln(6.8), about 23 + 70 mV at tt. Both terms and the discharge
 * current come from the PTAT reference, so t_hold = C*(vdd - h at the trip)/0.8 nA goes as C*R.
 * The MIM hangs from vdd, so h keeps its distance from vdd when the supply moves.
 XCH vdd h sky130_fd_pr__cap_mim_m3_1 w=33.25 l=33.25 $ 2.2 pF puts t_hold midway in 300 to 700 us on the logarithmic scale
@@ -63,7 +63,7 @@ XMGY g y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1
 XMGZ g z vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * square d in a starved Schmitt stage
-* The pull-up is the 1.5 nA mirror, so the crossing draws no more than that however slowly d falls.
+* The pull-up is the 1.0 nA mirror, so the crossing draws no more than that however slowly d falls.
 XMU fire pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN1 fire d m vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN2 m d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -76,10 +76,10 @@ XMFZ fire z vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 p
 XMF h fire q vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ h falls in about 1 us
 XMK q ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* detect vdd below 1.24 to 1.50 V
-* y rises once vdd no longer covers the hvt diode pair and the nfet's gate drive at 1.5 nA. The
+* detect vdd below 1.21 to 1.45 V
+* y rises once vdd no longer covers the hvt diode pair and the nfet's gate drive at 1.0 nA. The
 * pair's weak-inversion term grows with temperature and offsets part of the thresholds' fall.
-XMA1 xa x vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series set the level near 1.4 V at tt
+XMA1 xa x vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series set the level near 1.35 V at tt
 XMA2 x x xa vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDB y x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMUY y pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -642,10 +642,10 @@ Tuning of the tank
    three corners but which lies below the specified 0.3 V.
 
 Power-up and supply events
-   The wake guard holds ``wake`` low while the supply is below a level of 1.24 to 1.50 V (1.39 V
+   The wake guard holds ``wake`` low while the supply is below a level of 1.21 to 1.45 V (1.35 V
    at tt) or the reference has stopped, and for a hold time after the supply is back above it.
    The hold is timed on a MIM against a copy of the reference resistor, so it goes as R C and
-   reads 348, 474 and 617 us at fast_hot, tt and slow_cold after a 100 us supply ramp, within
+   reads 348, 484 and 617 us at fast_hot, tt and slow_cold after a 100 us supply ramp, within
    300 to 700 us (supply-events bench, ``signoff sim signoff/lfwake.toml supply_events
    --corner CORNER``). Supply ramps of 1 us, 100 us and 10 ms, dips to 0, 0.8 and 1.2 V for
    20 us, and steps of 0.1 V within the supply range gave no edge of ``wake`` above half the

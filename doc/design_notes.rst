@@ -1028,19 +1028,19 @@ and its edges into 10 pF read 0.42 to 0.51 us (comparator bench, all three corne
 
 The hold node ``h`` hangs from ``vdd`` on a 2.2 pF MIM. A reset pulls it to ``vdd``, and a 0.8 nA
 copy of ``iref`` then discharges it through the pfet P1. P1's gate comes from P2, a matched diode
-under a copy of the reference resistor that carries a 6 nA copy of ``iref``. P1 can no longer carry
-the discharge once ``vdd - h`` reaches 6 nA times R plus n UT ln(7.5), about 95 mV at tt, and its
+under a copy of the reference resistor that carries a 5.4 nA copy of ``iref``. P1 can no longer
+carry the discharge once ``vdd - h`` reaches 5.4 nA times R plus n UT ln(6.8), about 93 mV at tt, and its
 drain falls. Both terms and the discharge are set by the PTAT reference, so t_hold goes as C R and
-neither temperature nor supply moves it otherwise. A Schmitt stage with a 1.5 nA pull-up squares
+neither temperature nor supply moves it otherwise. A Schmitt stage with a 1.0 nA pull-up squares
 the drain, and its output latches ``h`` to ``vss``, where the inverter that enables the NAND sees a
 full swing.
 
 Two detectors reset ``h`` and keep the count stopped:
 
 - A level detector holds the reset while ``vdd`` is below the drop across two hvt pfet diodes and
-  the gate drive of an nfet at 1.5 nA. On a 10 ms ramp to 2 V it lets go at 1.39 V at tt, 1.50 V at
-  slow_cold and 1.25 V at fast_hot, and resets at 1.38, 1.49 and 1.24 V on the way down (the guard
-  and the reference alone, run outside the repository). It runs from the reference, so it covers
+  the gate drive of an nfet at 1.0 nA. On a 10 ms ramp to 2 V it lets go at 1.35 V at tt, 1.45 V at
+  slow_cold and 1.22 V at fast_hot, and resets at 1.34, 1.44 and 1.21 V on the way down (the guard
+  and the reference alone, run outside the repository, with the W2 L8 timing units below). It runs from the reference, so it covers
   slow ramps and the dips that leave the reference running.
 - A drop detector keeps a level ``mem`` about 0.3 V below ``vdd`` on a 0.2 pF MIM, with its pfets
   in a well on ``mem`` so that the level survives a dip. Once ``vdd`` falls 0.5 V or more below
@@ -1050,11 +1050,11 @@ Two detectors reset ``h`` and keep the count stopped:
   outside the repository).
 
 The discharge, the Schmitt pull-up and the count enable are all copies of ``iref``, so the count
-starts only once the reference runs again. At tt the guard draws 10.1 nA from ``vdd`` with the
-pin released and 12.5 nA while it holds, the Schmitt stage's 1.5 nA included, besides the 5.2 nA
+starts only once the reference runs again. At tt the guard draws 8.5 nA from ``vdd`` with the
+pin released and 10.3 nA while it holds, the Schmitt stage's 1.0 nA included, besides the 5.2 nA
 that the reference delivers into ``iref`` (the guard and the reference alone, run outside the
-repository). Counted with ``iref``, the guard therefore draws 15.3 nA released and 17.7 nA while
-it holds, above the 15 nA of the plan. The receiver's supply current rose from 0.418 to 0.434 uA
+repository, with the W2 L8 timing units below). Counted with ``iref``, the guard draws 13.7 nA
+released and 15.5 nA while it holds. The receiver's supply current rose from 0.418 to 0.434 uA
 (``signoff sim signoff/lfwake.toml supply --corner tt``).
 
 Supply events
@@ -1158,10 +1158,13 @@ Hold under mismatch
    verify/mismatch.toml supply_events -j 2``). Most of the trip distance is the n UT ln(7.5) term,
    which divides by the discharge current, so the mismatch between the single input diode and the
    6 nA and 0.8 nA mirrors reaches t_hold almost in full. The input diode, the resistor branch and
-   the eight discharge units are now W2 L8, four times the area at the same W/L. The same run
+   the eight discharge units are now W2 L8, four times the area at the same W/L. The W1 L4 units
+   that mirror the larger input diode now give 1.0 nA in place of 1.5 nA, and the resistor branch
+   5.4 nA in place of 6 nA (operating point of the guard and the reference at tt, run outside the
+   repository), which the figures here include. The same run
    then reads 454.25 to 516.75 us at tt (sigma 22.3 us), 576.04 to 663.53 us at slow_cold (sigma
    31.1 us) and 328.43 to 368.43 us at fast_hot (sigma 14.1 us), and every sample meets the
-   guard_hold row. Nominal holds are 474, 617 and 348 us at tt, slow_cold and fast_hot
+   guard_hold row. Nominal holds are 484, 617 and 348 us at tt, slow_cold and fast_hot
    (``signoff sim signoff/lfwake.toml supply_events --corner CORNER``).
 
 False branch of the guard's resistor copy

@@ -606,7 +606,7 @@ Review of the plan beyond the specification
      - A guard that counts from the reference lets go at 1.05 to 1.3 V on a 10 ms ramp, where the
        filter sits below its input floor.
      - serious
-     - The guard counts only above a level of 1.24 to 1.50 V (two hvt pfet diodes and an nfet)
+     - The guard counts only above a level of 1.21 to 1.45 V (two hvt pfet diodes and an nfet)
        and resets below it.
      - Supply-events bench, 1 us and 10 ms ramps: no false wake-up at the three corners and eight
        crossings.
@@ -615,7 +615,7 @@ Review of the plan beyond the specification
      - serious
      - The trip is a copy of iref times a copy of the reference resistor, so the hold goes as
        C R. The units that set it are W2 L8.
-     - Hold 474 us at tt, 617 us at slow_cold and 348 us at fast_hot, 346 to 555 us at the eight
+     - Hold 484 us at tt, 617 us at slow_cold and 348 us at fast_hot, 346 to 555 us at the eight
        crossings (with the first W1 L4 units), and under ten mismatch samples 454 to 517 us at tt, 576 to
        664 us at slow_cold and 328 to 368 us at fast_hot (``signoff sim verify/mismatch.toml
        supply_events``, row guard_hold).
@@ -639,8 +639,8 @@ Review of the plan beyond the specification
    * - Y6
      - An unstarved Schmitt stage crossing a slow ramp draws microamps.
      - minor
-     - The Schmitt stage's pull-up is a 1.5 nA copy of iref.
-     - The guard draws 10.1 nA released and 12.5 nA while it holds at tt, besides the 5.2 nA of
+     - The Schmitt stage's pull-up is a 1.0 nA copy of iref.
+     - The guard draws 8.5 nA released and 10.3 nA while it holds at tt, besides the 5.2 nA of
        the reference's guard output. Supply bench: 0.434 uA at tt.
    * - Y7
      - The part draws 0.29 to 0.54 uA by trim code, so a fixed model supply current is wrong.

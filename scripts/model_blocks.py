@@ -15,7 +15,7 @@ from model_measure import (admittance_matrix, comparator_trips, corner_hz, droop
                            q_from_overshoot, step_overshoot, switch_delay, tanh_range)
 from spice import Session, SimulationError, figures  # noqa: E402
 from run_setup import (FILTER_PROBE, RECEIVER_PROBE, ROOT, guard_nodeset, header_at, netlist_at,  # noqa: E402
-                       reference_na, string_nodeset)
+                       reference_na, say, string_nodeset)
 from stimulus import pin_ties  # noqa: E402
 from waveform import MeasurementError, column, read_table  # noqa: E402
 
@@ -86,10 +86,6 @@ class Blocks:
     delay: float
     fc_transistor: float
     q_transistor: float
-
-
-def say(text):
-    print(text, file=sys.stderr)
 
 
 def values_of(session, commands, names):

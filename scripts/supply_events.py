@@ -159,11 +159,14 @@ def events_bench(run, only=None):
         say(f"{name}: {count} false wake-ups" + (f", the first at {first * 1e6:.1f} us" if first else ""))
         wakes += count
 
-        if name == "ramp_100us":
+        # A guard that never lets go shows no false wake, so each record without the pattern
+        # must see the release.
+        if pattern_start is None:
             back = min(SUPPLY_LOW, SETTLED * run.vdd)
             ramp_end, release = release_time(time, column(table, "enable"), supply, WAKE_FROM, back)
             say(f"{name}: supply in range at {ramp_end * 1e6:.1f} us, guard released at {release * 1e6:.1f} us")
-            print(f"hold_us = {(release - ramp_end) * 1e6:.2f}")
+            if name == "ramp_100us":
+                print(f"hold_us = {(release - ramp_end) * 1e6:.2f}")
         if pattern_start is not None:
             judge_pattern(table, run.vdd, pattern_start)
     print(f"false_wakes = {wakes}")
