@@ -7,7 +7,9 @@ hysteresis comparator alone, slow triangle and steps past the trips
 * power the comparator and bias it from the reference
 * The other outputs carry diode loads of one DAC unit and four detector units.
 vsup vdd 0 {vdd}
-xref vdd 0 ndac ndet ibias ngrd ptat_reference
+xref vdd 0 ndac ndet ibias ngrd iref_vcm iref_lim ptat_reference
+xlvcm iref_vcm iref_vcm 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xllim iref_lim iref_lim 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xldac ndac ndac 0 0 sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xldet1 ndet ndet 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xldet2 ndet ndet 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -4,7 +4,9 @@ trim DAC code sweep
 vsup vdd 0 {vdd}
 
 * reference, detector and comparator loads
-xref vdd 0 ndac ndet ncmp ngrd ptat_reference
+xref vdd 0 ndac ndet ncmp ngrd iref_vcm iref_lim ptat_reference
+xlvcm iref_vcm iref_vcm 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xllim iref_lim iref_lim 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vsense ndac iin 0
 xdet ndet ndet 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmp ncmp ncmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

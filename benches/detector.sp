@@ -6,7 +6,9 @@ envelope detector, comparator and guard behind the reader tank
 vsup vdd 0 {vdd}
 
 * bias the blocks from the reference, its DAC output loaded as in the receiver
-xref vdd 0 iref_dac ibias_det ibias_cmp iref_grd ptat_reference
+xref vdd 0 iref_dac ibias_det ibias_cmp iref_grd iref_vcm iref_lim ptat_reference
+xlvcm iref_vcm iref_vcm 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xllim iref_lim iref_lim 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xldac iref_dac iref_dac 0 0 sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * shape the envelope, scaled to {carrier}

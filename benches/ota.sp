@@ -2,7 +2,9 @@ linear_ota block bench: junctions, gm against common mode, input and output capa
 * bias the nbias diode from the reference, as in gmc_lowpass
 .include cells/ptat_reference.spice
 vdd vdd 0 {vdd}
-xref vdd 0 nbias iref_det iref_cmp iref_grd ptat_reference
+xref vdd 0 nbias iref_det iref_cmp iref_grd iref_vcm iref_lim ptat_reference
+xlvcm iref_vcm iref_vcm 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xllim iref_lim iref_lim 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xldet iref_det iref_det 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlcmp iref_cmp iref_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlgrd iref_grd iref_grd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

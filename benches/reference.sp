@@ -3,20 +3,26 @@ PTAT reference testbench
 * supply
 vsupply vdd 0 {vdd}
 
-* reference into its four loads
-xref vdd 0 ndac ndet ncmp ngrd ptat_reference
+* reference into its six loads
+xref vdd 0 ndac ndet ncmp ngrd nvcm nlim ptat_reference
 vmdac ndac ldac 0
 vmdet ndet ldet 0
 vmcmp ncmp lcmp 0
 vmgrd ngrd lgrd 0
+vmvcm nvcm lvcm 0
+vmlim nlim llim 0
 xldac ldac ldac 0 0 sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xldet ldet ldet 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlcmp lcmp lcmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlgrd lgrd lgrd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlvcm lvcm lvcm 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xllim llim llim 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cw1 ndac 0 5f
 cw2 ndet 0 5f
 cw3 ncmp 0 5f
 cw4 ngrd 0 5f
+cw5 nvcm 0 5f
+cw6 nlim 0 5f
 
 * Read the corner's res_xhigh_po sheet resistance, which sets the body tc1 restored below.
 vsheet sheet 0 {sw_sky130_fd_pr__res_xhigh_po_rs}
@@ -31,10 +37,12 @@ let idac_na = i(vmdac)*1e9
 let idet_na = i(vmdet)*1e9
 let icmp_na = i(vmcmp)*1e9
 let igrd_na = i(vmgrd)*1e9
+let ivcm_na = i(vmvcm)*1e9
+let ilim_na = i(vmlim)*1e9
 let startup_na = (abs(@m.xref.xms1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xref.xms3.msky130_fd_pr__nfet_01v8[id]))*1e9
 let core_na = (abs(@m.xref.xm3c.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xref.xm4c.msky130_fd_pr__pfet_01v8[id]))*1e9
 let sheet = v(sheet)
-print idac_na idet_na icmp_na igrd_na core_na startup_na
+print idac_na idet_na icmp_na igrd_na ivcm_na ilim_na core_na startup_na
 setplot new
 set keep = $curplot
 let base = op1.idac_na

@@ -4,7 +4,9 @@ step filter testbench at code 16
 vsupply vdd 0 {vdd}
 
 * reference and DAC at code 16
-xreference vdd 0 iref_dac iref_det iref_cmp iref_grd ptat_reference
+xreference vdd 0 iref_dac iref_det iref_cmp iref_grd iref_vcm iref_lim ptat_reference
+xlvcm iref_vcm iref_vcm 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xllim iref_lim iref_lim 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdac vdd 0 iref_dac ibias 0 0 0 0 vdd trim_dac
 
 * detector, comparator and guard as the reference's other loads

@@ -1,5 +1,5 @@
 * PTAT current reference
-.subckt ptat_reference vdd vss iref_dac iref_det iref_cmp iref_grd
+.subckt ptat_reference vdd vss iref_dac iref_det iref_cmp iref_grd iref_vcm iref_lim
 
 * core pair, K = 8
 * M2 sits in its own p-well with body tied to source, so I = n*UT*ln(K)/R and n cancels in the OTA gm.
@@ -76,6 +76,22 @@ XM8C p8c n2 p8b vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4
 XM8D p8d n2 p8c vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM8E p8x n2 p8d vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM8F iref_grd n2 p8x vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* vcm bias output, 5 nA
+XM9A p9a n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM9B p9b n2 p9a vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM9C p9c n2 p9b vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM9D p9d n2 p9c vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM9E p9x n2 p9d vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM9F iref_vcm n2 p9x vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* limiter output, 5 nA
+XM10A p10a n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM10B p10b n2 p10a vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM10C p10c n2 p10b vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM10D p10d n2 p10c vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM10E p10x n2 p10d vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM10F iref_lim n2 p10x vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * start-up
 * The pull-up is an off pfet, so the branch draws only leakage once the core runs. The MIM

@@ -142,7 +142,9 @@ cwake wake 0 10p
 ienv xdut.env 0 dc 0
 
 * comparator and wake guard on a reference of their own, inn through the replica's impedance, inp through the filter's
-xspare vdd 0 spare_dac spare_det iref_spare spare_grd ptat_reference
+xspare vdd 0 spare_dac spare_det iref_spare spare_grd iref_vcm iref_lim ptat_reference
+xlvcm iref_vcm iref_vcm 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xllim iref_lim iref_lim 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vinn innsource 0 dc {{vdd/2}}
 rinn innsource inn 6.8meg
 cinn inn 0 5f
@@ -284,7 +286,9 @@ vsupply vdd 0 {{vdd}}
 {pin_ties(code)}
 
 * bias as in the receiver
-xreference vdd 0 iref_dac iref_det iref_cmp iref_grd ptat_reference
+xreference vdd 0 iref_dac iref_det iref_cmp iref_grd iref_vcm iref_lim ptat_reference
+xlvcm iref_vcm iref_vcm 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xllim iref_lim iref_lim 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdac vdd 0 iref_dac ibias trim0 trim1 trim2 trim3 trim4 trim_dac
 vcm cmsource 0 {{vdd/2}}
 rcm cmsource vcm 1k

@@ -25,7 +25,9 @@ vsupply vdd 0 {{vdd}}
 {trim_sources()}
 
 * blocks in the order of lfwake, so that a mismatch sample draws the same devices as the search
-xreference vdd 0 iref_dac iref_det iref_cmp iref_grd ptat_reference
+xreference vdd 0 iref_dac iref_det iref_cmp iref_grd iref_vcm iref_lim ptat_reference
+xlvcm iref_vcm iref_vcm 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xllim iref_lim iref_lim 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdac vdd 0 iref_dac ibias trim0 trim1 trim2 trim3 trim4 trim_dac
 xdetector vdd 0 vcm vcm iref_det envdummy thrdummy envelope_detector
 xfilter vdd 0 in filt ibias gmc_lowpass
