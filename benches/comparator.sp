@@ -37,8 +37,10 @@ cinp inp 0 5f
 XC vdd 0 inp inn ibias data hysteresis_comparator
 cwire_data data 0 3f
 XG vdd 0 ngrd data out wake_guard
-* Start the guard's resistor copy at the supply, away from the res_xhigh_po false branch.
+* Start the guard's resistor copy at the supply, away from the res_xhigh_po false branch, and
+* hold it there for the operating point, because a nodeset alone left one sample on that branch.
 .nodeset v(xg.tx)={vdd} v(xg.t)={vdd}
+.ic v(xg.tx)={vdd} v(xg.t)={vdd}
 cpin out 0 10p
 
 .control

@@ -29,8 +29,10 @@ XD vdd 0 rfin vcm ibias_det env thr envelope_detector
 XCF env 0 sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ 0.12 pF, the drawn OTA's input (122 to 125 fF extracted)
 XC vdd 0 env thr ibias_cmp out hysteresis_comparator
 XG vdd 0 iref_grd out wake wake_guard
-* Start the guard's resistor copy at the supply, away from the res_xhigh_po false branch.
+* Start the guard's resistor copy at the supply, away from the res_xhigh_po false branch, and
+* hold it there for the operating point, because a nodeset alone left one sample on that branch.
 .nodeset v(xg.tx)={vdd} v(xg.t)={vdd}
+.ic v(xg.tx)={vdd} v(xg.t)={vdd}
 cpin wake 0 10p
 
 * add wire loads
@@ -42,7 +44,7 @@ cwire_cmp ibias_cmp 0 5f
 .control
 set num_threads=1
 save @m.xref.xm6.msky130_fd_pr__pfet_01v8[id] v(vdd) v(ook) v(rfin) v(vcm) v(env) v(thr) v(out)
-tran 0.1u 4400u 0 0.2u
+tran 0.1u 4400u 0 0.1u
 
 let half = 0.5*v(vdd)[0]
 

@@ -20,8 +20,10 @@ rsrc src in 10k
 xfilter vdd 0 in out ibias gmc_lowpass
 xcomparator vdd 0 out thr iref_cmp data hysteresis_comparator
 xguard vdd 0 iref_grd data wake wake_guard
-* Start the guard's resistor copy at the supply, away from the res_xhigh_po false branch.
+* Start the guard's resistor copy at the supply, away from the res_xhigh_po false branch, and
+* hold it there for the operating point, because a nodeset alone left one sample on that branch.
 .nodeset v(xguard.tx)={vdd} v(xguard.t)={vdd}
+.ic v(xguard.tx)={vdd} v(xguard.t)={vdd}
 cload wake 0 10p
 
 * estimated wire loads

@@ -17,8 +17,10 @@ bemf emf 0 v = v(level)/20 * sin(2*3.14159265*125e3*time)
 xtank vdd emf rfin vcm reader_tank
 
 xdut vdd 0 rfin vcm trim0 trim1 trim2 trim3 trim4 wake lfwake
-* Start the guard's resistor copy at the supply, away from the res_xhigh_po false branch.
+* Start the guard's resistor copy at the supply, away from the res_xhigh_po false branch, and
+* hold it there for the operating point, because a nodeset alone left one sample on that branch.
 .nodeset v(xdut.xguard.tx)={vdd} v(xdut.xguard.t)={vdd}
+.ic v(xdut.xguard.tx)={vdd} v(xdut.xguard.t)={vdd}
 cload wake 0 10p
 
 .control

@@ -7,8 +7,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import BIT_TIME, DATA_START, PATTERN, measure_decode  # noqa: E402
-from run_setup import ROOT, guard_nodeset, run_batch, run_bench, say  # noqa: E402
-from stimulus import keyed_field, pin_ties, supply_ramp  # noqa: E402
+from run_setup import ROOT, check_receiver_rails, guard_nodeset, run_batch, run_bench, say  # noqa: E402
+from stimulus import CARRIER_STEP, keyed_field, pin_ties, supply_ramp  # noqa: E402
 from trim import trimmed_code  # noqa: E402
 from waveform import read_table  # noqa: E402
 
@@ -39,15 +39,16 @@ cload wake 0 10p
 
 .control
 set num_threads=1
-save v(wake) v(rfin) v(vcm) {PROBE}
-tran 0.2u {RECORD:g} 0 0.2u
+save v(vdd) v(wake) v(rfin) v(vcm) {PROBE}
+tran {CARRIER_STEP:g} {RECORD:g} 0 {CARRIER_STEP:g}
+let supply = v(vdd)
 let wake = v(wake)
 let rfin = v(rfin)
 let vcm = v(vcm)
 let iref = {PROBE}
 set wr_singlescale
 set wr_vecnames
-wrdata decode.txt wake rfin vcm iref
+wrdata decode.txt supply wake rfin vcm iref
 .endc
 .end
 """
@@ -69,7 +70,9 @@ def decode_bench(run):
     if os.path.exists(wave):
         os.remove(wave)
     run_batch(deck, run.folder, "decode.log")
-    measure_decode(read_table(wave), run.vdd, PATTERN)
+    table = read_table(wave)
+    check_receiver_rails(table, {"wake": "wake", "rfin": "rfin", "vcm": "vcm"}, "supply")
+    measure_decode(table, run.vdd, PATTERN)
 
 
 def main():

@@ -17,8 +17,8 @@ from model_blocks import (SOURCE, STEP, WRITE, blocks_folder, fresh, measure_blo
                           say)
 from model_measure import corner_hz, q_from_overshoot, step_overshoot  # noqa: E402
 from spice import Session, SimulationError, figures  # noqa: E402
-from run_setup import ROOT, start_run  # noqa: E402
-from stimulus import keyed_field, supply_ramp  # noqa: E402
+from run_setup import ROOT, check_block_rails, start_run  # noqa: E402
+from stimulus import CARRIER_STEP, keyed_field, supply_ramp  # noqa: E402
 from trim import trimmed_code  # noqa: E402
 from waveform import MeasurementError, column, read_table  # noqa: E402
 
@@ -102,7 +102,7 @@ ndetector rfin vcm env thr detector_model {parameters["detector"]}
 nfilter env filt filter_model {parameters["filter"]}
 ncomparator vdd 0 filt thr wake comparator_model {parameters["comparator"]}
 cload wake 0 10p
-.save v(wake) v(rfin) v(vcm)
+.save v(vdd) v(wake) v(rfin) v(vcm)
 .end
 """
 
@@ -131,14 +131,17 @@ def model_decode(folder, blocks, carrier):
     wave = fresh(folder, f"model_decode_{label}.txt")
     with Session(deck, folder, os.path.join(folder, f"model_decode_{label}.log")) as session:
         session.step([
-            f"tran 0.2u {RECORD:g} 0 0.2u",
+            f"tran {CARRIER_STEP:g} {RECORD:g} 0 {CARRIER_STEP:g}",
             *WRITE,
             "let wake = v(wake)",
             "let rfin = v(rfin)",
             "let vcm = v(vcm)",
-            f"wrdata {wave} wake rfin vcm",
+            "let supply = v(vdd)",
+            f"wrdata {wave} wake rfin vcm supply",
         ])
-    return decode_figures(read_table(os.path.join(folder, wave)), blocks.vdd)
+    table = read_table(os.path.join(folder, wave))
+    check_block_rails(table, {"wake": "wake", "rfin": "rfin", "vcm": "vcm"}, "supply")
+    return decode_figures(table, blocks.vdd)
 
 
 def combine_carriers(decoded):

@@ -13,8 +13,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from spice import Session, SimulationError  # noqa: E402
-from run_setup import (RECEIVER_PROBE, ROOT, guard_nodeset, header_at, netlist_at, reference_na, say,  # noqa: E402
-                       start_run, string_nodeset)
+from run_setup import (RECEIVER_PROBE, ROOT, check_receiver_rails, guard_nodeset, header_at,  # noqa: E402
+                       netlist_at, reference_na, say, start_run, string_nodeset)
 from trim import (BITS, TARGET_KHZ, TOP_CODE, TRIM_TEMP, TRIM_VDD, corner_khz, set_code,  # noqa: E402
                   trim_deck, trimmed_code)
 from waveform import MeasurementError, column, crossings, read_table  # noqa: E402
@@ -301,6 +301,7 @@ class Tester:
             os.remove(path)
         self.session.step(source + [f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", f"wrdata {WAVE} v(rfin) v(wake)"])
         table = read_table(path)
+        check_receiver_rails(table, {"v(rfin)": "rfin", "v(wake)": "wake"}, self.vdd)
         return column(table, "time"), column(table, "v(rfin)"), column(table, "v(wake)")
 
     def window(self):
@@ -412,6 +413,7 @@ class Tester:
         finally:
             self.session.step([f"alter @vstep{bit}[pwl] = [ 0 0 1 0 ]" for bit in range(BITS)])
         table = read_table(path)
+        check_receiver_rails(table, {"v(xdut.filt)": "xdut.filt", "v(xdut.ibias)": "xdut.ibias"}, self.vdd)
         time = column(table, "time")
         settling = {}
         for name, tolerance in (("v(xdut.filt)", SETTLED_FILT), ("v(xdut.ibias)", SETTLED_BIAS)):

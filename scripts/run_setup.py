@@ -8,6 +8,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import IREF_DESIGN, IREF_WINDOW  # noqa: E402
+from rails import check_rails, exempt_nodes, receiver_instances  # noqa: E402
 from spice import SimulationError, figures  # noqa: E402
 from waveform import MeasurementError  # noqa: E402
 
@@ -101,8 +102,25 @@ def guard_nodeset(guard, level="{vdd}"):
 
     The copy hangs from vdd through res_xhigh_po, whose false branch caught one mismatch sample
     at the start of a supply ramp, with the copy's foot at -2.1 V and the guard never released.
+    A nodeset only steers the first Newton steps and left one sample on that branch, so a deck
+    that starts from a steady supply also holds the copy there with .ic for its operating point.
     """
-    return f".nodeset v({guard}.tx)={level} v({guard}.t)={level}"
+    nodeset = f".nodeset v({guard}.tx)={level} v({guard}.t)={level}"
+    if level == 0:
+        return nodeset
+    return nodeset + f"\n.ic v({guard}.tx)={level} v({guard}.t)={level}"
+
+
+def check_receiver_rails(table, nodes, supply, prefix="xdut"):
+    """Fail when a saved node of the receiver leaves the rails, other than those its cells exempt."""
+    instances = receiver_instances(os.path.join(ROOT, "cells", "lfwake.spice"), prefix)
+    exempt = exempt_nodes(os.path.join(ROOT, "cells"), instances)
+    check_rails(table, nodes, supply, exempt, report=say)
+
+
+def check_block_rails(table, nodes, supply):
+    """Fail when a saved node of a block deck leaves the rails."""
+    check_rails(table, nodes, supply, report=say)
 
 
 def reference_na(session, probe):

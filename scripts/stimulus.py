@@ -13,6 +13,10 @@ RAMP = 100e-6
 CARRIER_HZ = 125e3
 COIL_RATIO = 20
 
+# Gear integration damps the Q 20 tank at coarser steps: a 0.8 V field reached rfin as 0.733 V
+# with 0.2 us steps and 0.793 V with 0.1 us (trapezoidal, 0.797 V).
+CARRIER_STEP = 0.1e-6
+
 
 def key_pwl(pattern=PATTERN, start=DATA_START, bit_time=BIT_TIME, edge=EDGE):
     """PWL points of the keying envelope, 0 or 1, with edges of the given length."""

@@ -10,9 +10,9 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import BIT_TIME, DATA_START, PATTERN, measure_decode  # noqa: E402
-from run_setup import RECEIVER_PROBE, ROOT, guard_nodeset, run_batch, run_bench, say  # noqa: E402
+from run_setup import RECEIVER_PROBE, ROOT, check_receiver_rails, guard_nodeset, run_batch, run_bench, say  # noqa: E402
 from spice import SimulationError, figures  # noqa: E402
-from stimulus import keyed_field, pin_ties  # noqa: E402
+from stimulus import CARRIER_STEP, keyed_field, pin_ties  # noqa: E402
 from trim import trimmed_code  # noqa: E402
 from waveform import MeasurementError, column, read_table, release_time, supply_false_wakes  # noqa: E402
 
@@ -63,7 +63,7 @@ rsource supply vdd 1"""
 def runs(vdd):
     record = PATTERN_START + (len(PATTERN) + 1) * BIT_TIME + 20e-6
     return [
-        ("events", event_points(vdd), PATTERN_START, record, 0.2e-6),
+        ("events", event_points(vdd), PATTERN_START, record, CARRIER_STEP),
         ("ramp_100us", [(0.0, 0.0), (100e-6, vdd)], None, 1.5e-3, 0.5e-6),
         ("ramp_10ms", [(0.0, 0.0), (10e-3, vdd)], None, 11.5e-3, 1e-6),
     ]
@@ -151,6 +151,7 @@ def events_bench(run, only=None):
             handle.write(event_deck(header_text, netlist, code, points, pattern_start, stop, step, wave))
         run_batch(deck, run.folder, f"{name}.log")
         table = read_table(path)
+        check_receiver_rails(table, {"wake": "wake", "rfin": "rfin", "vcm": "vcm", "enable": "xdut.xguard.en"}, "supply")
         time, supply, wake = column(table, "time"), column(table, "supply"), column(table, "wake")
 
         # count wake-ups with no field, up to the pattern where there is one

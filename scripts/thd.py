@@ -6,7 +6,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from run_setup import FILTER_PROBE, ROOT, guard_nodeset, reference_na, run_bench, say, string_nodeset  # noqa: E402
+from run_setup import (FILTER_PROBE, ROOT, check_block_rails, guard_nodeset, reference_na, run_bench, say,  # noqa: E402
+                       string_nodeset)
 from spice import Session  # noqa: E402
 from trim import set_code, trim_sources, trimmed_code  # noqa: E402
 from waveform import read_table, thd_db  # noqa: E402
@@ -63,6 +64,7 @@ def distortion(folder, header, netlist, code, vdd):
         reference_na(session, FILTER_PROBE)
         session.step(commands)
     table = read_table(os.path.join(folder, "thd.txt"))
+    check_block_rails(table, {"v(in)": "in", "v(filt)": "filt"}, vdd)
     return thd_db(table["time"], table["v(filt)"], THD_FREQUENCY, periods)
 
 

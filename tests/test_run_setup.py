@@ -38,3 +38,11 @@ def test_run_bench_refuses_a_missing_figure(signoff_run, monkeypatch):
 def test_run_bench_fails_on_a_header_with_no_resistor_corner(signoff_run):
     (signoff_run / "header.spice").write_text(".temp 27\n.param vdd=1.8\n")
     assert run_setup.run_bench(lambda run: None) == 1
+
+
+def test_guard_start_holds_the_copy_only_on_a_steady_supply():
+    steady = run_setup.guard_nodeset("xdut.xguard")
+    assert ".ic v(xdut.xguard.tx)={vdd} v(xdut.xguard.t)={vdd}" in steady
+    assert ".nodeset v(xdut.xguard.tx)={vdd}" in steady
+    ramp = run_setup.guard_nodeset("xdut.xguard", 0)
+    assert ".ic" not in ramp and ".nodeset v(xdut.xguard.tx)=0 v(xdut.xguard.t)=0" == ramp
