@@ -8,7 +8,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from waveform import (MeasurementError, carrier_peak_before, column, decode,  # noqa: E402
-                      false_wakes, first_crossing, peak_amplitude, read_table)
+                      false_wakes, first_crossing, level_rise, peak_amplitude, rail_excess,
+                      read_table, terminal_voltage)
 
 PATTERN = "10110010"
 DATA_START = 1.0e-3
@@ -18,6 +19,9 @@ QUIET_START = 0.5e-3
 CARRIER_PERIOD = 8e-6
 IREF_DESIGN = 20e-9
 IREF_WINDOW = (0.5, 2.0)
+ENV_REST = 100e-6
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DUT_NODES = "vdd 0 rfin vcm trim0 trim1 trim2 trim3 trim4 wake"
 
 
 def reference_ok(table, when):
@@ -27,7 +31,28 @@ def reference_ok(table, when):
     return current, low * IREF_DESIGN <= current <= high * IREF_DESIGN
 
 
-def measure_decode(table, vdd, pattern):
+def input_devices(folder=None):
+    """MOS devices of the receiver with a terminal on rfin or vcm, from the cells' netlists."""
+    from terminals import load_cells, mos_on_nets
+    cells = load_cells(folder or os.path.join(ROOT, "cells"), "lfwake")
+    return mos_on_nets(cells, "lfwake", DUT_NODES.split(), "xdut", ["rfin", "vcm"])
+
+
+def measure_strong_field(table, devices):
+    """rfin past the rails, the largest voltage on an input device, and env's rise over env_off."""
+    time = column(table, "time")
+    supply = column(table, "v(vdd)")
+    rfin = column(table, "v(rfin)")
+    print(f"rfin_excess_v = {rail_excess(time, rfin, supply, time[0], time[-1]):.4f}")
+    worst, device = terminal_voltage(table, devices)
+    print(f"worst device {device}, of {len(devices)} on rfin and vcm", file=sys.stderr)
+    print(f"terminal_v = {worst:.4f}")
+    env = column(table, "v(xdut.env)")
+    rise = level_rise(time, env, DATA_START - ENV_REST, DATA_START, time[-1])
+    print(f"env_max_v = {rise:.4f}")
+
+
+def measure_decode(table, vdd, pattern, devices=None):
     time = column(table, "time")
     wake = column(table, "wake")
     rfin = column(table, "rfin")
@@ -47,6 +72,8 @@ def measure_decode(table, vdd, pattern):
         errors = len(pattern) + 1
     stop = DATA_START + len(pattern) * BIT_TIME
     print(f"pin_peak_v = {peak_amplitude(time, rfin, vcm, DATA_START, stop):.4f}")
+    if devices is not None:
+        measure_strong_field(table, devices)
     print(f"bit_errors = {errors}")
 
     # print delays only when every edge was found, the last fall included, else a whole bit
@@ -94,6 +121,7 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, help="supply (default: $SIGNOFF_VDD)")
     parser.add_argument("--turn", type=float, default=1.8e-3, help="end of the up ramp, s")
     parser.add_argument("--pattern", default=PATTERN, help="sent bits (default: %(default)s)")
+    parser.add_argument("--strong", action="store_true", help="also print rfin past the rails, terminal_v and env_max_v")
     options = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -103,7 +131,7 @@ def main(argv=None):
     try:
         table = read_table(wave)
         if options.kind == "decode":
-            measure_decode(table, vdd, options.pattern)
+            measure_decode(table, vdd, options.pattern, input_devices() if options.strong else None)
         else:
             measure_threshold(table, vdd, options.turn)
     except MeasurementError as error:

@@ -196,3 +196,42 @@ def release_time(time, enable, supply, start_level, settled_level):
     if not np.any(high):
         raise MeasurementError("the enable never rises above half the supply")
     return ramp_end, float(grid[np.argmax(high)])
+
+
+def rail_excess(time, signal, supply, start, stop):
+    """How far signal goes above the supply or below 0 V within [start, stop], or 0 when it stays inside."""
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the run")
+    window = (time >= start) & (time <= stop)
+    above = np.max(signal[window] - supply[window])
+    below = np.max(-signal[window])
+    return max(0.0, float(above), float(below))
+
+
+def terminal_voltage(table, devices):
+    """Largest voltage between any two terminals of any device: (volts, device name).
+
+    devices maps a device name to its terminal nodes. Node 0 is ground; every other node
+    must be a column v(NODE) of the table.
+    """
+    if not devices:
+        raise MeasurementError("no devices to check")
+    length = len(column(table, "time"))
+    worst, worst_name = -1.0, None
+    for name, nodes in sorted(devices.items()):
+        waves = [np.zeros(length) if node == "0" else column(table, f"v({node})") for node in nodes]
+        stack = np.vstack(waves)
+        spread = float(np.max(stack.max(axis=0) - stack.min(axis=0)))
+        if spread > worst:
+            worst, worst_name = spread, name
+    return worst, worst_name
+
+
+def level_rise(time, signal, rest_start, rest_stop, stop):
+    """Largest value of signal from rest_stop to stop, less its mean over [rest_start, rest_stop]."""
+    if not time[0] <= rest_start < rest_stop < stop <= time[-1]:
+        raise MeasurementError(f"windows {rest_start:g}, {rest_stop:g} and {stop:g} s do not fit the run")
+    rest = signal[(time >= rest_start) & (time <= rest_stop)]
+    if len(rest) < 2:
+        raise MeasurementError("too few samples in the rest window")
+    return float(np.max(signal[(time >= rest_stop) & (time <= stop)]) - np.mean(rest))

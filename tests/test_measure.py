@@ -184,3 +184,32 @@ def test_threshold_never_rises(tmp_path, capsys):
     ramp_record(path, 0.5, 0.1)
     code, values = run(capsys, ["threshold", "--wave", str(path), "--vdd", str(VDD)])
     assert values["vth_mv"] == 1000
+
+
+def strong_table(rfin_low, env_top):
+    time = np.arange(0, 2e-3, 1e-6)
+    vcm = np.full_like(time, 0.9)
+    rfin = vcm + (0.9 - rfin_low) * np.sin(2 * math.pi * 125e3 * time) * (time > 1e-3)
+    env = np.where(time < 1e-3, 0.65, 0.65 + (env_top - 0.65) * (time > 1.2e-3))
+    return {"time": time, "v(vdd)": np.full_like(time, 1.8), "v(rfin)": rfin, "v(vcm)": vcm,
+            "v(xdut.env)": env, "v(xdut.drain)": np.full_like(time, 1.0)}
+
+
+def test_strong_field_figures(capsys):
+    print("measuring a strong-field record with a known swing")
+    devices = {"xdut.xdetector.xmf": ("xdut.drain", "rfin", "xdut.env", "xdut.env"),
+               "xdut.xlimiter.xns": ("vcm", "vcm", "rfin", "0")}
+    measure.measure_strong_field(strong_table(-0.2, 0.95), devices)
+    lines = [line for line in capsys.readouterr().out.splitlines() if " = " in line]
+    values = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+    assert values["rfin_excess_v"] == pytest.approx(0.2, abs=2e-3)
+    # the follower's drain at 1.0 V against rfin at -0.2 V
+    assert values["terminal_v"] == pytest.approx(2.0, abs=2e-3)
+    assert values["env_max_v"] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_strong_field_missing_node_fails():
+    table = strong_table(0.1, 0.9)
+    del table["v(xdut.env)"]
+    with pytest.raises(measure.MeasurementError):
+        measure.measure_strong_field(table, {"m1": ("vcm", "rfin", "vcm", "0")})

@@ -259,3 +259,72 @@ def test_release_time_fails_when_the_guard_never_lets_go():
         release_time(time, np.zeros_like(time), supply, 0.6, 0.99 * VDD)
     with pytest.raises(MeasurementError):
         release_time(time, supply, supply, 0.6, 1.1 * VDD)
+
+
+def test_rail_excess_on_either_side():
+    from waveform import rail_excess
+    print("measuring rfin past the rails")
+    time = np.linspace(0, 1e-3, 1001)
+    supply = np.full_like(time, 1.8)
+    low = 0.9 + 1.05 * np.sin(2 * math.pi * 5e3 * time)
+    assert rail_excess(time, low, supply, 0, 1e-3) == pytest.approx(0.15, abs=1e-3)
+    high = 0.7 + 1.3 * np.sin(2 * math.pi * 5e3 * time)
+    assert rail_excess(time, high, supply, 0, 1e-3) == pytest.approx(0.6, abs=1e-3)
+    # a swing above the supply, then a deeper one below, read in both orders
+    both = np.where(time < 0.5e-3, 2.0, -0.25)
+    assert rail_excess(time, both, supply, 0, 1e-3) == pytest.approx(0.25)
+    assert rail_excess(time, both[::-1], supply, 0, 1e-3) == pytest.approx(0.25)
+    assert rail_excess(time, np.full_like(time, 0.9), supply, 0, 1e-3) == 0.0
+
+
+def test_rail_excess_follows_the_supply():
+    from waveform import rail_excess
+    time = np.linspace(0, 1e-3, 1001)
+    supply = np.linspace(1.62, 1.98, 1001)
+    signal = np.full_like(time, 1.9)
+    assert rail_excess(time, signal, supply, 0, 1e-3) == pytest.approx(0.28, abs=1e-3)
+    with pytest.raises(MeasurementError):
+        rail_excess(time, signal, supply, 0, 2e-3)
+
+
+def test_terminal_voltage_picks_the_worst_device():
+    from waveform import terminal_voltage
+    print("measuring terminal voltages of two devices")
+    time = np.linspace(0, 1e-3, 101)
+    table = {"time": time, "v(a)": np.full_like(time, 1.8), "v(b)": 0.9 + 0.5 * np.sin(2 * math.pi * 2e3 * time),
+             "v(c)": np.full_like(time, -0.2)}
+    first = {"m1": ("a", "b", "0", "0"), "m2": ("a", "c", "0", "0")}
+    assert terminal_voltage(table, first) == (pytest.approx(2.0), "m2")
+    second = {"m1": ("c", "a", "0", "0"), "m2": ("b", "0", "b", "b")}
+    assert terminal_voltage(table, second) == (pytest.approx(2.0), "m1")
+    # the largest difference at any one time, not the spread of each node over time
+    spread = {"m3": ("b", "b", "b", "b")}
+    assert terminal_voltage(table, spread) == (pytest.approx(0.0), "m3")
+
+
+def test_terminal_voltage_missing_column_fails():
+    from waveform import terminal_voltage
+    time = np.linspace(0, 1e-3, 11)
+    table = {"time": time, "v(a)": np.zeros_like(time)}
+    with pytest.raises(MeasurementError):
+        terminal_voltage(table, {"m1": ("a", "missing", "0", "0")})
+    with pytest.raises(MeasurementError):
+        terminal_voltage(table, {})
+
+
+def test_level_rise_over_rest():
+    from waveform import level_rise
+    print("measuring env's rise over its rest level")
+    time = np.linspace(0, 2e-3, 2001)
+    env = np.where(time < 1e-3, 0.6, 0.6 + 0.3 * (1 - np.exp(-(time - 1e-3) / 1e-4)))
+    assert level_rise(time, env, 0.9e-3, 1e-3, 2e-3) == pytest.approx(0.3, abs=1e-3)
+    # a spike before the rest window ends is not counted, one after it is
+    spiked = env.copy()
+    spiked[500] = 5.0
+    assert level_rise(time, spiked, 0.9e-3, 1e-3, 2e-3) == pytest.approx(0.3, abs=1e-3)
+    spiked[1500] = 1.2
+    assert level_rise(time, spiked, 0.9e-3, 1e-3, 2e-3) == pytest.approx(0.6, abs=1e-3)
+    with pytest.raises(MeasurementError):
+        level_rise(time, env, 1e-3, 0.9e-3, 2e-3)
+    with pytest.raises(MeasurementError):
+        level_rise(time, env, 0.9e-3, 1e-3, 3e-3)
