@@ -8,7 +8,6 @@ vsup vdd 0 {vdd}
 * bias the blocks from the reference, its DAC output loaded as in the receiver
 xref vdd 0 iref_dac ibias_det ibias_cmp iref_grd iref_vcm iref_lim ptat_reference
 xlvcm iref_vcm iref_vcm 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xllim iref_lim iref_lim 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xldac iref_dac iref_dac 0 0 sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * shape the envelope, scaled to {carrier}
@@ -26,6 +25,7 @@ xtank vdd emf rfin vcm reader_tank
 
 * load env with the filter input and slice it against thr
 XD vdd 0 rfin vcm ibias_det env thr envelope_detector
+XL vdd 0 rfin vcm iref_lim field_limiter
 XCF env 0 sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ 0.12 pF, the drawn OTA's input (122 to 125 fF extracted)
 XC vdd 0 env thr ibias_cmp out hysteresis_comparator
 XG vdd 0 iref_grd out wake wake_guard
