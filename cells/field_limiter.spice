@@ -4,7 +4,7 @@
 * set the negative knee at vss
 * The reference's 5 nA runs through XRN, so at rfin = vss the shunt XNS carries that current
 * times its W/L ratio, whatever its threshold.
-XRN iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.68 ps=1.68 $ 1.9 nA per square, so XNS takes 1.0 uA at rfin = vss
+XRN iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.68 ps=1.68 $ 1.9 nA per square, so XNS takes 1.5 uA at rfin = vss
 XCN iref vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF, so the shunt's gate charge moves iref by tens of mV, not the 0.1 V that the diode would rectify
 
 * set the positive knee at vdd from a copy of the same current

@@ -1214,7 +1214,7 @@ Input limiter
 ``field_limiter`` shunts the tank between ``rfin`` and ``vcm`` once ``rfin`` reaches a rail. The
 negative shunt XNS is an nfet_01v8 (W120 L0.15) from ``vcm`` to ``rfin``, whose gate is the diode
 XRN that carries the reference's 5 nA on ``iref``. At ``rfin`` = vss the shunt runs at XRN's
-current density, about 1 uA, and each n UT below vss multiplies that by e, so the threshold cancels.
+current density, about 1.5 uA, and each n UT below vss multiplies that by e, so the threshold cancels.
 The positive shunt XPS is the pfet mirror image against vdd, with its gate on the pfet diodes
 XRP1/XRP2, which carry 10 nA from vdd through XMN1/XMN2. The knees sit at the rails because the
 rails are what the limits are counted from: a 0.8 V field leaves ``rfin`` 0.05 V inside each rail
@@ -1261,8 +1261,8 @@ gate-drain overlap coupled ``rfin`` into the drain (0.71 to 1.06 V at 0.3 V fiel
 coupled into ``ceil`` through XMC, and XNA passed the kicks into thr, which rose by 0.1 V during
 each burst (the scratch deck of Input limiter). With the MIMs, thr moves by under 8 mV.
 
-In the scratch deck, env's largest value above env_off moved from a 0.8 V to a 3 V field by 8 mV
-at tt, 5 mV at slow_cold and 11 mV at fast_hot, so the ceiling holds within the 30 mV asked for.
+env's largest value above env_off moves from a 0.8 V to a 3 V field by 12 mV at tt, 9 mV at
+slow_cold and 14 mV at fast_hot (decode bench, table below), so the ceiling holds within 30 mV.
 The release no longer slows with the field: the fall delay at 3 V is within a few us of that at
 0.8 V at every corner (table below).
 
