@@ -37,13 +37,14 @@ cpin wake 0 10p
 
 * add wire loads
 cwire_env env 0 5f
+ienvac 0 env dc 0 ac 1
 cwire_thr thr 0 5f
 cwire_det ibias_det 0 3f
 cwire_cmp ibias_cmp 0 5f
 
 .control
 set num_threads=1
-save @m.xref.xm6.msky130_fd_pr__pfet_01v8[id] v(vdd) v(ook) v(rfin) v(vcm) v(env) v(thr) v(out)
+save @m.xref.xm6.msky130_fd_pr__pfet_01v8[id] v(vdd) v(ook) v(rfin) v(vcm) v(env) v(thr) v(out) @m.xd.xms1.msky130_fd_pr__nfet_01v8[id] @m.xd.xms2.msky130_fd_pr__nfet_01v8[id] @m.xd.xms3.msky130_fd_pr__nfet_01v8[id]
 tran 0.1u 4400u 0 0.1u
 
 let half = 0.5*v(vdd)[0]
@@ -77,13 +78,6 @@ echo "env_on_v = $&env_on_v"
 echo "env_top_v = $&env_top"
 echo "ripple_mv = $&ripple_mv"
 
-* take the droop after the 0.8 V burst from whole-period averages 32 us apart
-let early = 0
-let late = 0
-meas tran early avg v(env) from=3309u to=3317u
-meas tran late avg v(env) from=3341u to=3349u
-let droop_mv_us = 1000*(early - late)/32
-echo "droop_mv_us = $&droop_mv_us"
 
 * find the rising trip on the ramp as the rfin peak of the last carrier period
 let rise_time = 9
@@ -133,5 +127,17 @@ let fall_time = 9
 meas tran fall_time when v(out)=$&half fall=1 from=2301u to=2800u
 let fall_us = 1e6*(fall_time - 2301u)
 echo "fall_us = $&fall_us"
+
+* take the droop as the sink current over the capacitance on env, at the carrier-off level
+* The ceiling holds env while the tank rings down after each burst, and env then follows the
+* ring-down, so no window of the record sees the sink alone.
+op
+let sink_na = 1e9*(@m.xd.xms1.msky130_fd_pr__nfet_01v8[id] + @m.xd.xms2.msky130_fd_pr__nfet_01v8[id] + @m.xd.xms3.msky130_fd_pr__nfet_01v8[id])
+print sink_na
+set sink = "$&sink_na"
+ac lin 1 100k 100k
+let env_pf = 1e12*imag(1/v(env))/(2*pi*100k)
+let droop_mv_us = $sink/env_pf
+print env_pf droop_mv_us
 .endc
 .end
