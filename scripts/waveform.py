@@ -183,16 +183,66 @@ def supply_false_wakes(time, wake, supply, start_level, stop):
     return count, float(grid[0] if high[0] else grid[edges[0]])
 
 
-def release_time(time, enable, supply, start_level, settled_level):
-    """Hold of an enable node on a supply ramp: (ramp end, release time).
+def supply_stretches(time, signal, supply, start_level):
+    """Stretches of signal above half the momentary supply while the supply is at or above start_level.
 
-    The ramp ends when the supply first rises past settled_level. The release is the first sample
-    after the supply rises past start_level at which the enable lies above half the supply, so a
-    release before the ramp end gives a negative hold.
+    The window opens when the supply first rises past start_level, and a sample with the supply
+    below start_level counts as low, so a collapsed supply makes no stretch. Returns a list of
+    (start, stop) sample times, stop None for a stretch still high at the end of the record.
     """
     start = supply_rise(time, supply, start_level)
-    ramp_end = supply_rise(time, supply, settled_level)
-    grid, high = above_half_supply(time, enable, supply, start, time[-1])
-    if not np.any(high):
-        raise MeasurementError("the enable never rises above half the supply")
-    return ramp_end, float(grid[np.argmax(high)])
+    grid, high = above_half_supply(time, signal, supply, start, time[-1])
+    high &= np.interp(grid, time, supply) >= start_level
+    rises = list(np.nonzero(high[1:] & ~high[:-1])[0] + 1)
+    falls = list(np.nonzero(~high[1:] & high[:-1])[0] + 1)
+    if high[0]:
+        rises.insert(0, 0)
+    stretches = []
+    for rise in rises:
+        later = [fall for fall in falls if fall > rise]
+        stretches.append((float(grid[rise]), float(grid[later[0]]) if later else None))
+    return stretches
+
+
+def guard_releases(time, enable, supply, start_level):
+    """Each release of the guard: (time, supply) where enable rises above half the supply."""
+    return [(when, float(np.interp(when, time, supply)))
+            for when, _ in supply_stretches(time, enable, supply, start_level)]
+
+
+def lowest_release_supply(releases):
+    """Lowest supply at any of the releases given as (time, supply)."""
+    if not releases:
+        raise MeasurementError("the guard never let go")
+    return min(level for _, level in releases)
+
+
+def level_letgo(time, level, supply, start_level, release):
+    """Time at which the guard's level detector last let go before a release.
+
+    The detector's output lies above half the supply while the supply is below the guard's level.
+    """
+    falls = [stop for _, stop in supply_stretches(time, level, supply, start_level)
+             if stop is not None and stop <= release]
+    if not falls:
+        raise MeasurementError("the level detector never let go before the release")
+    return falls[-1]
+
+
+def wakes_between(time, wake, supply, start_level, start, stop):
+    """Stretches of wake above half the supply that are high at some time in [start, stop)."""
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the run")
+    return sum(1 for rise, fall in supply_stretches(time, wake, supply, start_level)
+               if rise < stop and (fall is None or fall > start))
+
+
+def wake_pulses(time, wake, supply, start_level):
+    """Lengths of the completed pulses of wake above half the supply."""
+    return [stop - start for start, stop in supply_stretches(time, wake, supply, start_level)
+            if stop is not None]
+
+
+def runts(lengths, shortest):
+    """Number of pulses shorter than shortest."""
+    return sum(1 for length in lengths if length < shortest)

@@ -3,8 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from waveform import (MeasurementError, crossings, decode, false_wakes, first_crossing,
-                      peak_amplitude, read_table, release_time, supply_false_wakes, thd_db)
+from waveform import (MeasurementError, crossings, decode, false_wakes, first_crossing, guard_releases,
+                      level_letgo, lowest_release_supply, peak_amplitude, read_table, runts,
+                      supply_false_wakes, thd_db, wake_pulses, wakes_between)
 
 VDD = 1.8
 BIT = 500e-6
@@ -237,25 +238,97 @@ def test_supply_false_wakes_rejects_a_supply_that_never_rises_and_a_bad_window()
         supply_false_wakes(time, np.zeros_like(time), supply, 0.6, 10e-6)
 
 
-def test_release_time_from_the_ramp_end():
-    print("enable at 600 us after a ramp that reaches 99 % at 99 us")
-    time, supply = ramp_supply()
-    enable = np.where(time >= 600e-6, supply, 0.0)
-    ramp_end, release = release_time(time, enable, supply, 0.6, 0.99 * VDD)
-    assert ramp_end == pytest.approx(99e-6, abs=0.2e-6)
-    assert release == pytest.approx(600e-6, abs=0.2e-6)
+def ramp_to(vdd, step=0.5e-6, stop=1.5e-3, ramp=100e-6):
+    time = np.arange(0, stop, step)
+    return time, np.minimum(time / ramp, 1.0) * vdd
 
 
-def test_release_time_before_the_ramp_end_gives_a_negative_hold():
-    time, supply = ramp_supply()
-    enable = np.where(time >= 70e-6, supply, 0.0)
-    ramp_end, release = release_time(time, enable, supply, 0.6, 0.99 * VDD)
-    assert release - ramp_end == pytest.approx(-29e-6, abs=0.5e-6)
+def brownout(first, second, step=1e-6):
+    """A 10 ms ramp to 1.8 V, a brown-out to 1.4 V at 11 ms and a 2 ms return, with the guard letting
+    go at first V on the ramp and at second V on the return."""
+    time = np.arange(0, 14e-3, step)
+    supply = np.interp(time, [0, 10e-3, 11e-3, 11.1e-3, 11.2e-3, 13.2e-3], [0, 1.8, 1.8, 1.4, 1.4, 1.8])
+    ramp_release = first / 1.8 * 10e-3
+    return_release = 11.2e-3 + (second - 1.4) / 0.4 * 2e-3
+    enable = np.where((time >= ramp_release) & (time < 11.05e-3) | (time >= return_release), supply, 0.0)
+    return time, supply, enable
 
 
-def test_release_time_fails_when_the_guard_never_lets_go():
-    time, supply = ramp_supply()
+@pytest.mark.parametrize("first, second", [(1.55, 1.70), (1.70, 1.55)])
+def test_guard_releases_give_the_lowest_supply_in_either_order(first, second):
+    print(f"releases at {first} and {second} V")
+    time, supply, enable = brownout(first, second)
+    releases = guard_releases(time, enable, supply, 0.6)
+    assert len(releases) == 2
+    assert releases[0][1] == pytest.approx(first, abs=2e-3)
+    assert releases[1][1] == pytest.approx(second, abs=2e-3)
+    assert lowest_release_supply(releases) == pytest.approx(min(first, second), abs=2e-3)
+
+
+def test_guard_releases_ignore_a_collapsed_supply():
+    print("a dip to 0 V with the enable a few mV above half of nothing")
+    time = np.arange(0, 2e-3, 0.2e-6)
+    supply = np.where((time > 1e-3) & (time < 1.02e-3), 0.01, 1.8)
+    supply[time < 1e-6] = 0.0
+    enable = np.where(supply < 0.6, 0.008, 0.0)
+    assert guard_releases(time, enable, supply, 0.6) == []
     with pytest.raises(MeasurementError):
-        release_time(time, np.zeros_like(time), supply, 0.6, 0.99 * VDD)
+        lowest_release_supply([])
+
+
+@pytest.mark.parametrize("vdd", [1.62, 1.8, 1.98])
+def test_hold_counts_from_the_level_detector(vdd):
+    print(f"level lets go as a 100 us ramp to {vdd} V passes 1.5 V, the guard 450 us later")
+    time, supply = ramp_to(vdd)
+    letgo_at = 1.5 / vdd * 100e-6
+    level = np.where((time < letgo_at) & (supply >= 0.6), supply, 0.0)
+    enable = np.where(time >= letgo_at + 450e-6, supply, 0.0)
+    release = guard_releases(time, enable, supply, 0.6)[0][0]
+    letgo = level_letgo(time, level, supply, 0.6, release)
+    assert letgo == pytest.approx(letgo_at, abs=1e-6)
+    assert release - letgo == pytest.approx(450e-6, abs=1e-6)
+
+
+def test_hold_takes_the_last_letgo_before_the_release():
+    time, supply = ramp_to(1.8)
+    level = np.where((time < 90e-6) | ((time >= 200e-6) & (time < 260e-6)), supply, 0.0)
+    enable = np.where(time >= 700e-6, supply, 0.0)
+    assert level_letgo(time, level, supply, 0.6, 700e-6) == pytest.approx(260e-6, abs=1e-6)
+
+
+def test_hold_fails_without_a_letgo_before_the_release():
+    time, supply = ramp_to(1.8)
     with pytest.raises(MeasurementError):
-        release_time(time, supply, supply, 0.6, 1.1 * VDD)
+        level_letgo(time, np.zeros_like(time), supply, 0.6, 700e-6)
+    late = np.where(time < 900e-6, supply, 0.0)
+    with pytest.raises(MeasurementError):
+        level_letgo(time, late, supply, 0.6, 700e-6)
+
+
+@pytest.mark.parametrize("first, second", [(50e-6, 300e-6), (300e-6, 50e-6)])
+def test_runts_count_the_short_pulses_in_either_order(first, second):
+    print(f"pulses of {first * 1e6:g} and {second * 1e6:g} us")
+    time, supply = ramp_to(1.8, stop=2e-3)
+    wake = pulse(time, 400e-6, first, 1.8) + pulse(time, 1000e-6, second, 1.8)
+    lengths = wake_pulses(time, wake, supply, 0.6)
+    assert lengths == pytest.approx([first, second], abs=1e-6)
+    assert runts(lengths, 100e-6) == 1
+    assert runts(lengths, 40e-6) == 0
+
+
+def test_runts_leave_out_a_collapsed_supply_and_an_unfinished_pulse():
+    time, supply = ramp_to(1.8, stop=2e-3)
+    supply = np.where((time > 500e-6) & (time < 520e-6), 0.3, supply)
+    wake = np.where((time > 500e-6) & (time < 520e-6), 0.25, 0.0) + pulse(time, 1.9e-3, 1e-3, 1.8)
+    assert wake_pulses(time, wake, supply, 0.6) == []
+
+
+def test_wakes_between_counts_stretches_over_the_window():
+    time, supply = ramp_to(1.8, stop=2e-3)
+    wake = pulse(time, 400e-6, 100e-6, 1.8) + pulse(time, 1.2e-3, 50e-6, 1.8)
+    assert wakes_between(time, wake, supply, 0.6, 450e-6, 1e-3) == 1
+    assert wakes_between(time, wake, supply, 0.6, 600e-6, 1.1e-3) == 0
+    assert wakes_between(time, wake, supply, 0.6, 300e-6, 1.5e-3) == 2
+    with pytest.raises(MeasurementError):
+        wakes_between(time, wake, supply, 0.6, 1e-3, 3e-3)
+
