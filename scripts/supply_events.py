@@ -17,7 +17,8 @@ from spice import SimulationError, figures  # noqa: E402
 from stimulus import CARRIER_HZ, COIL_RATIO, EDGE, key_pwl, pin_ties  # noqa: E402
 from trim import trimmed_code  # noqa: E402
 from waveform import (MeasurementError, column, guard_releases, level_letgo, lowest_release_supply,  # noqa: E402
-                      read_table, runts, supply_false_wakes, wake_pulses, wakes_between)
+                      read_table, runts, supply_false_wakes, supply_stretches, wake_pulses,
+                      wakes_between)
 
 CARRIER = 0.3
 WAKE_FROM = 0.6
@@ -220,6 +221,16 @@ def hold_after_ramp(table, releases):
     return release - letgo
 
 
+def report_level(name, table):
+    """Say the supply at which the level detector asserts and lets go on the slow ramp."""
+    time, supply = column(table, "time"), column(table, "supply")
+    for rise, fall in supply_stretches(time, column(table, "level"), supply, WAKE_FROM):
+        edges = [f"asserted at {np.interp(rise, time, supply):.3f} V"] if rise > time[0] else []
+        if fall is not None:
+            edges.append(f"let go at {np.interp(fall, time, supply):.3f} V")
+        say(f"{name}: level detector " + ", ".join(edges))
+
+
 def count_runts(name, table):
     """Pulses of wake shorter than the shortest bit that a reader sends."""
     time, supply = column(table, "time"), column(table, "supply")
@@ -258,6 +269,8 @@ def events_bench(run, only=None):
         # for each of its supply events.
         found = judge_releases(name, table, releases_wanted)
         releases += found
+        if name == "ramp_10ms":
+            report_level(name, table)
         if name == "ramp_100us":
             print(f"hold_us = {hold_after_ramp(table, found) * 1e6:.2f}")
         if pattern_start is not None:
