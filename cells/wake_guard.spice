@@ -158,8 +158,10 @@ XMLH4 g4 start vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 
 * take 7/8 of vdd
 * Eight matched lvt diodes, each in its own well, set the tap with 0.5 pA at slow_cold and 1.45 V,
-* far above the wells' leakage, and 4.5 nA at fast_hot and 1.98 V. MIMs in the same ratio make the
-* tap follow a fast supply edge.
+* far above the wells' leakage, and 4.5 nA at fast_hot and 1.98 V. At slow_cold they take tens of
+* ms to move the tap, so the MIMs set it through every supply event. The lower MIM is 40 fF short of
+* a seventh of the upper ones, for the wells, the follower's gate and XCT on the tap, so a supply
+* step moves the tap by 0.873 to 0.874 of itself at the three corners.
 XMV1 tap tap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMV2 dv1 dv1 tap tap sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMV3 dv2 dv2 dv1 dv1 sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -168,19 +170,20 @@ XMV5 dv4 dv4 dv3 dv3 sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58
 XMV6 dv5 dv5 dv4 dv4 sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMV7 dv6 dv6 dv5 dv5 sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMV8 vss vss dv6 dv6 sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCV1 vdd tap sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 7 to 1, 0.78 pF on the tap
-XCV2 vdd tap sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCV3 vdd tap sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCV4 vdd tap sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCV5 vdd tap sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCV6 vdd tap sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCV7 vdd tap sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCW1 vss tap sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCV1 vdd tap sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ seven of 0.2 pF
+XCV2 vdd tap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCV3 vdd tap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCV4 vdd tap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCV5 vdd tap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCV6 vdd tap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCV7 vdd tap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCW1 vss tap sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 0.16 pF
 
 * shift both inputs down
 * A pair with its inputs near 1.31 V would sit at the triode edge at slow_cold and 1.5 V.
 XMSU su ref vdd vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W4 L4 followers and pair keep the offset near 1 mV
 XMST st tap vdd vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCT tap st sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ carries a fast dip of the tap past the follower's 0.5 nA
 XMKUa su ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units, 0.5 nA
 XMKUb su ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKTa st ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -196,7 +199,7 @@ XMCO above cm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps
 
 * swing y to the rails
 * above cannot fall below the pair's tail, so a pfet reads it against vdd.
-XMUY y above vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMUY y above vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small gate, so above swings in under 10 us
 XMDB y ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMAS above start vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
