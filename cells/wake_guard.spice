@@ -159,9 +159,10 @@ XMLH4 g4 start vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 * take 7/8 of vdd
 * Eight matched lvt diodes, each in its own well, set the tap with 0.5 pA at slow_cold and 1.45 V,
 * far above the wells' leakage, and 4.5 nA at fast_hot and 1.98 V. At slow_cold they take tens of
-* ms to move the tap, so the MIMs set it through every supply event. The lower MIM is 40 fF short of
-* a seventh of the upper ones, for the wells, the follower's gate and XCT on the tap, so a supply
-* step moves the tap by 0.873 to 0.874 of itself at the three corners.
+* ms to move the tap, so the MIMs set it through every supply event. The lower MIM is trimmed for
+* the wells, the follower's gate and XCT on the tap, whose capacitance grows at low bias, so that a
+* ramp from 0 V leaves the tap at 0.874 to 0.875 of vdd at slow_cold. A supply step then moves the
+* tap by 0.885 to 0.887 of itself, which shifts the level by 2 mV in a brown-out to 1.40 V.
 XMV1 tap tap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMV2 dv1 dv1 tap tap sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMV3 dv2 dv2 dv1 dv1 sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -177,7 +178,7 @@ XCV4 vdd tap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCV5 vdd tap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCV6 vdd tap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCV7 vdd tap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCW1 vss tap sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 0.16 pF
+XCW1 vss tap sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3 $ 0.14 pF
 
 * shift both inputs down
 * A pair with its inputs near 1.31 V would sit at the triode edge at slow_cold and 1.5 V.
