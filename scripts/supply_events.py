@@ -38,7 +38,7 @@ BURST_SETTLED = 0.5e-3
 PATTERN_START = 7.0e-3
 RAMP_SLOW = 10e-3
 BROWNOUT_START = 10.5e-3
-BROWNOUT_FALL = 100e-6
+BROWNOUT_FALL = 1e-3
 BROWNOUT_LENGTH = 100e-6
 BROWNOUT_RETURN = 2e-3
 BROWNOUT_FLOOR = 1.40
@@ -225,7 +225,8 @@ def report_level(name, table):
     """Say the supply at which the level detector asserts and lets go on the slow ramp."""
     time, supply = column(table, "time"), column(table, "supply")
     for rise, fall in supply_stretches(time, column(table, "level"), supply, WAKE_FROM):
-        edges = [f"asserted at {np.interp(rise, time, supply):.3f} V"] if rise > time[0] else []
+        at = np.interp(rise, time, supply)
+        edges = [f"asserted at {at:.3f} V"] if at > WAKE_FROM + 0.01 else []
         if fall is not None:
             edges.append(f"let go at {np.interp(fall, time, supply):.3f} V")
         say(f"{name}: level detector " + ", ".join(edges))
