@@ -642,15 +642,19 @@ Tuning of the tank
    three corners but which lies below the specified 0.3 V.
 
 Power-up and supply events
-   The wake guard holds ``wake`` low while the supply is below a level of 1.21 to 1.45 V (1.35 V
-   at tt) or the reference has stopped, and for a hold time after the supply is back above it.
+   The wake guard holds ``wake`` low while the supply is below a level of 1.50 V (1.46 to 1.55 V
+   over the corners and mismatch) or the reference has stopped, and for a hold time after the
+   supply is back above it. It then lets go only while the demodulated data is low, so a bit cut
+   by a supply event is lost whole.
    The hold is timed on a MIM against a copy of the reference resistor, so it goes as R C and
-   reads 348, 484 and 617 us at fast_hot, tt and slow_cold after a 100 us supply ramp, within
-   300 to 700 us (supply-events bench, ``signoff sim signoff/lfwake.toml supply_events
-   --corner CORNER``). Supply ramps of 1 us, 100 us and 10 ms, dips to 0, 0.8 and 1.2 V for
-   20 us, and steps of 0.1 V within the supply range gave no edge of ``wake`` above half the
-   supply with no field, at the three corners and the eight crossings, and the pattern that
-   followed decoded with no bit error. Expect ``wake`` to ignore the field for the hold time
+   reads 362, 485 and 610 us at fast_hot, tt and slow_cold after a 100 us supply ramp, counted
+   from the level detector letting go, within 300 to 700 us (supply-events bench, ``signoff sim
+   signoff/lfwake.toml supply_events --corner CORNER``). Supply ramps of 1 us, 100 us and 10 ms,
+   dips to 0, 0.8 and 1.2 V for 20 us, steps of 0.1 V within the supply range and a brown-out to
+   1.40 V with a 2 ms return gave no edge of ``wake`` above half the supply with no field at the
+   three corners, the guard never let go below 1.58 V, a 20 us dip inside a carrier burst left no
+   pulse shorter than 100 us on ``wake``, and the pattern that followed decoded with no bit
+   error. The eight crossings were last run with the previous level detector. Expect ``wake`` to ignore the field for the hold time
    after any such event, and start data no earlier than 1 ms after the supply ramp begins.
 
 Load on wake

@@ -48,7 +48,7 @@ Every figure is from `signoff run signoff/lfwake.toml`, with the worst value ove
 | Pin code's corner under 10 mismatch samples, within half a step plus 1 % of 4 kHz (outside CI) | margin at least 0 % | 0.93 % | tt, sample 3 | extracted OTA | `signoff sim verify/mismatch.toml pin_trim --corner tt` |
 | Wake guard hold under 10 mismatch samples a corner (outside CI) | 300 to 700 us | 328 to 664 us | fast_hot, slow_cold | extracted OTA | `signoff sim verify/mismatch.toml supply_events` |
 
-The wake guard sits between the comparator and the pin. It times its hold on a 2.2 pF MIM from vdd against a copy of the reference resistor, so the hold goes as R C. A level detector resets it below 1.21 to 1.45 V, and a drop detector that needs no bias resets it on a deep dip, when the reference has stopped. The supply-events bench runs the receiver with the board's `vcm` fixture through supply ramps of 1 us, 100 us and 10 ms, dips to 0, 0.8 and 1.2 V for 20 us and 0.1 V steps, in three records, and then decodes the pattern at 0.3 V ([doc/design_notes.rst](doc/design_notes.rst), Wake guard). The detector limits env with a shunt pfet whose knee sits one lvt diode below `thr`, so a field above 0.8 V no longer drives env to the supply. At 1.5 V the part decodes with no bit error at every corner, but the tank's ring-down and the filter's slew from the higher env leave 41.5 us before the sample at slow_cold. Three recorded attempts show the 75 us goal out of reach there ([doc/design_notes.rst](doc/design_notes.rst), Strong fields), so it stands in the pending list with its best figure.
+The wake guard sits between the comparator and the pin. It times its hold on a 2.2 pF MIM from vdd against a copy of the reference resistor, so the hold goes as R C. A level detector resets it below 1.50 V, where 7/8 of the supply crosses a bandgap of the kit's pnp and four PTAT steps, and a drop detector that needs no bias resets it on a deep dip, when the reference has stopped. The guard lets go only while the comparator's output is low, so a bit cut by a supply event never reaches the pin in part. The supply-events bench runs the receiver with the board's `vcm` fixture through supply ramps of 1 us, 100 us and 10 ms, dips to 0, 0.8 and 1.2 V for 20 us, 0.1 V steps, a brown-out to 1.40 V with a 2 ms return and a 20 us dip inside a carrier burst, in three records, and then decodes the pattern at 0.3 V ([doc/design_notes.rst](doc/design_notes.rst), Wake guard, and Guard level and release). The detector limits env with a shunt pfet whose knee sits one lvt diode below `thr`, so a field above 0.8 V no longer drives env to the supply. At 1.5 V the part decodes with no bit error at every corner, but the tank's ring-down and the filter's slew from the higher env leave 41.5 us before the sample at slow_cold. Three recorded attempts show the 75 us goal out of reach there ([doc/design_notes.rst](doc/design_notes.rst), Strong fields), so it stands in the pending list with its best figure.
 
 The decode bench searches the trim code first with the AC search, and then runs the pattern at that code and at the corner's own supply and temperature. It counts each wake-up with no field between 0.5 ms and the first bit as a bit error, and prints the rise and fall delays of `wake` and the time left before the bit sample by the later of them.
 
