@@ -1343,6 +1343,14 @@ Supply events
    settles in about 10 us on its 0.5 nA. The bench takes 41 to 84 % more CPU time than the 164 to
    187 s before, for the longer records and the 78 more devices of the guard.
 
+Hold under mismatch
+   With ten samples at each corner, the ramp_100us record reads a hold of 457.1 to 516.75 us at tt
+   (sigma 19.7 us), 569.26 to 655.29 us at slow_cold (sigma 28.1 us) and 344.9 to 382.39 us at
+   fast_hot (sigma 12.5 us), no runt, and the release at the full supply in every sample
+   (``signoff sim verify/mismatch.toml supply_events --corner CORNER --samples 10 -j 2``, one
+   corner at a time). That run holds the 100 us ramp alone, so the brown-out and the burst were not
+   run under mismatch.
+
 Decode after the change
    With the first of these circuits whose sinks hung from ``iref``, decode at slow_cold lost the
    first bit at 0.8 and 1.5 V (see below). With the final cell, ``signoff sim signoff/lfwake.toml

@@ -23,7 +23,7 @@ Every figure is from `signoff run signoff/lfwake.toml`, with the worst value ove
 
 | Row | Limit | Figure | Worst at | Source | Command |
 |---|---|---|---|---|---|
-| Supply current, 1.8 V, 27 C | at most 2.2 uA (stretch 1 uA) | 0.432 uA | tt | extracted OTA | `signoff sim signoff/lfwake.toml supply --corner tt` |
+| Supply current, 1.8 V, 27 C | at most 2.2 uA (stretch 1 uA) | 0.441 uA | tt | extracted OTA | `signoff sim signoff/lfwake.toml supply --corner tt` |
 | Filter corner, trimmed at 27 C, held at 0 and 70 C, 1.62 and 1.98 V | 3.6 to 4.4 kHz | 3.80 to 4.17 kHz | tt 0 C 1.62 V, fast_hot 70 C 1.98 V | extracted OTA | `make trim CORNER=tt TEMP=0 VDD=1.62` |
 | Filter THD, 0.8 Vpp, 500 Hz | at most -36 dB (stretch -42 dB) | -49.5 dB | slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml thd --corner slow_cold` |
 | Decode 10110010 at 2 kb/s, 0.3 and 0.8 V, typical | 0 bit errors | 0 | tt | extracted OTA | `make sim CORNER=tt` |
@@ -33,7 +33,9 @@ Every figure is from `signoff run signoff/lfwake.toml`, with the worst value ove
 | Decode sample margin at 1.5 V (project goal) | at least 75 us | 41.5 us, out of reach | slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml decode --corner slow_cold --at carrier=1.5` |
 | Supply events with no field: edges of `wake` above half the supply (project goal) | 0 | 0 | all | extracted OTA | `signoff sim signoff/lfwake.toml supply_events --corner slow_cold` |
 | Pattern after the supply events (project goal) | 0 bit errors | 0 | all | extracted OTA | `signoff sim signoff/lfwake.toml supply_events --corner slow_cold` |
-| Wake guard hold after a 100 us ramp (project goal) | 300 to 700 us | 348 to 617 us | fast_hot, slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml supply_events --corner fast_hot` |
+| Wake guard hold from its level detector after a 100 us ramp (project goal) | 300 to 700 us | 362 to 610 us | fast_hot, slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml supply_events --corner fast_hot` |
+| Lowest supply at a release of the wake guard (project goal) | at least 1.45 V | 1.584 V | slow_cold, fast_hot | extracted OTA | `signoff sim signoff/lfwake.toml supply_events --corner slow_cold` |
+| Pulses of wake shorter than 100 us through the supply events (project goal) | 0 | 0 | all | extracted OTA | `signoff sim signoff/lfwake.toml supply_events --corner slow_cold` |
 | Threshold sigma at the carrier, 30 samples | at most 30 mV | 11.8 mV | tt | extracted OTA | `signoff sim signoff/lfwake.toml threshold --corner tt --samples 30` |
 | Release level, mean less three sigma of 30 samples (project row) | printed | 19.9 mV | tt | extracted OTA | `signoff sim signoff/lfwake.toml threshold --corner tt --samples 30` |
 | Bias start-up, 90 % within | at most 200 us | 64.1 us | slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml startup --corner slow_cold` |
@@ -46,7 +48,7 @@ Every figure is from `signoff run signoff/lfwake.toml`, with the worst value ove
 | Corner held at the pin code (project goal) | 3.6 to 4.4 kHz | 3.80 to 4.17 kHz | tt, fast_hot | extracted OTA | `signoff sim signoff/lfwake.toml pin_trim --corner fast_hot` |
 | Part rejected by the tester's final check (project goal) | 0 | 0 | all | extracted OTA | `signoff sim signoff/lfwake.toml pin_trim --corner tt` |
 | Pin code's corner under 10 mismatch samples, within half a step plus 1 % of 4 kHz (outside CI) | margin at least 0 % | 0.93 % | tt, sample 3 | extracted OTA | `signoff sim verify/mismatch.toml pin_trim --corner tt` |
-| Wake guard hold under 10 mismatch samples a corner (outside CI) | 300 to 700 us | 328 to 664 us | fast_hot, slow_cold | extracted OTA | `signoff sim verify/mismatch.toml supply_events` |
+| Wake guard hold under 10 mismatch samples a corner (outside CI) | 300 to 700 us | 344.9 to 655.3 us | fast_hot, slow_cold | extracted OTA | `signoff sim verify/mismatch.toml supply_events` |
 
 The wake guard sits between the comparator and the pin. It times its hold on a 2.2 pF MIM from vdd against a copy of the reference resistor, so the hold goes as R C. A level detector resets it below 1.50 V, where 7/8 of the supply crosses a bandgap of the kit's pnp and four PTAT steps, and a drop detector that needs no bias resets it on a deep dip, when the reference has stopped. The guard lets go only while the comparator's output is low, so a bit cut by a supply event never reaches the pin in part. The supply-events bench runs the receiver with the board's `vcm` fixture through supply ramps of 1 us, 100 us and 10 ms, dips to 0, 0.8 and 1.2 V for 20 us, 0.1 V steps, a brown-out to 1.40 V with a 2 ms return and a 20 us dip inside a carrier burst, in three records, and then decodes the pattern at 0.3 V ([doc/design_notes.rst](doc/design_notes.rst), Wake guard, and Guard level and release). The detector limits env with a shunt pfet whose knee sits one lvt diode below `thr`, so a field above 0.8 V no longer drives env to the supply. At 1.5 V the part decodes with no bit error at every corner, but the tank's ring-down and the filter's slew from the higher env leave 41.5 us before the sample at slow_cold. Three recorded attempts show the 75 us goal out of reach there ([doc/design_notes.rst](doc/design_notes.rst), Strong fields), so it stands in the pending list with its best figure.
 
