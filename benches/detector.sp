@@ -7,7 +7,6 @@ vsup vdd 0 {vdd}
 
 * bias the blocks from the reference, its DAC output loaded as in the receiver
 xref vdd 0 iref_dac ibias_det ibias_cmp iref_grd iref_vcm iref_lim ptat_reference
-xlvcm iref_vcm iref_vcm 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xllim iref_lim iref_lim 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xldac iref_dac iref_dac 0 0 sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
@@ -23,6 +22,10 @@ vook ook 0 pwl(0 0 300u 0 301u {0.1/carrier} 1300u {0.35/carrier} 1301u 0
 .include benches/reader_tank.sp
 bemf emf 0 v = {carrier/20} * sin(2*3.14159265*125e3*time) * v(ook)
 xtank vdd emf rfin vcm reader_tank
+
+* the part's own tank return, on the board's capacitor in the fixture
+xvcm vdd 0 iref_vcm vcm vcm_bias
+cwire_vcm iref_vcm 0 5f
 
 * load env with the filter input and slice it against thr
 XD vdd 0 rfin vcm ibias_det env thr envelope_detector

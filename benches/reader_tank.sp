@@ -1,10 +1,13 @@
 * reader coil and tuning
+* The board returns the tank to the part's vcm and decouples vcm with 10 nF. vdd is not used, so
+* the instance lines need not change.
 .subckt reader_tank vdd emf rfin vcm tune=1
-* mid-supply bias of the tank return, from the board
-* 1 k into 100 n settles in 0.1 ms. With 10 k, vcm is still moving when data starts and the part can wake with no field.
-bbias vbias 0 v = v(vdd)/2
-rbias vbias vcm 1k
-cbias vcm 0 100n
+cboard vcm 0 10n
+
+* Give the capacitor its insulation resistance, at the 10 GOhm that X7R parts are specified to.
+* It also fixes vcm in the operating point at 0 V supply, where a floating vcm left the detector's
+* res_xhigh_po on its false root.
+rboard vcm 0 10g
 
 * coil of 2 mH and Q 20 at 125 kHz, driven by the induced voltage v(emf)
 bemf coil vcm v = v(emf)

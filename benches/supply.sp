@@ -19,6 +19,9 @@ xtank vdd emf rfin vcm reader_tank
 xdut vdd 0 rfin vcm trim0 trim1 trim2 trim3 trim4 wake lfwake
 * Start the guard's resistor copy at 0 V, away from the res_xhigh_po false branch.
 .nodeset v(xdut.xguard.tx)=0 v(xdut.xguard.t)=0
+* Start the detector's resistor at 0 V too. With vcm on the board's capacitor alone, Newton
+* otherwise found its false root in the operating point at 0 V supply.
+.nodeset v(xdut.xdetector.drain)=0
 cload wake 0 10p
 
 .control

@@ -6,6 +6,7 @@ xdetector vdd vss rfin vcm iref_det env thr envelope_detector
 xfilter vdd vss env filt ibias gmc_lowpass
 xcomparator vdd vss filt thr iref_cmp data hysteresis_comparator
 xguard vdd vss iref_grd data wake wake_guard
+xvcm vdd vss iref_vcm vcm vcm_bias
 
 * estimated wire loads between blocks
 cwire_env env vss 5f

@@ -45,10 +45,10 @@ XBN m vdd vcm vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=81 p
 
 * arm the boost
 * t hangs from vdd, so it starts high on every rise of the supply, and XTD lets it fall in about
-* 150 us. XTG, a copy of the boost, holds it up while the boost runs. Once t has fallen, g sits at
+* 50 us. XTG, a copy of the boost, holds it up while the boost runs. Once t has fallen, g sits at
 * the rail and nothing can lift t again until the supply moves.
-XCT vdd t sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF
-XTD t iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 2.5 nA
+XCT vdd t sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
+XTD t iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 nA
 XTG t g vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one 75th of the boost
 
 * close the window

@@ -97,6 +97,11 @@ def decode_deck(blocks, carrier):
 * keyed field
 {keyed_field(carrier)}
 
+* vcm_bias as vdd/2 behind 5 kOhm
+* The board's 10 nF then charges at 180 uA at first and settles within 0.3 ms, as the boost does.
+bvcm vcmsource 0 v = v(vdd)/2
+rvcm vcmsource vcm 5k
+
 * model detector, filter and comparator, loaded by the wake pin
 ndetector rfin vcm env thr detector_model {parameters["detector"]}
 nfilter env filt filter_model {parameters["filter"]}

@@ -90,6 +90,7 @@ xtank vdd emf rfin vcm reader_tank"""
 
 xdut vdd 0 rfin vcm trim0 trim1 trim2 trim3 trim4 wake lfwake
 {guard_nodeset("xdut.xguard", 0)}
+.nodeset v(xdut.xdetector.drain)=0
 cload wake 0 10p
 
 .control
