@@ -14,7 +14,7 @@ from run_setup import RECEIVER_PROBE, ROOT, guard_nodeset, run_batch, run_bench,
 from spice import SimulationError, figures  # noqa: E402
 from stimulus import keyed_field, pin_ties  # noqa: E402
 from trim import trimmed_code  # noqa: E402
-from waveform import MeasurementError, column, read_table, release_time, supply_false_wakes  # noqa: E402
+from waveform import MeasurementError, column, read_table, release_error, release_time, supply_false_wakes  # noqa: E402
 
 CARRIER = 0.3
 WAKE_FROM = 0.6
@@ -139,6 +139,7 @@ def events_bench(run, only=None):
     netlist = run.held_netlist()
     header_text = open(run.header).read()
     wakes = 0
+    vcm_error = 0.0
     for name, points, pattern_start, stop, step in runs(run.vdd):
         if only and name != only:
             continue
@@ -170,7 +171,13 @@ def events_bench(run, only=None):
                 print(f"hold_us = {(release - ramp_end) * 1e6:.2f}")
         if pattern_start is not None:
             judge_pattern(table, run.vdd, pattern_start)
+
+        # vcm against its level at the end of the record, at each release of the guard
+        error, moments = release_error(time, column(table, "vcm"), column(table, "enable"), supply, WAKE_FROM)
+        say(f"{name}: vcm within {error * 1e3:.3f} mV of its final level at {len(moments)} releases")
+        vcm_error = max(vcm_error, error)
     print(f"false_wakes = {wakes}")
+    print(f"vcm_error_mv = {vcm_error * 1e3:.3f}")
 
 
 def main(argv=None):

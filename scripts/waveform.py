@@ -196,3 +196,30 @@ def release_time(time, enable, supply, start_level, settled_level):
     if not np.any(high):
         raise MeasurementError("the enable never rises above half the supply")
     return ramp_end, float(grid[np.argmax(high)])
+
+
+def releases(time, enable, supply, start_level):
+    """Every rise of an enable node above half the supply, while the supply is above start_level.
+
+    The record starts from the supply's first rise past start_level. The supply condition keeps a
+    node near 0 V in a dip to 0 V from reading as a release.
+    """
+    start = supply_rise(time, supply, start_level)
+    grid, high = above_half_supply(time, enable, supply, start, time[-1])
+    high &= np.interp(grid, time, supply) > start_level
+    rises = np.nonzero(high[1:] & ~high[:-1])[0] + 1
+    return [float(grid[index]) for index in rises]
+
+
+def release_error(time, signal, enable, supply, start_level):
+    """Largest distance of signal from its level at the end of the record at any release.
+
+    Returns (distance, release times). A record with no release fails.
+    """
+    if not np.all(np.isfinite(signal)):
+        raise MeasurementError("the settling signal is not finite")
+    when = releases(time, enable, supply, start_level)
+    if not when:
+        raise MeasurementError("the enable never rises above half the supply")
+    final = float(signal[-1])
+    return max(abs(value_at(time, signal, moment) - final) for moment in when), when

@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from waveform import (MeasurementError, crossings, decode, false_wakes, first_crossing,
-                      peak_amplitude, read_table, release_time, supply_false_wakes, thd_db)
+from waveform import (MeasurementError, column, crossings, decode, false_wakes, first_crossing,
+                      peak_amplitude, read_table, release_error, release_time, supply_false_wakes, thd_db)
 
 VDD = 1.8
 BIT = 500e-6
@@ -259,3 +259,63 @@ def test_release_time_fails_when_the_guard_never_lets_go():
         release_time(time, np.zeros_like(time), supply, 0.6, 0.99 * VDD)
     with pytest.raises(MeasurementError):
         release_time(time, supply, supply, 0.6, 1.1 * VDD)
+
+
+def guarded_record(release_at, settle=(0.9, 0.0), step=1e-6, stop=3e-3, vdd=1.8):
+    """A 100 us supply ramp, an enable that rises at each given time, and a level that settles."""
+    time = np.arange(0, stop, step)
+    supply = np.minimum(time / 100e-6, 1.0) * vdd
+    enable = np.zeros_like(time)
+    for moment in release_at:
+        enable[time >= moment] = supply[time >= moment]
+        # reset the enable in the 0.2 ms before the next release
+        enable[(time >= moment - 0.2e-3) & (time < moment)] = 0.0
+    final, tau = settle
+    level = final - 0.02 * np.exp(-time / tau) if tau else np.full_like(time, final)
+    return time, level, enable, supply
+
+
+def test_release_error_reads_the_level_at_the_release():
+    time, level, enable, supply = guarded_record([0.4e-3], settle=(0.9, 0.1e-3))
+    error, when = release_error(time, level, enable, supply, 0.6)
+    assert when == [pytest.approx(0.4e-3, abs=2e-6)]
+    assert error == pytest.approx(0.02 * math.exp(-4), rel=0.02)
+    print(f"one release, {error * 1e3:.3f} mV from the final level")
+
+
+def test_release_error_takes_the_worst_release_in_either_order():
+    time, _, enable, supply = guarded_record([0.4e-3, 1.5e-3])
+    for first, second in ((0.004, 0.001), (0.001, 0.004)):
+        level = np.full_like(time, 0.9)
+        level[(time > 0.3e-3) & (time < 0.5e-3)] += first
+        level[(time > 1.4e-3) & (time < 1.6e-3)] -= second
+        error, when = release_error(time, level, enable, supply, 0.6)
+        assert len(when) == 2
+        assert error == pytest.approx(max(first, second), rel=1e-6)
+    print("the worse release wins in both orders")
+
+
+def test_release_error_ignores_a_dip_to_zero():
+    time, level, enable, supply = guarded_record([0.4e-3])
+    dip = (time > 1.0e-3) & (time < 1.02e-3)
+    supply[dip] = 0.0
+    enable[dip] = 1e-3
+    enable[(time >= 1.02e-3) & (time < 1.4e-3)] = 0.0
+    _, when = release_error(time, level, enable, supply, 0.6)
+    assert when == [pytest.approx(0.4e-3, abs=2e-6), pytest.approx(1.4e-3, abs=2e-6)]
+    print("no release read inside the dip")
+
+
+def test_release_error_without_a_release_fails():
+    time, level, _, supply = guarded_record([])
+    with pytest.raises(MeasurementError):
+        release_error(time, level, np.zeros_like(time), supply, 0.6)
+
+
+def test_release_error_with_a_garbled_level_fails():
+    time, level, enable, supply = guarded_record([0.4e-3])
+    level[100] = np.nan
+    with pytest.raises(MeasurementError):
+        release_error(time, level, enable, supply, 0.6)
+    with pytest.raises(MeasurementError):
+        column({"time": time}, "vcm")
