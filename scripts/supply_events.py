@@ -172,9 +172,9 @@ def events_bench(run, only=None):
         if pattern_start is not None:
             judge_pattern(table, run.vdd, pattern_start)
 
-        # vcm against its level at the end of the record, at each release of the guard
+        # vcm against its settled share of the supply, at each release of the guard
         error, moments = release_error(time, column(table, "vcm"), column(table, "enable"), supply, WAKE_FROM)
-        say(f"{name}: vcm within {error * 1e3:.3f} mV of its final level at {len(moments)} releases")
+        say(f"{name}: vcm within {error * 1e3:.3f} mV of its settled level at {len(moments)} releases")
         vcm_error = max(vcm_error, error)
     print(f"false_wakes = {wakes}")
     print(f"vcm_error_mv = {vcm_error * 1e3:.3f}")

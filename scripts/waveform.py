@@ -212,14 +212,17 @@ def releases(time, enable, supply, start_level):
 
 
 def release_error(time, signal, enable, supply, start_level):
-    """Largest distance of signal from its level at the end of the record at any release.
+    """Largest distance of signal from its settled level at any release.
 
+    The settled level is the signal's share of the supply at the end of the record, taken at the
+    supply of the release. A release while the supply still ramps is then judged against the level
+    that the signal would hold there, and any other release against the end of the record.
     Returns (distance, release times). A record with no release fails.
     """
-    if not np.all(np.isfinite(signal)):
-        raise MeasurementError("the settling signal is not finite")
+    if not np.all(np.isfinite(signal)) or not np.all(np.isfinite(supply)):
+        raise MeasurementError("the settling signal or the supply is not finite")
     when = releases(time, enable, supply, start_level)
     if not when:
         raise MeasurementError("the enable never rises above half the supply")
-    final = float(signal[-1])
-    return max(abs(value_at(time, signal, moment) - final) for moment in when), when
+    share = float(signal[-1]) / float(supply[-1])
+    return max(abs(value_at(time, signal, moment) - share * value_at(time, supply, moment)) for moment in when), when

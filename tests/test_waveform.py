@@ -306,6 +306,18 @@ def test_release_error_ignores_a_dip_to_zero():
     print("no release read inside the dip")
 
 
+def test_release_error_on_a_ramp_tracks_the_supply():
+    time = np.arange(0, 12e-3, 2e-6)
+    supply = np.minimum(time / 10e-3, 1.0) * 1.8
+    enable = np.where(time > 8e-3, supply, 0.0)
+    for offset in (0.0, -0.003, 0.003):
+        level = 0.5 * supply + offset * (time < 9e-3)
+        error, when = release_error(time, level, enable, supply, 0.6)
+        assert when == [pytest.approx(8e-3, abs=3e-6)]
+        assert error == pytest.approx(abs(offset), abs=1e-6)
+    print("a release on the ramp is judged against half the supply there")
+
+
 def test_release_error_without_a_release_fails():
     time, level, _, supply = guarded_record([])
     with pytest.raises(MeasurementError):
