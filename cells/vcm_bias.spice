@@ -30,7 +30,7 @@ XH8 hd hd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.5
 XH9 vcm hd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * boost while armed
-* The pair's difference current, rectified by the diode XBG, is copied 75 times into vcm, so the
+* The pair's difference current, rectified by the diode XBG, is copied 150 times into vcm, so the
 * boost tapers to zero as vcm reaches half and cannot push vcm past it.
 XBT bt iref bs vss sky130_fd_pr__nfet_01v8 w=200 l=1 ad=58 as=58 pd=401 ps=401 $ about 3 uA of tail
 XBS bs t bw vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail switches, armed and inside the window
@@ -40,7 +40,7 @@ XBB g half bt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 
 XBC ba ba vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, so the copy holds from a 1 V supply
 XBD g ba vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBG g g vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode of the difference
-XBP m g vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 ad=43.5 as=43.5 pd=301 ps=301 $ 75 times XBG
+XBP m g vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 ad=87 as=87 pd=601 ps=601 $ 150 times XBG
 XBN m vdd vcm vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=81 ps=81 $ keeps p+ off vcm in a dip
 
 * arm the boost
@@ -49,7 +49,7 @@ XBN m vdd vcm vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=81 p
 * the rail and nothing can lift t again until the supply moves.
 XCT vdd t sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
 XTD t iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 nA
-XTG t g vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one 75th of the boost
+XTG t g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one 75th of the boost
 
 * close the window
 * A forced vcm below half, as from a tester's source, would keep the boost running and t high, so
