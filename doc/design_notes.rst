@@ -1207,3 +1207,213 @@ The spec rows alone at the three corners (``make datasheet``, ``signoff run sign
 clean clone, both configurations with their faults, took 11 min 10 s on 8 cores and 71.5
 CPU-minutes, against the 30 minutes that CI aims at.
 
+
+Tank return
+-----------
+
+``vcm_bias`` sets the tank return ``vcm`` at half the supply from the chip, so the board needs
+only the tank and a 10 nF decoupling capacitor from ``vcm`` to ground. The reader-tank fixture
+(``benches/reader_tank.sp``) now holds exactly that, with the capacitor's 10 GOhm insulation
+resistance, and every bench that uses it runs on the part's own ``vcm``. Only the pin-trim bench
+drives ``vcm``, from the tester's 50 Ohm source, with the bias in place. The detector bench
+carries its own ``vcm_bias``, biased from the reference's ``iref_vcm`` output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - ``vdd``, ``vss``
+     - Supply
+   * - ``iref``
+     - Bias from the reference's ``iref_vcm`` output (5.2 nA at tt)
+   * - ``vcm``
+     - Tank return, on the board's 10 nF
+
+The cell has four parts.
+
+* A divider sets ``half``. Two 2 pF MIMs put it at half the supply on every supply edge, and a
+  stack of six pfet diodes, each in its own n-well, holds it there at DC. The stack carries only
+  picoamps at slow_cold, so the MIMs must dominate every other capacitance on ``half``.
+* A class-A transconductor of 5 nA holds ``vcm`` at ``half`` once the part has settled. Its drive
+  is a few nA and its time constant on 10 nF is about 0.1 s, so it only trims leakage and the
+  supply's slow drift, and a tester's source overrides it. Only nfet junctions touch ``vcm``. The
+  pull-up passes through an lvt nfet cascode whose gate is ``vdd``, so no p+ node on ``vcm`` can
+  forward-bias into a collapsed n-well in a dip.
+* A boost charges the board's capacitor. The difference of a cascoded 2.5 uA lvt pair (``vcm``
+  against ``half``) is rectified by a pfet diode and copied 150 times into ``vcm``, through an lvt
+  nfet that keeps the copy's p+ drain off ``vcm`` as the cascode does. The boost therefore tapers
+  to zero as ``vcm`` reaches ``half`` and cannot drive it past.
+* Two timers switch the boost's tail. The node ``t`` hangs from ``vdd`` on 0.2 pF, so it starts
+  high on every rise of the supply, and a 5 nA copy of ``iref`` lets it fall in about 50 us. A
+  copy of the boost (one 75th) holds it up while the boost runs, which keeps the boost armed
+  through a 10 ms supply ramp. Once ``t`` has fallen, the boost's diode sits at the rail, so
+  nothing lifts ``t`` again until the supply moves. The node ``w`` hangs from ``vdd`` on 2 pF and
+  falls through twelve L8 units in series, in about 18 ms at tt. It closes the boost's tail for
+  good, because a ``vcm`` held below ``half`` by a source, as a tester's, would otherwise keep the
+  boost running and ``t`` high for as long as the source holds it.
+
+A dip to 0 V couples ``t`` and ``w`` below ground, where the nfet junctions clamp them, and the
+supply's return lifts them to about 1.2 V, so the boost rearms after a deep dip. It does not rearm
+after the dips to 0.8 and 1.2 V, and it need not, because nothing discharges ``vcm`` in a dip.
+
+A tester that powers the part with its source on ``vcm`` meets the boost while ``w`` is high, so
+it should wait 30 ms after power-up before it measures through ``vcm``. The pin-trim bench starts
+from an operating point, in which both timers have run out.
+
+Results
+~~~~~~~
+
+Figures of the block bench (``signoff sim signoff/lfwake.toml vcm_bias --corner CORNER``). The
+settled error is the larger of the levels before the dip and at the end of the record. The boost
+is the mean charging current from 10 to 90 % of the settled level after a 100 us ramp. The drive
+is the largest current into a tester's 50 Ohm source that sweeps 50 mV either side of vdd/2 once
+``w`` has fallen.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - tt
+     - slow_cold
+     - fast_hot
+   * - ``vcm`` from vdd/2
+     - at most 30 mV
+     - 3.90 mV
+     - 3.32 mV
+     - 4.84 mV
+   * - Quiescent current, without the 5 nA input
+     - at most 20 nA
+     - 10.6 nA
+     - 8.7 nA
+     - 13.7 nA
+   * - Boost
+     - at least 80 uA
+     - 200 uA
+     - 167 uA
+     - 241 uA
+   * - Drive into the tester's source
+     - at most 1 uA
+     - 3.4 nA
+     - 2.8 nA
+     - 4.0 nA
+
+Figures of the receiver with ``vcm_bias`` and the board's 10 nF, each from ``signoff sim
+signoff/lfwake.toml BENCH --corner CORNER`` (decode with ``--at carrier=0.8``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Supply current (supply)
+     - goal at most 0.48 uA at tt
+     - 0.4476 uA
+     - 0.3672 uA
+     - 0.5794 uA
+   * - ``vcm`` from its settled level at a release (supply_events)
+     - at most 5 mV
+     - 3.73 mV
+     - 2.86 mV
+     - 4.36 mV
+   * - Edges of ``wake`` with no field and bit errors after the events (supply_events)
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+   * - Guard hold after the 100 us ramp (supply_events)
+     - 300 to 700 us
+     - 478.7 us
+     - 611.2 us
+     - 344.9 us
+   * - Pin code against the AC code (pin_trim)
+     - 0 codes
+     - PT_TT
+     - PT_SC
+     - PT_FH
+   * - Bit errors and sample margin at 0.8 V (decode)
+     - 0 and at least 75 us
+     - 0 and 120.2 us
+     - 0 and 81.4 us
+     - 0 and 156.2 us
+   * - Reference start-up, 90 % (startup)
+     - at most 200 us
+     - 54.8 us
+     - 64.4 us
+     - 46.1 us
+
+The supply current at tt is 15.6 nA above the 0.432 uA that the README states without the cell,
+which is the cell's 10.6 nA and its 5.2 nA input.
+
+The supply-events bench reads ``vcm`` at every release of the guard against its settled share of
+the supply, that is its level at the end of the record scaled by the supply at the release. For
+every release at a steady supply that is the distance from the final level that the row names.
+With the guard's present level the release on the 10 ms ramp comes while the supply still rises
+(at 1.29 V at fast_hot), where the final level itself has not been reached, so the share is the
+only settled value there. The worst release is that one at every corner. The 1 us ramp and the
+three dips read 0.3 to 0.6 mV, and the 100 us ramp 0.01 mV.
+
+Not run here: the mismatch rows (``verify/mismatch.toml``), the crossings, and the step, thd,
+dac, filter, comparator, ota and reference benches. The model bench ran at tt (model decode 0 bit
+errors, corner 0.76 % from the transistors', ``signoff sim signoff/lfwake.toml model --corner
+tt``), and the detector bench at tt. The threshold bench ran once at tt with its 30 samples
+before the last three changes to the boost, which is off in its operating point (sigma 11.3 mV,
+release level 25.9 mV, ``signoff sim signoff/lfwake.toml threshold --corner tt``). In the model
+bench's receiver, ``vcm_bias`` is vdd/2 behind 5 kOhm on the board's 10 nF, which charges at
+180 uA at first and settles within 0.3 ms, as the boost does.
+
+Failures met on the way
+~~~~~~~~~~~~~~~~~~~~~~~
+
+First cell
+   The first cell loaded ``half`` with a W20 L1 boost pair on 0.8 pF MIMs, took its tail from a
+   W50 L0.5 copy, and armed the boost through inverters on its two timer nodes. At tt ``half``
+   sat 29 mV low just after the ramp, ``vcm`` 22.4 mV from vdd/2, and the boost gave 27.5 uA
+   (22.9 uA at slow_cold). The inverter on the slowly rising window node drew 60.9 nA at tt and
+   693 nA at fast_hot while it crossed (``signoff sim signoff/lfwake.toml vcm_bias --corner
+   CORNER``). The MIMs are now 2 pF, the pair W4 L0.5, the tail W200 L1, and the timer nodes
+   drive the tail switches' gates directly.
+
+Boost above half on a slow ramp
+   With a W4 L2 pfet mirror on the pair, a 10 ms supply ramp collapsed the mirror near 1 V
+   (its diode at 30 mV above ground), so the pair read ``vcm`` as low and the boost drove it 50 mV
+   above ``half``. ``t`` then fell, and ``vcm`` stayed at 0.728 V against 0.898 V for ``half`` at
+   the end of the ramp (tt, a copy of the block bench with a 10 ms ramp, run outside the
+   repository). The mirror is now lvt, L1, and holds from a 1 V supply. A pair sized 1.5 to 1
+   to stop the boost short of ``half`` left ``vcm`` 25 mV low at the end of the same ramp, so
+   the pair is matched.
+
+Operating point on a false root
+   With ``vcm`` on the capacitor alone, the supply bench read 1191 uA at tt. Its operating point
+   at 0 V supply had put the detector's res_xhigh_po on the kit's false root, 46.6 kV on the
+   detector's drain node. The board's 10 GOhm did not move it; a nodeset of 0 V on
+   ``xdut.xdetector.drain`` did. The supply, startup, decode and supply-events decks, which start
+   on a supply ramp, carry that nodeset.
+
+Idle current
+   With ``t`` on 0.29 pF and a 2.5 nA fall, the boost's 2.5 uA tail ran into the supply bench's
+   idle window from 0.5 ms, and the row read 0.4748 uA at tt against 0.4476 uA with 0.2 pF and
+   5 nA (``signoff sim signoff/lfwake.toml supply --corner tt``).
+
+vcm at the release on the 10 ms ramp
+   Against the level at the end of the record, the release on the 10 ms ramp read 187 mV at tt,
+   because the guard lets go at 1.43 V. Against the settled share, ``vcm``'s lag behind ``half``
+   while the boost tracks the ramp set the figure. It read 6.56 mV at fast_hot with the boost
+   copied 75 times and 5.44 mV copied 150 times. The swing of the rectifier's diode reached the
+   pair through its drains and shifted its balance by a few mV, and cascodes on the pair brought
+   fast_hot to 4.36 mV (``signoff sim signoff/lfwake.toml supply_events --corner fast_hot``).
+   The guard's level is moving to 1.45 to 1.55 V, which puts that release higher on the ramp,
+   where the lag is smaller.
+
+Pin code at slow_cold
+   After the boost's copy was doubled, the pin trim at slow_cold returned code 20 against the AC
+   search's 19, although the AC corners (3.980 and 4.086 kHz) put 19 clearly nearer. b4k had moved
+   from 37.99 to 37.81 mV and a200 from 31.30 to 31.42 mV. In the pin trim's operating point the
+   boost is off and the cell draws 0.18 nA from the tester's source, which cannot move a
+   threshold by 0.2 mV. The same cell gave code 19 with reltol at 1e-4 (b4k 37.95 mV, a200
+   31.30 mV), so the default reltol let the time steps alone move the toggling amplitudes by about
+   0.4 %. The pin-trim deck now sets reltol to 1e-4.

@@ -271,6 +271,10 @@ xdut vdd 0 rfin vcm trim0 trim1 trim2 trim3 trim4 wake lfwake
 cwake wake 0 10p
 {string_nodeset("xdut.xreference")}
 {guard_nodeset("xdut.xguard")}
+
+* Tighten reltol tenfold. At the default the toggling amplitudes moved by 0.4 % with changes of the
+* time steps alone, which turned the code at slow_cold.
+.options reltol=1e-4
 .end
 """
 
