@@ -1249,12 +1249,13 @@ The cell has four parts.
   copy of the boost (one 75th) holds it up while the boost runs, which keeps the boost armed
   through a 10 ms supply ramp. Once ``t`` has fallen, the boost's diode sits at the rail, so
   nothing lifts ``t`` again until the supply moves. The node ``w`` hangs from ``vdd`` on 2 pF and
-  falls through twelve L8 units in series, in about 18 ms at tt. It closes the boost's tail for
+  falls through twelve L8 units in series, in about 15 ms at tt and 12 to 20 ms over the corners
+  (read from its slope in copies of the block bench run outside the repository). It closes the boost's tail for
   good, because a ``vcm`` held below ``half`` by a source, as a tester's, would otherwise keep the
   boost running and ``t`` high for as long as the source holds it.
 
 A dip to 0 V couples ``t`` and ``w`` below ground, where the nfet junctions clamp them, and the
-supply's return lifts them to about 1.2 V, so the boost rearms after a deep dip. It does not rearm
+supply's return lifts them to 1.2 V or more, so the boost rearms after a deep dip. It does not rearm
 after the dips to 0.8 and 1.2 V, and it need not, because nothing discharges ``vcm`` in a dip.
 
 A tester that powers the part with its source on ``vcm`` meets the boost while ``w`` is high, so
@@ -1300,7 +1301,8 @@ is the largest current into a tester's 50 Ohm source that sweeps 50 mV either si
      - 4.0 nA
 
 Figures of the receiver with ``vcm_bias`` and the board's 10 nF, each from ``signoff sim
-signoff/lfwake.toml BENCH --corner CORNER`` (decode with ``--at carrier=0.8``).
+signoff/lfwake.toml BENCH --corner CORNER`` (decode with ``--at carrier=0.8``). The pin trim ran
+with reltol at 1e-4 (see below).
 
 .. list-table::
    :header-rows: 1
@@ -1332,9 +1334,9 @@ signoff/lfwake.toml BENCH --corner CORNER`` (decode with ``--at carrier=0.8``).
      - 344.9 us
    * - Pin code against the AC code (pin_trim)
      - 0 codes
-     - PT_TT
-     - PT_SC
-     - PT_FH
+     - 11 against 11
+     - 19 against 19
+     - 5 against 5
    * - Bit errors and sample margin at 0.8 V (decode)
      - 0 and at least 75 us
      - 0 and 120.2 us
@@ -1357,7 +1359,13 @@ With the guard's present level the release on the 10 ms ramp comes while the sup
 only settled value there. The worst release is that one at every corner. The 1 us ramp and the
 three dips read 0.3 to 0.6 mV, and the 100 us ramp 0.01 mV.
 
-Not run here: the mismatch rows (``verify/mismatch.toml``), the crossings, and the step, thd,
+Under ten mismatch samples at tt, on the 100 us ramp that ``verify/mismatch.toml`` runs, ``vcm``
+lay 0.004 to 0.069 mV from its settled level at the release, and the guard's hold read 442.2 to
+506.7 us (``signoff sim verify/mismatch.toml supply_events --corner tt --samples 10``). A first
+run refused the figure as lacking its unit's prefix, so the supply-events bench lists
+``vcm_error_mv`` in ``as_printed``, as the crossings' ``vcm_bias`` bench lists ``drive_ua``.
+
+Not run here: the other mismatch rows (``verify/mismatch.toml``), the crossings, and the step, thd,
 dac, filter, comparator, ota and reference benches. The model bench ran at tt (model decode 0 bit
 errors, corner 0.76 % from the transistors', ``signoff sim signoff/lfwake.toml model --corner
 tt``), and the detector bench at tt. The threshold bench ran once at tt with its 30 samples
@@ -1416,4 +1424,5 @@ Pin code at slow_cold
    boost is off and the cell draws 0.18 nA from the tester's source, which cannot move a
    threshold by 0.2 mV. The same cell gave code 19 with reltol at 1e-4 (b4k 37.95 mV, a200
    31.30 mV), so the default reltol let the time steps alone move the toggling amplitudes by about
-   0.4 %. The pin-trim deck now sets reltol to 1e-4.
+   0.4 %. The pin-trim deck now sets reltol to 1e-4, and returns the AC code at the three corners.
+   The bench then takes 317 CPU-seconds at slow_cold against 114 s before.
