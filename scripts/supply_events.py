@@ -17,7 +17,7 @@ from spice import SimulationError, figures  # noqa: E402
 from stimulus import CARRIER_HZ, CARRIER_STEP, COIL_RATIO, EDGE, key_pwl, pin_ties  # noqa: E402
 from trim import trimmed_code  # noqa: E402
 from waveform import (MeasurementError, column, guard_releases, level_letgo, lowest_release_supply,  # noqa: E402
-                      read_table, runts, supply_false_wakes, supply_stretches, wake_pulses,
+                      read_table, release_error, runts, supply_false_wakes, supply_stretches, wake_pulses,
                       wakes_between)
 
 CARRIER = 0.3
@@ -246,6 +246,7 @@ def events_bench(run, only=None):
     wakes = 0
     short = 0
     releases = []
+    vcm_error = 0.0
     for name, points, pattern_start, stop, step, releases_wanted in runs(run.vdd):
         if only and name != only:
             continue
@@ -276,9 +277,15 @@ def events_bench(run, only=None):
             print(f"hold_us = {hold_after_ramp(table, found) * 1e6:.2f}")
         if pattern_start is not None:
             judge_pattern(table, run.vdd, pattern_start)
+
+        # vcm against its settled share of the supply, at each release of the guard
+        error, moments = release_error(time, column(table, "vcm"), column(table, "enable"), supply, WAKE_FROM)
+        say(f"{name}: vcm within {error * 1e3:.3f} mV of its settled level at {len(moments)} releases")
+        vcm_error = max(vcm_error, error)
     print(f"false_wakes = {wakes}")
     print(f"release_vdd_v = {lowest_release_supply(releases):.4f}")
     print(f"runts = {short}")
+    print(f"vcm_error_mv = {vcm_error * 1e3:.3f}")
 
 
 def main(argv=None):

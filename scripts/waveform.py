@@ -285,3 +285,33 @@ def level_rise(time, signal, rest_start, rest_stop, stop):
     if len(rest) < 2:
         raise MeasurementError("too few samples in the rest window")
     return float(np.max(signal[(time >= rest_stop) & (time <= stop)]) - np.mean(rest))
+
+
+def releases(time, enable, supply, start_level):
+    """Every rise of an enable node above half the supply, while the supply is above start_level.
+
+    The record starts from the supply's first rise past start_level. The supply condition keeps a
+    node near 0 V in a dip to 0 V from reading as a release.
+    """
+    start = supply_rise(time, supply, start_level)
+    grid, high = above_half_supply(time, enable, supply, start, time[-1])
+    high &= np.interp(grid, time, supply) > start_level
+    rises = np.nonzero(high[1:] & ~high[:-1])[0] + 1
+    return [float(grid[index]) for index in rises]
+
+
+def release_error(time, signal, enable, supply, start_level):
+    """Largest distance of signal from its settled level at any release.
+
+    The settled level is the signal's share of the supply at the end of the record, taken at the
+    supply of the release. A release while the supply still ramps is then judged against the level
+    that the signal would hold there, and any other release against the end of the record.
+    Returns (distance, release times). A record with no release fails.
+    """
+    if not np.all(np.isfinite(signal)) or not np.all(np.isfinite(supply)):
+        raise MeasurementError("the settling signal or the supply is not finite")
+    when = releases(time, enable, supply, start_level)
+    if not when:
+        raise MeasurementError("the enable never rises above half the supply")
+    share = float(signal[-1]) / float(supply[-1])
+    return max(abs(value_at(time, signal, moment) - share * value_at(time, supply, moment)) for moment in when), when
