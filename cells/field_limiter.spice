@@ -11,11 +11,13 @@ XRN iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 XCN iref vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF, so the shunt's gate charge moves iref by tens of mV, not the 0.1 V that the diode would rectify
 
 * set the positive knee at vdd from a copy of the same current
-* Twice the current at the same density stiffens gp against the gate charge of XPS.
-XMN1 gp iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.68 ps=1.68 $ 2:1, 10 nA from vdd
-XMN2 gp iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.68 ps=1.68
-XRP1 gp gp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.68 ps=1.68 $ 1.9 nA per square, as XRN
-XRP2 gp gp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.68 ps=1.68
+* The copy runs one XRP at 1.7 times XRN's density, which stiffens gp against the gate charge of XPS.
+* XMNC holds the copies' drains near XRN's, because at L0.15 a drain at gp drew 2.3 times the
+* current and the cell 24 nA.
+XMN1 gx iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.68 ps=1.68 $ 2:1, 8 to 10 nA from vdd
+XMN2 gx iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.68 ps=1.68
+XMNC gp vcm gx vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gx 0.36 to 0.40 V from vcm
+XRP1 gp gp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.68 ps=1.68 $ 3.2 nA per square at tt, 1.7 times XRN's
 XCP gp vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF
 
 * shunt rfin below vss

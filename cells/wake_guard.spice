@@ -223,6 +223,8 @@ XMRP h ok vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2
 XMRN vdd z h vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follows vdd down to 0 V in a 1 us fall
 
 * gate the data
+* en leaves the rails in a dip to 0 V, because its gate load holds it until XMEP's drain junction
+* has discharged it to about 0.5 V above the collapsed supply.
 XMEP en h vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMEN en h vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMGP1 drive en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26

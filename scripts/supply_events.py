@@ -247,6 +247,7 @@ def events_bench(run, only=None):
     short = 0
     releases = []
     vcm_error = 0.0
+    judged = 0
     for name, points, pattern_start, stop, step, releases_wanted in runs(run.vdd):
         if only and name != only:
             continue
@@ -278,13 +279,18 @@ def events_bench(run, only=None):
         if pattern_start is not None:
             judge_pattern(table, run.vdd, pattern_start)
 
-        # vcm against its settled share of the supply, at each release of the guard
-        error, moments = release_error(time, column(table, "vcm"), column(table, "enable"), supply, WAKE_FROM)
-        say(f"{name}: vcm within {error * 1e3:.3f} mV of its settled level at {len(moments)} releases")
+        # vcm against its final value, at each release of the guard on a settled supply
+        error, moments, skipped = release_error(time, column(table, "vcm"), column(table, "enable"), supply, WAKE_FROM)
+        judged += len(moments)
+        say(f"{name}: vcm within {error * 1e3:.3f} mV of its final value at {len(moments)} releases")
+        for moment, level in skipped:
+            say(f"{name}: release at {moment * 1e6:.1f} us on a moving supply ({level:.3f} V), not judged for vcm")
         vcm_error = max(vcm_error, error)
     print(f"false_wakes = {wakes}")
     print(f"release_vdd_v = {lowest_release_supply(releases):.4f}")
     print(f"runts = {short}")
+    if not judged:
+        raise MeasurementError("no release of the guard on a settled supply to judge vcm at")
     print(f"vcm_error_mv = {vcm_error * 1e3:.3f}")
 
 

@@ -300,18 +300,22 @@ def releases(time, enable, supply, start_level):
     return [float(grid[index]) for index in rises]
 
 
-def release_error(time, signal, enable, supply, start_level):
-    """Largest distance of signal from its settled level at any release.
+def release_error(time, signal, enable, supply, start_level, steady=0.01):
+    """Largest distance of signal from its final value at any release on a settled supply.
 
-    The settled level is the signal's share of the supply at the end of the record, taken at the
-    supply of the release. A release while the supply still ramps is then judged against the level
-    that the signal would hold there, and any other release against the end of the record.
-    Returns (distance, release times). A record with no release fails.
+    A release counts where the supply lies within steady volts of its own final value, because on
+    a supply that still moves the signal's final value does not apply. Returns (distance, times of
+    the releases judged, (time, supply) of the releases left out). A record with no release fails.
     """
     if not np.all(np.isfinite(signal)) or not np.all(np.isfinite(supply)):
         raise MeasurementError("the settling signal or the supply is not finite")
     when = releases(time, enable, supply, start_level)
     if not when:
         raise MeasurementError("the enable never rises above half the supply")
-    share = float(signal[-1]) / float(supply[-1])
-    return max(abs(value_at(time, signal, moment) - share * value_at(time, supply, moment)) for moment in when), when
+    final_supply = float(supply[-1])
+    judged, skipped = [], []
+    for moment in when:
+        level = value_at(time, supply, moment)
+        (judged if abs(level - final_supply) <= steady else skipped).append((moment, level))
+    error = max((abs(value_at(time, signal, moment) - float(signal[-1])) for moment, _ in judged), default=0.0)
+    return error, [moment for moment, _ in judged], skipped

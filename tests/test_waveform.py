@@ -418,8 +418,8 @@ def guarded_record(release_at, settle=(0.9, 0.0), step=1e-6, stop=3e-3, vdd=1.8)
 
 def test_release_error_reads_the_level_at_the_release():
     time, level, enable, supply = guarded_record([0.4e-3], settle=(0.9, 0.1e-3))
-    error, when = release_error(time, level, enable, supply, 0.6)
-    assert when == [pytest.approx(0.4e-3, abs=2e-6)]
+    error, when, skipped = release_error(time, level, enable, supply, 0.6)
+    assert when == [pytest.approx(0.4e-3, abs=2e-6)] and skipped == []
     assert error == pytest.approx(0.02 * math.exp(-4), rel=0.02)
     print(f"one release, {error * 1e3:.3f} mV from the final level")
 
@@ -430,7 +430,7 @@ def test_release_error_takes_the_worst_release_in_either_order():
         level = np.full_like(time, 0.9)
         level[(time > 0.3e-3) & (time < 0.5e-3)] += first
         level[(time > 1.4e-3) & (time < 1.6e-3)] -= second
-        error, when = release_error(time, level, enable, supply, 0.6)
+        error, when, _ = release_error(time, level, enable, supply, 0.6)
         assert len(when) == 2
         assert error == pytest.approx(max(first, second), rel=1e-6)
     print("the worse release wins in both orders")
@@ -442,21 +442,25 @@ def test_release_error_ignores_a_dip_to_zero():
     supply[dip] = 0.0
     enable[dip] = 1e-3
     enable[(time >= 1.02e-3) & (time < 1.4e-3)] = 0.0
-    _, when = release_error(time, level, enable, supply, 0.6)
+    _, when, _ = release_error(time, level, enable, supply, 0.6)
     assert when == [pytest.approx(0.4e-3, abs=2e-6), pytest.approx(1.4e-3, abs=2e-6)]
     print("no release read inside the dip")
 
 
-def test_release_error_on_a_ramp_tracks_the_supply():
+def test_release_error_leaves_out_a_release_on_a_moving_supply():
     time = np.arange(0, 12e-3, 2e-6)
     supply = np.minimum(time / 10e-3, 1.0) * 1.8
     enable = np.where(time > 8e-3, supply, 0.0)
-    for offset in (0.0, -0.003, 0.003):
-        level = 0.5 * supply + offset * (time < 9e-3)
-        error, when = release_error(time, level, enable, supply, 0.6)
-        assert when == [pytest.approx(8e-3, abs=3e-6)]
-        assert error == pytest.approx(abs(offset), abs=1e-6)
-    print("a release on the ramp is judged against half the supply there")
+    level = 0.5 * supply
+    error, when, skipped = release_error(time, level, enable, supply, 0.6)
+    assert error == 0.0 and when == []
+    assert skipped == [(pytest.approx(8e-3, abs=3e-6), pytest.approx(1.44, abs=1e-3))]
+    enable[(time > 10.5e-3) & (time < 11e-3)] = 0.0
+    level[time > 10.9e-3] += 0.003
+    error, when, skipped = release_error(time, level, enable, supply, 0.6)
+    assert when == [pytest.approx(11e-3, abs=3e-6)] and len(skipped) == 1
+    assert error == pytest.approx(0.0, abs=1e-9)
+    print("a release on the ramp is left out, one on the settled supply is judged")
 
 
 def test_release_error_without_a_release_fails():
