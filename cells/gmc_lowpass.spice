@@ -22,12 +22,14 @@ XOTA2 vdd vss n1 out out nbias linear_ota
 * C1, 4 pF with the 0.20 pF of OTA1 output and OTA2 input
 * Bottom plates (c1) go to vss. Q = sqrt(C2/C1) = 0.71 on effective values. The MIMs were sized on
 * the schematic OTA with its first, nfet-tied followers. The drawn OTA with diode ties reads 4.03 pF
-* on n1 and 1.79 pF on out at tt (filter bench), which the trim takes up.
-XC1A n1 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25.05
-XC1B n1 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25.05
-XC1C n1 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25.05
+* on n1 and 1.79 pF on out at tt (filter bench), which the trim takes up. Both MIMs are 0.3 % longer
+* than that sizing, which keeps the corner at every process corner at least 0.45 % from a tie
+* between two codes, where the pin trim may take the other neighbour.
+XC1A n1 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25.13
+XC1B n1 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25.13
+XC1C n1 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25.13
 
 * C2, 2 pF with the 0.36 pF of OTA2 output, both inn wells and 35 fF of comparator and wire
-XC2A out vss sky130_fd_pr__cap_mim_m3_1 w=25 l=16.15
-XC2B out vss sky130_fd_pr__cap_mim_m3_1 w=25 l=16.15
+XC2A out vss sky130_fd_pr__cap_mim_m3_1 w=25 l=16.21
+XC2B out vss sky130_fd_pr__cap_mim_m3_1 w=25 l=16.21
 .ends gmc_lowpass

@@ -4,28 +4,36 @@ lfwake 125 kHz wake-up receiver
 lfwake wakes a wearable patch chip when a reader comes near. It listens to the 125 kHz field of
 the reader through an external parallel LC tank, slices its on-off keying into data, and drives
 the data on the ``wake`` pin. It works from a weak field of 0.3 V carrier peak at the pin to a
-reader against the skin at 0.8 V, and draws about 0.43 uA from a 1.8 V supply. It is built on
-SKY130 and takes one trim at 27 C, which you run on the tester through its pins.
+reader against the skin at 0.8 V, and draws about 0.47 uA from a 1.8 V supply. It biases the
+tank's return ``vcm`` itself, so the board needs only the tank and a 10 nF capacitor, and it
+limits fields of up to 3 V at the tank itself. It is built on SKY130 and takes one trim at 27 C,
+which you run on the tester through its pins.
 
 The carrier reaches a MOS envelope detector, whose output is cleaned by a second-order gm-C
 low-pass of wide-linear-range subthreshold OTAs with a 4 kHz corner. A hysteresis comparator
 slices the filtered envelope against a threshold that a replica of the detector takes from
-``vcm``, so the threshold follows the detector over process, supply and temperature. A wake
-guard passes the comparator's output to ``wake`` only once the supply has been in range for a
+``vcm``, so the threshold follows the detector over process, supply and temperature. The
+detector holds its output under a ceiling about 0.3 V above its carrier-off level, so the data's
+fall no longer slows down in a strong field, and an input limiter across the tank keeps ``rfin``
+within 0.3 V of the rails. ``vcm_bias`` holds ``vcm`` at half the supply with a few nA once
+settled, and a boost charges the board's capacitor after power-up and after a supply event. A
+wake guard passes the comparator's output to ``wake`` only once the supply has been in range for a
 hold time of 300 to 700 us, so ``wake`` stays low through power-up and supply events. A PTAT
 beta-multiplier reference biases every block, so gm/C and with it the filter corner stay nearly
 flat over temperature. A 5-bit current DAC on static pins sets the filter bias.
 
 ::
 
-             tank to vcm
-   rfin ──► envelope_detector ──env──► gmc_lowpass ──filt──► hysteresis_comparator ──data──► wake_guard ──► wake
-   vcm  ──►   (replica on vcm) ──thr────────────────────────────────▲                                ▲
-                                            ▲ ibias                                                │
-   ptat_reference ──iref_dac──► trim_dac ───┘  (trim4..trim0, static pins)                          │
-         ├──────────iref_det──► envelope_detector                                                  │
-         ├──────────iref_cmp──► hysteresis_comparator                                              │
-         └──────────iref_grd───────────────────────────────────────────────────────────────────────┘
+         board: tank from rfin to vcm, 10 nF from vcm to vss
+   rfin ──┬──► envelope_detector ──env──► gmc_lowpass ──filt──► hysteresis_comparator ──data──► wake_guard ──► wake
+          │      (replica on vcm) ──thr────────────────────────────────▲                              ▲
+          ├── field_limiter (rfin to vcm) ◄── iref_lim      ▲ ibias                                   │
+   vcm ◄──┴──── vcm_bias ◄── iref_vcm                       │                                         │
+   ptat_reference ──iref_dac──► trim_dac ───────────────────┘  (trim4..trim0, static pins)            │
+         ├──────────iref_det──► envelope_detector                                                     │
+         ├──────────iref_cmp──► hysteresis_comparator                                                 │
+         ├──────────iref_vcm, iref_lim                                                                │
+         └──────────iref_grd──────────────────────────────────────────────────────────────────────────┘
 
 The receiver holds no logic. Its trim pins are static, so it needs no clock, register or reset.
 
@@ -47,10 +55,11 @@ Pins
      -
    * - ``rfin``
      - analog in
-     - Hot end of the LC tank. Only MOS gates connect to it.
+     - Hot end of the LC tank. MOS gates and the input limiter connect to it.
    * - ``vcm``
-     - analog in
-     - Cold end of the tank, biased at vdd/2 by the board. The detector's replica reads its level.
+     - analog out
+     - Cold end of the tank, held at vdd/2 by ``vcm_bias``. Connect the board's 10 nF decoupling
+       capacitor from ``vcm`` to ``vss``. The detector's replica reads its level.
    * - ``trim4`` to ``trim0``
      - digital in, static
      - Filter trim code, ``trim4`` the MSB. Tie each pin to ``vdd`` or ``vss``.
@@ -92,10 +101,11 @@ Operating conditions
      -
      - 0.8
      - V
-   * - Largest carrier peak at ``rfin`` that was run (decode bench)
+   * - Largest open-circuit field that was run, the peak that the tuned tank would give
+       with no limiter (decode bench)
      -
      -
-     - 1.5
+     - 3
      - V
    * - Carrier peak at ``rfin`` while keyed off
      -
@@ -107,11 +117,11 @@ Operating conditions
      - 2
      -
      - kb/s
-   * - Time constant of the board's ``vcm`` bias
+   * - Decoupling capacitor from ``vcm`` to ``vss``
      -
+     - 10
      -
-     - 0.1
-     - ms
+     - nF
    * - Load on ``wake``
      -
      -
@@ -119,8 +129,8 @@ Operating conditions
      - pF
 
 The tank used for every figure here is a 2 mH coil of Q 20 with an 810 pF tuning capacitor
-(125.0 kHz), driven by the reader's field and returned to ``vcm``, which the board biases at
-vdd/2 through 1 kohm into 100 nF.
+(125.0 kHz), driven by the reader's field and returned to ``vcm``, with 10 nF from ``vcm`` to
+ground and nothing else on the board.
 
 Electrical characteristics
 --------------------------
@@ -496,7 +506,9 @@ Set up the part as follows:
 * ``wake`` loaded with 10 pF and read against vdd/2;
 * the trim pins driven to 0 or 1.8 V through 1 kohm.
 
-Wait at least 1.5 ms after each code change before the next ramp or tone. Between runs, hold
+The tester's source on ``vcm`` overrides ``vcm_bias``, which drives ``vcm`` with a few nA once
+settled. Its boost can push up to about 200 uA into ``vcm`` for 12 to 20 ms after the supply
+rises, so wait 30 ms after power-up before the first ramp. Wait at least 1.5 ms after each code change before the next ramp or tone. Between runs, hold
 ``rfin`` at the window centre and ``vcm`` at 0.90 V. Start each tone on a rising zero crossing
 about that level. A tone run toggles ``wake`` when ``wake`` shows at least two rising and two
 falling edges in 2.5 periods, after 0.5 period of settling at 200 Hz and 2 periods at 4 kHz.
@@ -604,14 +616,21 @@ so the 1.5 ms wait leaves a margin.
 Application notes
 -----------------
 
-Settling of the vcm bias
-   The detector's replica reads ``vcm``, so ``vcm`` must be settled before the first data bit.
-   Use a bias of at most 0.1 ms time constant (1 kohm into 100 nF, for example). With 10 kohm
-   into 100 nF (1 ms), ``vcm`` is still moving 1 ms after power-up, and at the sf, 1.62 V, 0 C
-   crossing the part held ``wake`` high with no field for the 500 us before the first bit
-   (decode bench at that crossing, ``signoff sim verify/crossings.toml decode --corner
-   sf_1v62_0c``). With 0.1 ms, ``wake`` stays low with no field from 0.5 ms after the start of
-   the supply ramp at every corner and crossing.
+Decoupling of vcm
+   Connect 10 nF from ``vcm`` to ``vss`` close to the part, and no other bias. ``vcm_bias``
+   charges it with a boost of 167 to 241 uA after power-up and after each supply event, and the
+   wake guard's hold covers that charge, so ``vcm`` lies within 1.3 mV of its final value at
+   every release of the guard on a settled supply (supply-events bench at the three corners,
+   ``signoff sim signoff/lfwake.toml supply_events --corner CORNER``). Once settled, ``vcm``
+   lies within 5 mV of vdd/2 and is driven with a few nA, so a leakage path on the board of more
+   than about 1 nA moves it. A larger capacitor only lengthens the charge, which must end within
+   the 300 us hold.
+
+Strong fields
+   A reader closer than the specified 0.8 V peak drives the tank harder than the pin can take.
+   The input limiter shunts the tank once ``rfin`` passes a rail, so ``rfin`` stays within 0.21 V
+   of the rails for open-circuit fields up to 3 V, and the detector's ceiling keeps the data's
+   fall delay within about 15 us of that at 0.8 V (decode bench at 1.5 and 3 V).
 
 Keying
    Key the carrier 100 % on and off. ``wake`` falls only when the carrier peak at ``rfin``

@@ -7,14 +7,16 @@ The OTA is the design's core. Each input drives the n-well of a bulk-driven pfet
 The [datasheet](doc/datasheet.rst) is the user guide: pins, operating conditions, characteristics over the corners, the main curves, the tester's trim procedure and application notes.
 
 ```
-            tank to vcm
-  rfin ──► envelope_detector ──env──► gmc_lowpass ──filt──► hysteresis_comparator ──data──► wake_guard ──► wake
-  vcm  ──►   (replica on vcm) ──thr────────────────────────────────▲                                ▲
-                                           ▲ ibias                                                 │
-  ptat_reference ──iref_dac──► trim_dac ───┘  (trim4..trim0, static pins)                          │
-        ├──────────iref_det──► envelope_detector                                                   │
-        ├──────────iref_cmp──► hysteresis_comparator                                               │
-        └──────────iref_grd────────────────────────────────────────────────────────────────────────┘
+      board: tank from rfin to vcm, 10 nF from vcm to vss
+  rfin ──┬──► envelope_detector ──env──► gmc_lowpass ──filt──► hysteresis_comparator ──data──► wake_guard ──► wake
+         │      (replica on vcm) ──thr────────────────────────────────▲                              ▲
+         ├── field_limiter (rfin to vcm) ◄── iref_lim      ▲ ibias                                   │
+  vcm ◄──┴──── vcm_bias ◄── iref_vcm                       │                                         │
+  ptat_reference ──iref_dac──► trim_dac ───────────────────┘  (trim4..trim0, static pins)            │
+        ├──────────iref_det──► envelope_detector                                                     │
+        ├──────────iref_cmp──► hysteresis_comparator                                                 │
+        ├──────────iref_vcm, iref_lim                                                                │
+        └──────────iref_grd──────────────────────────────────────────────────────────────────────────┘
 ```
 
 ## Results
@@ -75,6 +77,8 @@ Each block has the views below. A block without layout is simulated from its sch
 | `gmc_lowpass` (level) | `cells/gmc_lowpass.spice` | not drawn | | | its two OTAs | `lfwake_filter` |
 | `hysteresis_comparator` | `cells/hysteresis_comparator.spice` | not drawn | | | | `lfwake_comparator` |
 | `wake_guard` | `cells/wake_guard.spice` | not drawn | | | | none |
+| `field_limiter` | `cells/field_limiter.spice` | not drawn | | | | `lfwake_limiter` in `model/lfwake.va` |
+| `vcm_bias` | `cells/vcm_bias.spice` | not drawn | | | | `lfwake_bias` in `model/lfwake.va` |
 | `lfwake` (top) | `cells/lfwake.spice` | not drawn | | | with the drawn OTA | the three modules, wired in the model bench |
 
 ## Layout
@@ -120,7 +124,7 @@ make test
 
 | Folder | Contents |
 |---|---|
-| `cells/` | One subcircuit a file: the six blocks, the filter level `gmc_lowpass` and the top `lfwake` |
+| `cells/` | One subcircuit a file: the eight blocks, the filter level `gmc_lowpass` and the top `lfwake` |
 | `benches/` | ngspice testbenches, one a figure group, and the reader tank model |
 | `scripts/` | One bench a script (trim, THD, decode, supply events, pin trim, the model bench and its long records), the run set-up (`run_setup.py`), the stimulus (`stimulus.py`), the waveform measurements, the progress lines of `make test`, the datasheet generator and the layout picture (Python) |
 | `model/` | Verilog-A model of the detector, filter and comparator |
