@@ -3,9 +3,15 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
+// exponential that turns linear at e^15
+// limexp turns only at e^80, where a follower's conductance swamps its cascode's and the
+// drain node's pivot is lost.
+`define capped_exp(x) ((x) < 15 ? exp(x) : exp(15) * ((x) - 14))
+
 module lfwake_detector(rfin, vcm, env, thr);
     inout rfin, vcm, env, thr;
     electrical rfin, vcm, env, thr;
+    electrical drain;
 
     (* type="instance" *) parameter real isink = 15e-9 from (0:inf);
     (* type="instance" *) parameter real tilt = 0 from (-1:2);
@@ -13,21 +19,44 @@ module lfwake_detector(rfin, vcm, env, thr);
     (* type="instance" *) parameter real slope = 35e-3 from (0:inf);
     (* type="instance" *) parameter real vgs = 0.23;
     (* type="instance" *) parameter real offset = 87e-3;
-    (* type="instance" *) parameter real knee = 0.72 from (0:inf);
-    (* type="instance" *) parameter real kslope = 37e-3 from (0:inf);
+    (* type="instance" *) parameter real ceiling = 0.21 from (0:inf);
+    (* type="instance" *) parameter real cslope = 35e-3 from (0:inf);
+    (* type="instance" *) parameter real cdrain = 0.55e-12 from (0:inf);
 
     analog begin
-        // follower charge against the sink, which rises with env
-        I(env) <+ isink * (1 + tilt * (V(env) - V(vcm) + vgs)) - isink * limexp((V(rfin, env) - vgs) / slope);
+        // sink, which rises with env
+        I(env) <+ isink * (1 + tilt * (V(env) - V(vcm) + vgs));
 
-        // shunt limit, 1 nA at knee above env_off
-        I(env) <+ 1e-9 * limexp((V(env) - V(vcm) + vgs - knee) / kslope);
+        // follower charge from its drain
+        // The drain factor pinches the charge off as env reaches the drain, which is the ceiling.
+        I(drain, env) <+ isink * `capped_exp((V(rfin, env) - vgs) / slope) * (1 - `capped_exp(-V(drain, env) / $vt($temperature)));
+
+        // cascode from the ceiling level, which carries isink with the drain at ceiling above thr
+        I(drain) <+ -isink * `capped_exp((V(thr) + ceiling - V(drain)) / cslope);
+        I(drain) <+ ddt(cdrain * V(drain));
 
         // hold capacitance
         I(env) <+ ddt(hold * V(env));
 
         // replica threshold
         V(thr) <+ V(vcm) - vgs + offset;
+    end
+endmodule
+
+module lfwake_limiter(vdd, vss, rfin, vcm);
+    inout vdd, vss, rfin, vcm;
+    electrical vdd, vss, rfin, vcm;
+
+    (* type="instance" *) parameter real ineg = 1.5e-6 from (0:inf);
+    (* type="instance" *) parameter real sneg = 45e-3 from (0:inf);
+    (* type="instance" *) parameter real ipos = 1.5e-6 from (0:inf);
+    (* type="instance" *) parameter real spos = 45e-3 from (0:inf);
+
+    analog begin
+        // shunts with their knees at the rails
+        // Each term is taken against its value at vcm, so no current flows with rfin at vcm.
+        I(rfin, vcm) <+ ipos * (`capped_exp(V(rfin, vdd) / spos) - `capped_exp(V(vcm, vdd) / spos));
+        I(rfin, vcm) <+ -ineg * (`capped_exp(V(vss, rfin) / sneg) - `capped_exp(V(vss, vcm) / sneg));
     end
 endmodule
 

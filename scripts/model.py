@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from decode import RECORD  # noqa: E402
-from measure import IREF_DESIGN, PATTERN, measure_decode  # noqa: E402
+from measure import DATA_START, ENV_REST, IREF_DESIGN, PATTERN, measure_decode  # noqa: E402
 from model_blocks import (SOURCE, STEP, WRITE, blocks_folder, fresh, measure_blocks,  # noqa: E402
                           say)
 from model_measure import corner_hz, q_from_overshoot, step_overshoot  # noqa: E402
@@ -20,7 +20,7 @@ from spice import Session, SimulationError, figures  # noqa: E402
 from run_setup import ROOT, check_block_rails, start_run  # noqa: E402
 from stimulus import CARRIER_STEP, keyed_field, supply_ramp  # noqa: E402
 from trim import trimmed_code  # noqa: E402
-from waveform import MeasurementError, column, read_table  # noqa: E402
+from waveform import MeasurementError, column, level_rise, read_table  # noqa: E402
 
 OSDI = os.path.join(ROOT, "build", "model", "lfwake.osdi")
 FILTER_CELL = os.path.join(ROOT, "cells", "gmc_lowpass.spice")
@@ -31,19 +31,22 @@ MIM_DENSITY = 2e-15
 
 MODEL_CARDS = """.model detector_model lfwake_detector
 .model filter_model lfwake_filter
-.model comparator_model lfwake_comparator"""
+.model comparator_model lfwake_comparator
+.model limiter_model lfwake_limiter"""
 
 
 def model_parameters(blocks):
     """Instance parameters of the model's detector, filter and comparator, from the block figures."""
     return {
         "detector": (f"isink={blocks.isink:.6g} tilt={blocks.tilt:.6g} hold={blocks.hold:.6g} slope={blocks.slope:.6g} "
-                     f"vgs={blocks.vcm - blocks.env_off:.6g} offset={blocks.thr_offset:.6g} knee={blocks.knee:.6g} "
-                     f"kslope={blocks.kslope:.6g}"),
+                     f"vgs={blocks.vcm - blocks.env_off:.6g} offset={blocks.thr_offset:.6g} ceiling={blocks.ceiling:.6g} "
+                     f"cslope={blocks.cslope:.6g} cdrain={blocks.cdrain:.6g}"),
         "filter": (f"gm={blocks.gm:.6g} vlin={blocks.vlin:.6g} pole={blocks.pole:.6g} "
                    f"c1={blocks.c1:.6g} c2={blocks.c2:.6g} cx={blocks.cx:.6g}"),
         "comparator": (f"offset={blocks.cmp_offset:.6g} half={blocks.cmp_half:.6g} "
                        f"tau={blocks.cmp_tau:.6g} rout={blocks.rout:.6g}"),
+        "limiter": (f"ineg={blocks.ineg:.6g} sneg={blocks.sneg:.6g} "
+                    f"ipos={blocks.ipos:.6g} spos={blocks.spos:.6g}"),
     }
 
 
@@ -97,12 +100,13 @@ def decode_deck(blocks, carrier):
 * keyed field
 {keyed_field(carrier)}
 
-* model detector, filter and comparator, loaded by the wake pin
+* model limiter, detector, filter and comparator, loaded by the wake pin
+nlimiter vdd 0 rfin vcm limiter_model {parameters["limiter"]}
 ndetector rfin vcm env thr detector_model {parameters["detector"]}
 nfilter env filt filter_model {parameters["filter"]}
 ncomparator vdd 0 filt thr wake comparator_model {parameters["comparator"]}
 cload wake 0 10p
-.save v(vdd) v(wake) v(rfin) v(vcm)
+.save v(vdd) v(wake) v(rfin) v(vcm) v(env)
 .end
 """
 
@@ -137,11 +141,20 @@ def model_decode(folder, blocks, carrier):
             "let rfin = v(rfin)",
             "let vcm = v(vcm)",
             "let supply = v(vdd)",
-            f"wrdata {wave} wake rfin vcm supply",
+            "let env = v(env)",
+            f"wrdata {wave} wake rfin vcm supply env",
         ])
     table = read_table(os.path.join(folder, wave))
-    check_block_rails(table, {"wake": "wake", "rfin": "rfin", "vcm": "vcm"}, "supply")
-    return decode_figures(table, blocks.vdd)
+    check_block_rails(table, {"wake": "wake", "rfin": "rfin", "vcm": "vcm", "env": "env"}, "supply")
+    result = decode_figures(table, blocks.vdd)
+    result["env_max_v"] = env_rise(table)
+    return result
+
+
+def env_rise(table):
+    """env's largest rise over its level in the 100 us before the first bit, as the decode bench reads it."""
+    time = column(table, "time")
+    return level_rise(time, column(table, "env"), DATA_START - ENV_REST, DATA_START, time[-1])
 
 
 def combine_carriers(decoded):
@@ -153,6 +166,8 @@ def combine_carriers(decoded):
         label = carrier_label(carrier)
         result["model_bit_errors"] += int(figures_at["bit_errors"])
         result[f"bit_errors_{label}"] = int(figures_at["bit_errors"])
+        if "env_max_v" in figures_at:
+            result[f"env_max_{label}_v"] = figures_at["env_max_v"]
         for name in ("rise_us", "fall_us"):
             result[name.replace("_us", f"_{label}_us")] = figures_at[name]
             if result[name] is None or figures_at[name] > result[name]:
@@ -191,6 +206,14 @@ def parameter_figures(blocks, cell_text):
         "hold_pf": blocks.hold * 1e12,
         "droop_mv_us": blocks.isink / blocks.hold * 1e-3,
         "slope_mv": blocks.slope * 1e3,
+        "ceiling_mv": blocks.ceiling * 1e3,
+        "env_ceiling_mv": blocks.env_ceiling * 1e3,
+        "ceiling_slope_mv": blocks.cslope * 1e3,
+        "drain_ff": blocks.cdrain * 1e15,
+        "limiter_vss_ua": blocks.ineg * 1e6,
+        "limiter_vss_slope_mv": blocks.sneg * 1e3,
+        "limiter_vdd_ua": blocks.ipos * 1e6,
+        "limiter_vdd_slope_mv": blocks.spos * 1e3,
         "thr_offset_mv": blocks.thr_offset * 1e3,
         "ramp_offset_mv": blocks.ramp_offset * 1e3,
         "ramp_half_mv": blocks.ramp_half * 1e3,

@@ -11,8 +11,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import IREF_DESIGN, IREF_WINDOW  # noqa: E402
 from model_measure import (admittance_matrix, comparator_trips, corner_hz, droop_rate,  # noqa: E402
-                           edge_time, excess_pole, filter_capacitance, fit_comparator, follower_slope, shunt_knee, sink_tilt,
-                           q_from_overshoot, step_overshoot, switch_delay, tanh_range)
+                           ceiling_fit, edge_time, excess_pole, filter_capacitance, fit_comparator, follower_slope,
+                           node_capacitance, q_from_overshoot, rail_knee, sink_tilt, step_overshoot, switch_delay,
+                           tanh_range)
 from spice import Session, SimulationError, figures  # noqa: E402
 from run_setup import (FILTER_PROBE, RECEIVER_PROBE, ROOT, guard_nodeset, header_at, netlist_at,  # noqa: E402
                        reference_na, say, string_nodeset)
@@ -20,13 +21,17 @@ from stimulus import pin_ties  # noqa: E402
 from waveform import MeasurementError, column, read_table  # noqa: E402
 
 PROBE_HZ = 4e3
+CARRIER_HZ = 125e3
 LOW_HZ = 10.0
 SOURCE = "10k"
 LOAD = 10e-12
 FOLLOWER_PROBE = "@m.xdut.xdetector.xmf.msky130_fd_pr__nfet_01v8_lvt[id]"
-SHUNT_PROBE = "@m.xdut.xdetector.xml.msky130_fd_pr__pfet_01v8_hvt[id]"
-# current pushed into env beyond the sink, for two points on the shunt limit
-SHUNT_PUSH = (3e-9, 30e-9)
+DRAIN = "xdut.xdetector.drain"
+# rfin lifted far past the ceiling, and the extra sink for a second point on the cascode
+CEILING_LIFT = 0.5
+CEILING_PULL = 7
+# rfin past each rail for the limiter's slope
+LIMITER_PAST = 0.1
 SPARE_PROBE = "@m.xspare.xm7.msky130_fd_pr__pfet_01v8[id]"
 EXTRA_SINK = 15e-9
 LIFT = 0.3
@@ -73,8 +78,10 @@ class Blocks:
     tilt: float
     hold: float
     slope: float
-    knee: float
-    kslope: float
+    ceiling: float
+    cslope: float
+    cdrain: float
+    env_ceiling: float
     thr_offset: float
     ramp_offset: float
     ramp_half: float
@@ -86,6 +93,10 @@ class Blocks:
     delay: float
     fc_transistor: float
     q_transistor: float
+    ineg: float
+    sneg: float
+    ipos: float
+    spos: float
 
 
 def values_of(session, commands, names):
@@ -134,12 +145,14 @@ vsupply vdd 0 {{vdd}}
 vcm cmsource 0 {{vdd/2}}
 rcm cmsource vcm 1k
 vpulse rfsource cmsource pwl(0 0 {PULSE_START:g} 0 {PULSE_START + EDGE:g} {PULSE_HEIGHT:g} {pulse_end:g} {PULSE_HEIGHT:g} {pulse_end + EDGE:g} 0)
-rrf rfsource rfin 1k
+vlift rflift rfsource dc 0
+rrf rflift rfin 1k
 xdut vdd 0 rfin vcm trim0 trim1 trim2 trim3 trim4 wake lfwake
 cwake wake 0 10p
 
-* extra sink on env for the follower slope
+* extra sink on env for the follower slope, and an injection on the follower's drain
 ienv xdut.env 0 dc 0
+idrain 0 {DRAIN} dc 0 ac 0
 
 * comparator and wake guard on a reference of their own, inn through the replica's impedance, inp through the filter's
 xspare vdd 0 spare_dac spare_det iref_spare spare_grd iref_vcm iref_lim ptat_reference
@@ -163,7 +176,7 @@ ctrip trip 0 10p
 {string_nodeset("xspare")}
 {guard_nodeset("xdut.xguard")}
 {guard_nodeset("xguard")}
-.save v(vcm) v(xdut.env) v(xdut.thr) v(inpsource) v(innsource) v(trip)
+.save v(vcm) v(xdut.env) v(xdut.thr) v({DRAIN}) v(inpsource) v(innsource) v(trip)
 .save {RECEIVER_PROBE} {SPARE_PROBE} {FOLLOWER_PROBE}
 .end
 """
@@ -210,17 +223,30 @@ def measure_detector(folder, header_text, netlist, code, vdd):
             f"alter vcm dc = {vcm:.6f}",
         ], ["env_high", "follower_high"])
 
-        # push current into env for two points on the shunt limit
-        shunt_points = []
-        for push in SHUNT_PUSH:
-            shunt_points.append(tuple(values_of(session, [
-                f"alter ienv dc = {-(follower + push):.6g}",
+        # lift rfin past the ceiling, then pull more through the cascode
+        ceiling_points = []
+        for pull in (0, CEILING_PULL):
+            env_lift, drain_lift, thr_lift, cascode = values_of(session, [
+                f"alter vlift dc = {CEILING_LIFT:g}",
+                f"alter ienv dc = {pull * follower:.6g}",
                 "op",
-                "let env_push = v(xdut.env)",
-                f"let shunt = abs({SHUNT_PROBE})",
-                "print env_push shunt",
-            ], ["env_push", "shunt"])))
-        session.step(["alter ienv dc = 0", "op"])
+                "let env_lift = v(xdut.env)",
+                f"let drain_lift = v({DRAIN})",
+                "let thr_lift = v(xdut.thr)",
+                f"let cascode = {FOLLOWER_PROBE}",
+                "print env_lift drain_lift thr_lift cascode",
+            ], ["env_lift", "drain_lift", "thr_lift", "cascode"])
+            ceiling_points.append((drain_lift - thr_lift, cascode))
+            if pull == 0:
+                env_ceiling = env_lift - thr_lift
+        session.step(["alter ienv dc = 0", "alter vlift dc = 0", "op"])
+
+        # inject into the drain at the carrier for its capacitance
+        drain_impedance = complex_value(session, [
+            "alter idrain ac = 1",
+            f"ac lin 1 {CARRIER_HZ:g} {CARRIER_HZ:g}",
+            "alter idrain ac = 0",
+        ], f"v({DRAIN})")
 
         # pulse rfin and run the comparator triangle
         say(f"detector pulse and comparator triangle around inn = {thr:.4f} V")
@@ -243,7 +269,8 @@ def measure_detector(folder, header_text, netlist, code, vdd):
     release = PULSE_START + PULSE_LENGTH + EDGE
     droop = droop_rate(time, column(table, "env"), release + DROOP_WINDOW[0], release + DROOP_WINDOW[1])
     tilt = sink_tilt((env_off, follower), (env_high, follower_high))
-    knee, kslope = shunt_knee(shunt_points, env_off)
+    ceiling, cslope = ceiling_fit(ceiling_points, follower)
+    cdrain = node_capacitance(drain_impedance, CARRIER_HZ)
 
     # The droop is read above env_off, where the sink has risen by its tilt.
     window = (time >= release + DROOP_WINDOW[0]) & (time <= release + DROOP_WINDOW[1])
@@ -260,11 +287,11 @@ def measure_detector(folder, header_text, netlist, code, vdd):
                                        EDGE, math.log(2) * rout * LOAD)
 
     say(f"env_off {env_off:.4f} V, thr {thr:.4f} V, sink {follower * 1e9:.2f} nA, "
-        f"droop {droop * 1e-3:.3f} mV/us, shunt knee env_off + {knee:.4f} V, "
+        f"droop {droop * 1e-3:.3f} mV/us, ceiling thr + {ceiling:.4f} V, drain {cdrain * 1e15:.0f} fF, "
         f"hysteresis +/-{half * 1e3:.2f} mV, tau {tau * 1e6:.2f} us")
     return {
         "env_off": env_off, "vcm": vcm, "isink": follower, "tilt": tilt, "hold": sink_in_window / droop, "slope": slope,
-        "knee": knee, "kslope": kslope,
+        "ceiling": ceiling, "cslope": cslope, "cdrain": cdrain, "env_ceiling": env_ceiling,
         "thr_offset": thr - env_off, "ramp_offset": ramp_offset, "ramp_half": ramp_half,
         "cmp_offset": offset, "cmp_half": half, "cmp_tau": tau, "rout": rout, "edge": edge, "delay": delay,
     }
@@ -412,6 +439,61 @@ def measure_filter(folder, header_text, netlist, code, level, vdd):
             "fc_transistor": fc, "q_transistor": q}
 
 
+def limiter_deck(header_text, netlist):
+    return f"""* input limiter on its reference output
+{header_text}
+.include {netlist}
+vsupply vdd 0 {{vdd}}
+
+* reference, its other outputs into diodes
+xreference vdd 0 iref_dac iref_det iref_cmp iref_grd iref_vcm iref_lim ptat_reference
+xldac iref_dac iref_dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xldet iref_det iref_det 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlcmp iref_cmp iref_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlgrd iref_grd iref_grd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlvcm iref_vcm iref_vcm 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwire_lim iref_lim 0 5f
+
+* tank terminals held by sources, vcm at mid-supply
+vcm vcm 0 dc {{vdd/2}}
+vrfin rfin 0 dc {{vdd/2}}
+xlimiter vdd 0 rfin vcm iref_lim field_limiter
+
+{string_nodeset("xreference")}
+.save v(rfin) i(vrfin) {FILTER_PROBE}
+.end
+"""
+
+
+def measure_limiter(folder, header_text, netlist, vdd):
+    """Shunt current with rfin at each rail and past it, from DC operating points."""
+    deck = os.path.join(folder, "limiter.sp")
+    with open(deck, "w") as handle:
+        handle.write(limiter_deck(header_text, netlist))
+
+    points = {}
+    with Session(deck, folder, os.path.join(folder, "limiter.log")) as session:
+        reference_na(session, FILTER_PROBE)
+        for level in (-LIMITER_PAST, 0.0, vdd, vdd + LIMITER_PAST):
+            # The source takes in what the shunt passes from rfin to vcm.
+            (current,) = values_of(session, [
+                f"alter vrfin dc = {level:.6f}",
+                "op",
+                "let shunt = -i(vrfin)",
+                "print shunt",
+            ], ["shunt"])
+            points[level] = current
+    negative = [(level, current) for level, current in points.items() if level <= 0]
+    positive = [(level, current) for level, current in points.items() if level >= vdd]
+    if any(current >= 0 for _, current in negative) or any(current <= 0 for _, current in positive):
+        raise MeasurementError("the limiter's current does not flow toward vcm's side at a rail")
+    ineg, sneg = rail_knee(negative, 0.0, -1)
+    ipos, spos = rail_knee(positive, vdd, +1)
+    say(f"limiter {ineg * 1e6:.3f} uA at vss, {sneg * 1e3:.1f} mV per e-fold below, "
+        f"{ipos * 1e6:.3f} uA at vdd, {spos * 1e3:.1f} mV per e-fold above")
+    return {"ineg": ineg, "sneg": sneg, "ipos": ipos, "spos": spos}
+
+
 def measure_blocks(run, code, temp=None, vdd=None):
     """Every block figure that the model takes, at the run's process and passive corner.
 
@@ -429,7 +511,8 @@ def measure_blocks(run, code, temp=None, vdd=None):
     say(f"block runs at code {code}, {temp:g} C and {vdd:g} V")
     detector = measure_detector(folder, header_text, netlist, code, vdd)
     lowpass = measure_filter(folder, header_text, netlist, code, detector["env_off"], vdd)
-    return Blocks(code=code, temp=temp, vdd=vdd, **detector, **lowpass)
+    limiter = measure_limiter(folder, header_text, netlist, vdd)
+    return Blocks(code=code, temp=temp, vdd=vdd, **detector, **lowpass, **limiter)
 
 
 def blocks_folder(run, temp, vdd):

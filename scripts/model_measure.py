@@ -156,18 +156,47 @@ def sink_tilt(first, second):
     return tilt
 
 
-def shunt_knee(points, env_off, current=1e-9):
-    """Level above env_off at which the shunt limit carries current, and its volts per e-fold.
+def ceiling_fit(points, isink):
+    """Level above thr at which the ceiling's cascode carries isink, and its volts per e-fold.
 
-    points are two (env, shunt current) operating points, in either order.
+    points are two (level above thr, cascode current) operating points, in either order. The
+    level falls as the current rises, as on a source follower.
     """
-    (env1, shunt1), (env2, shunt2) = sorted(points)
-    if shunt1 <= 0 or shunt2 <= shunt1 or env2 <= env1:
-        raise MeasurementError("the shunt currents do not rise with env")
-    kslope = (env2 - env1) / math.log(shunt2 / shunt1)
-    if not 10e-3 < kslope < 200e-3:
-        raise MeasurementError(f"shunt slope {kslope * 1e3:.1f} mV per e-fold is not that of a subthreshold device")
-    return env1 - env_off - kslope * math.log(shunt1 / current), kslope
+    (current1, level1), (current2, level2) = sorted((current, level) for level, current in points)
+    if current1 <= 0 or current2 <= current1 or isink <= 0:
+        raise MeasurementError("the cascode currents give no ceiling")
+    if level2 >= level1:
+        raise MeasurementError("the ceiling does not fall as the cascode current rises")
+    cslope = (level1 - level2) / math.log(current2 / current1)
+    if not 10e-3 < cslope < 200e-3:
+        raise MeasurementError(f"ceiling slope {cslope * 1e3:.1f} mV per e-fold is not that of a subthreshold follower")
+    return level1 + cslope * math.log(current1 / isink), cslope
+
+
+def rail_knee(points, rail, direction):
+    """Current of a limiter shunt with rfin at a rail, and its volts per e-fold beyond it.
+
+    points are two (rfin, shunt current) operating points, in either order. direction is +1 for
+    the shunt above vdd, whose current rises with rfin, and -1 for the one below vss.
+    """
+    (beyond1, current1), (beyond2, current2) = sorted((direction * (level - rail), abs(current))
+                                                      for level, current in points)
+    if beyond2 <= beyond1 or current1 <= 0 or current2 <= current1:
+        raise MeasurementError("the shunt current does not rise past the rail")
+    slope = (beyond2 - beyond1) / math.log(current2 / current1)
+    if not 10e-3 < slope < 200e-3:
+        raise MeasurementError(f"shunt slope {slope * 1e3:.1f} mV per e-fold is not that of a subthreshold device")
+    return current1 * math.exp(-beyond1 / slope), slope
+
+
+def node_capacitance(impedance, frequency):
+    """Capacitance to ground of a node, from its impedance to a unit current injection."""
+    if not np.isfinite(impedance) or impedance == 0:
+        raise MeasurementError("the injection gives no impedance")
+    capacitance = (1 / impedance).imag / (2 * math.pi * frequency)
+    if capacitance <= 0:
+        raise MeasurementError(f"the node reads {capacitance:g} F, not a capacitance")
+    return capacitance
 
 
 def droop_rate(time, env, start, stop):

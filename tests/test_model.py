@@ -285,13 +285,26 @@ def test_decode_figures_without_reference(tmp_path):
         model.decode_figures({"wake": wake}, VDD)
 
 
+def test_env_rise_over_the_rest_level():
+    time = np.arange(0, 5.6e-3, 0.5e-6)
+    env = np.full_like(time, 0.66)
+    env[(time > 1.2e-3) & (time < 1.5e-3)] = 0.66 + 0.277
+    env[(time > 3.0e-3) & (time < 3.1e-3)] = 0.66 + 0.21
+    assert model.env_rise({"time": time, "env": env}) == pytest.approx(0.277, abs=1e-9)
+    with pytest.raises(MeasurementError):
+        model.env_rise({"time": time[time < 0.95e-3], "env": env[time < 0.95e-3]})
+    with pytest.raises(MeasurementError):
+        model.env_rise({"time": time})
+
+
 @pytest.mark.parametrize("swap", [False, True])
 def test_combine_carriers_takes_worst(swap):
     low = {"bit_errors": 0, "rise_us": 130.0, "fall_us": 140.0}
     high = {"bit_errors": 1, "rise_us": 85.0, "fall_us": 225.0}
     if swap:
         low, high = dict(low, rise_us=85.0), dict(high, rise_us=130.0)
-    result = model.combine_carriers({0.3: low, 0.8: high})
+    result = model.combine_carriers({0.3: dict(low, env_max_v=0.228), 0.8: dict(high, env_max_v=0.277)})
+    assert result["env_max_0v3_v"] == 0.228 and result["env_max_0v8_v"] == 0.277
     assert result["model_bit_errors"] == 1
     assert result["rise_us"] == 130.0
     assert result["fall_us"] == 225.0
@@ -310,14 +323,17 @@ def test_mim_area_follows_the_netlist():
 
 def test_model_parameters_carry_the_figures():
     figures = dict(code=13, temp=27.0, vdd=1.8, gm=66.7e-9, vlin=0.338, pole=48.5e3, c1=4.08e-12, c2=2.15e-12, cx=87e-15,
-                   c_out_read=1.93e-12, env_off=0.6726, vcm=0.9, isink=15.5e-9, tilt=0.2, hold=2.17e-12, slope=35.4e-3, knee=0.712, kslope=37.5e-3,
+                   c_out_read=1.93e-12, env_off=0.6726, vcm=0.9, isink=15.5e-9, tilt=0.2, hold=2.17e-12, slope=35.4e-3,
+                   ceiling=0.2135, cslope=36.2e-3, cdrain=0.571e-12, env_ceiling=0.2012,
                    thr_offset=87e-3, ramp_offset=0.1e-3, ramp_half=12.6e-3, cmp_offset=0.1e-3, cmp_half=10.3e-3,
                    cmp_tau=7.5e-6, rout=19.6e3, edge=0.43e-6, delay=8.3e-6, fc_transistor=4.03e3,
-                   q_transistor=0.766)
+                   q_transistor=0.766, ineg=1.52e-6, sneg=46.1e-3, ipos=1.38e-6, spos=44.7e-3)
     lines = model.model_parameters(Blocks(**figures))
     assert "c1=4.08e-12" in lines["filter"] and "c2=2.15e-12" in lines["filter"]
     assert "vgs=0.2274" in lines["detector"] and "offset=0.087" in lines["detector"]
     assert "half=0.0103" in lines["comparator"] and "tau=7.5e-06" in lines["comparator"]
+    assert "ceiling=0.2135" in lines["detector"] and "cdrain=5.71e-13" in lines["detector"]
+    assert "ineg=1.52e-06" in lines["limiter"] and "spos=0.0447" in lines["limiter"]
 
 
 def test_verilog_a_keeps_to_continuous_time():
@@ -326,7 +342,7 @@ def test_verilog_a_keeps_to_continuous_time():
     for banned in ("cross", "timer", "transition", "idtmod", "absdelay", "last_crossing", "above"):
         assert not re.search(rf"\b{banned}\s*\(", code), banned
     modules = re.findall(r"\bmodule\s+(\w+)", code)
-    assert sorted(modules) == ["lfwake_comparator", "lfwake_detector", "lfwake_filter"]
+    assert sorted(modules) == ["lfwake_comparator", "lfwake_detector", "lfwake_filter", "lfwake_limiter"]
 
 
 def test_bench_refuses_to_run_outside_signoff(monkeypatch):
@@ -357,24 +373,91 @@ def test_sink_tilt_refuses_bad_points():
 
 
 
-def test_shunt_knee_of_a_known_exponential():
-    env_off, knee, kslope = 0.65, 0.70, 0.036
+# env ceiling and drain
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ceiling_of_a_known_follower(order):
+    ceiling, cslope, isink = 0.21, 0.036, 15e-9
 
     def point(current):
-        return (env_off + knee + kslope * math.log(current / 1e-9), current)
+        return (ceiling - cslope * math.log(current / isink), current)
 
-    for points in ([point(2e-9), point(40e-9)], [point(40e-9), point(2e-9)]):
-        found_knee, found_slope = mm.shunt_knee(points, env_off)
-        assert found_knee == pytest.approx(knee, abs=1e-6)
-        assert found_slope == pytest.approx(kslope, rel=1e-6)
+    points = [point(17e-9), point(122e-9)][::order]
+    found_ceiling, found_slope = mm.ceiling_fit(points, isink)
+    assert found_ceiling == pytest.approx(ceiling, abs=1e-9)
+    assert found_slope == pytest.approx(cslope, rel=1e-9)
 
 
-def test_shunt_knee_refuses_bad_points():
+def test_ceiling_moves_with_the_sink():
+    points = [(0.20, 15e-9), (0.20 - 0.036 * math.log(8), 120e-9)]
+    low, _ = mm.ceiling_fit(points, 15e-9)
+    high, _ = mm.ceiling_fit(points, 7.5e-9)
+    assert high - low == pytest.approx(0.036 * math.log(2), rel=1e-9)
+
+
+def test_ceiling_refuses_bad_points():
     with pytest.raises(MeasurementError):
-        mm.shunt_knee([(1.30, 2e-9), (1.40, 2e-9)], 0.65)
+        mm.ceiling_fit([(0.20, 15e-9), (0.25, 120e-9)], 15e-9)
     with pytest.raises(MeasurementError):
-        mm.shunt_knee([(1.30, 2e-9), (1.30, 20e-9)], 0.65)
+        mm.ceiling_fit([(0.20, 15e-9), (0.18, 15e-9)], 15e-9)
     with pytest.raises(MeasurementError):
-        mm.shunt_knee([(1.30, 0.0), (1.40, 20e-9)], 0.65)
+        mm.ceiling_fit([(0.20, 0.0), (0.18, 120e-9)], 15e-9)
     with pytest.raises(MeasurementError):
-        mm.shunt_knee([(1.30, 2e-9), (2.30, 20e-9)], 0.65)
+        mm.ceiling_fit([(0.20, 15e-9), (-0.80, 120e-9)], 15e-9)
+
+
+@pytest.mark.parametrize("capacitance", [0.55e-12, 1.1e-12])
+def test_node_capacitance_known(capacitance):
+    omega = 2 * math.pi * 125e3
+    impedance = 1 / complex(0.4e-6, omega * capacitance)
+    assert mm.node_capacitance(impedance, 125e3) == pytest.approx(capacitance, rel=1e-9)
+
+
+def test_node_capacitance_refuses_inductive_and_garbled():
+    omega = 2 * math.pi * 125e3
+    with pytest.raises(MeasurementError):
+        mm.node_capacitance(1 / complex(0.4e-6, -omega * 0.55e-12), 125e3)
+    with pytest.raises(MeasurementError):
+        mm.node_capacitance(complex("nan"), 125e3)
+    with pytest.raises(MeasurementError):
+        mm.node_capacitance(0j, 125e3)
+
+
+# limiter knees
+
+def shunt_point(level, rail, direction, current, slope):
+    return (level, direction * current * math.exp(direction * (level - rail) / slope))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rail_knee_above_vdd(order):
+    points = [shunt_point(level, 1.8, 1, 1.4e-6, 0.044) for level in (1.8, 1.9)][::order]
+    current, slope = mm.rail_knee(points, 1.8, +1)
+    assert current == pytest.approx(1.4e-6, rel=1e-9)
+    assert slope == pytest.approx(0.044, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rail_knee_below_vss(order):
+    points = [shunt_point(level, 0.0, -1, 1.6e-6, 0.047) for level in (0.0, -0.1)][::order]
+    current, slope = mm.rail_knee(points, 0.0, -1)
+    assert current == pytest.approx(1.6e-6, rel=1e-9)
+    assert slope == pytest.approx(0.047, rel=1e-9)
+
+
+def test_rail_knee_from_points_off_the_rail():
+    points = [shunt_point(level, 0.0, -1, 1.6e-6, 0.047) for level in (-0.05, -0.15)]
+    current, _ = mm.rail_knee(points, 0.0, -1)
+    assert current == pytest.approx(1.6e-6, rel=1e-9)
+
+
+def test_rail_knee_refuses_the_wrong_rail_and_flat_points():
+    points = [shunt_point(level, 1.8, 1, 1.4e-6, 0.044) for level in (1.8, 1.9)]
+    with pytest.raises(MeasurementError):
+        mm.rail_knee(points, 1.8, -1)
+    with pytest.raises(MeasurementError):
+        mm.rail_knee([(1.8, 1.4e-6), (1.9, 1.4e-6)], 1.8, +1)
+    with pytest.raises(MeasurementError):
+        mm.rail_knee([(1.8, 0.0), (1.9, 1.4e-6)], 1.8, +1)
+    with pytest.raises(MeasurementError):
+        mm.rail_knee([(1.8, 1.4e-6), (2.8, 2.8e-6)], 1.8, +1)

@@ -82,9 +82,11 @@ def test_interpolation_refuses_bad_points():
 
 def blocks_at(temp, vdd, code=13):
     figures = dict(gm=gm_at(temp, vdd), vlin=0.338, pole=48.5e3, c1=4.08e-12, c2=2.15e-12, cx=87e-15, c_out_read=1.93e-12,
-                   env_off=0.6726, vcm=vdd / 2, isink=15.5e-9, tilt=0.2, hold=2.17e-12, slope=35.4e-3, knee=0.712, kslope=37.5e-3, thr_offset=87e-3,
+                   env_off=0.6726, vcm=vdd / 2, isink=15.5e-9, tilt=0.2, hold=2.17e-12, slope=35.4e-3, ceiling=0.2135, cslope=36.2e-3, cdrain=0.571e-12,
+                   env_ceiling=0.2012, thr_offset=87e-3,
                    ramp_offset=0.1e-3, ramp_half=12.6e-3, cmp_offset=0.1e-3, cmp_half=10.3e-3, cmp_tau=7.5e-6,
-                   rout=19.6e3, edge=0.43e-6, delay=8.3e-6, fc_transistor=4.03e3, q_transistor=0.766)
+                   rout=19.6e3, edge=0.43e-6, delay=8.3e-6, fc_transistor=4.03e3, q_transistor=0.766,
+                   ineg=1.52e-6, sneg=46.1e-3, ipos=1.38e-6, spos=44.7e-3)
     return Blocks(code=code, temp=temp, vdd=vdd, **figures)
 
 
