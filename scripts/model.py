@@ -93,6 +93,7 @@ def decode_deck(blocks, carrier):
 .param vdd={blocks.vdd:g}
 .include {ROOT}/benches/reader_tank.sp
 {MODEL_CARDS}
+.options method=gear
 
 * supply ramp
 {supply_ramp()}
@@ -166,8 +167,9 @@ def combine_carriers(decoded):
         label = carrier_label(carrier)
         result["model_bit_errors"] += int(figures_at["bit_errors"])
         result[f"bit_errors_{label}"] = int(figures_at["bit_errors"])
-        if "env_max_v" in figures_at:
-            result[f"env_max_{label}_v"] = figures_at["env_max_v"]
+        for name in ("pin_peak_v", "env_max_v"):
+            if name in figures_at:
+                result[name.replace("_v", f"_{label}_v")] = figures_at[name]
         for name in ("rise_us", "fall_us"):
             result[name.replace("_us", f"_{label}_us")] = figures_at[name]
             if result[name] is None or figures_at[name] > result[name]:

@@ -303,8 +303,9 @@ def test_combine_carriers_takes_worst(swap):
     high = {"bit_errors": 1, "rise_us": 85.0, "fall_us": 225.0}
     if swap:
         low, high = dict(low, rise_us=85.0), dict(high, rise_us=130.0)
-    result = model.combine_carriers({0.3: dict(low, env_max_v=0.228), 0.8: dict(high, env_max_v=0.277)})
+    result = model.combine_carriers({0.3: dict(low, env_max_v=0.228), 0.8: dict(high, env_max_v=0.277, pin_peak_v=0.768)})
     assert result["env_max_0v3_v"] == 0.228 and result["env_max_0v8_v"] == 0.277
+    assert result["pin_peak_0v8_v"] == 0.768 and "pin_peak_0v3_v" not in result
     assert result["model_bit_errors"] == 1
     assert result["rise_us"] == 130.0
     assert result["fall_us"] == 225.0
@@ -461,3 +462,16 @@ def test_rail_knee_refuses_the_wrong_rail_and_flat_points():
         mm.rail_knee([(1.8, 0.0), (1.9, 1.4e-6)], 1.8, +1)
     with pytest.raises(MeasurementError):
         mm.rail_knee([(1.8, 1.4e-6), (2.8, 2.8e-6)], 1.8, +1)
+
+
+def test_decode_deck_holds_the_limiter_and_integrates_by_gear():
+    figures = dict(code=13, temp=27.0, vdd=1.8, gm=66.7e-9, vlin=0.338, pole=48.5e3, c1=4.08e-12, c2=2.15e-12, cx=87e-15,
+                   c_out_read=1.93e-12, env_off=0.6726, vcm=0.9, isink=15.5e-9, tilt=0.2, hold=2.17e-12, slope=35.4e-3,
+                   ceiling=0.2135, cslope=36.2e-3, cdrain=0.571e-12, env_ceiling=0.2012,
+                   thr_offset=87e-3, ramp_offset=0.1e-3, ramp_half=12.6e-3, cmp_offset=0.1e-3, cmp_half=10.3e-3,
+                   cmp_tau=7.5e-6, rout=19.6e3, edge=0.43e-6, delay=8.3e-6, fc_transistor=4.03e3,
+                   q_transistor=0.766, ineg=1.52e-6, sneg=46.1e-3, ipos=1.38e-6, spos=44.7e-3)
+    deck = model.decode_deck(Blocks(**figures), 0.8)
+    assert re.search(r"(?m)^nlimiter vdd 0 rfin vcm limiter_model ineg=1.52e-06 ", deck)
+    assert re.search(r"(?m)^ndetector rfin vcm env thr detector_model .*ceiling=0.2135", deck)
+    assert re.search(r"(?m)^\.options method=gear$", deck)
