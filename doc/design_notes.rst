@@ -1474,3 +1474,183 @@ Threshold
    signoff/lfwake.toml threshold --corner tt --samples 0``), against 169.1 and 68.8 mV with the
    soft limit. The trip stays inside 150 to 200 mV at tt. The threshold bench was not run at
    slow_cold or fast_hot, nor under mismatch.
+
+Model of the stand-alone part
+-----------------------------
+
+The model detector carries the env ceiling, and a new module ``lfwake_limiter`` carries the input
+limiter. The model bench measures both in its block runs at each corner and writes them into the
+instance lines, so the figures below come from ``signoff sim signoff/lfwake.toml model --corner
+CORNER`` unless a note says otherwise. ``vcm`` is still the fixture's in the model's receiver deck,
+because ``vcm_bias`` had not reached main while this work was done.
+
+The detector's follower now charges env from an internal node ``drain``, through a subthreshold
+drain factor (1 - exp(-(drain - env)/UT)), and a cascode feeds ``drain`` with isink times
+exp((thr + ceiling - drain)/cslope) against a capacitance cdrain. This is XMC and XMF as built, so
+env stops at the drain, and the drain sags as the follower's charge pulses draw more current.
+The detector run lifts ``rfin`` 0.5 V above ``vcm`` through a DC source in series with its pulse
+source, reads the drain less thr with only the sink drawing and again with seven times the sink
+added on env, and fits ceiling and cslope to the two points. An AC current into the drain at
+125 kHz gives cdrain. The limiter run biases ``field_limiter`` from ``ptat_reference``, holds
+``vcm`` at half the supply, and reads the shunt's current with ``rfin`` at vss - 0.1 V, vss, vdd
+and vdd + 0.1 V. The model shunts ``rfin`` to ``vcm`` with the current at each rail and its volts
+per e-fold past it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - ceiling, drain less thr at the sink current (mV)
+     - 218.0
+     - 198.9
+     - 253.5
+   * - env less thr with ``rfin`` lifted (mV)
+     - 216.5
+     - 197.7
+     - 251.1
+   * - cslope (mV per e-fold)
+     - 35.1
+     - 31.9
+     - 40.2
+   * - cdrain (fF)
+     - 660
+     - 734
+     - 589
+   * - limiter at vss (uA), and mV per e-fold below
+     - 8.59, 40.1
+     - 19.71, 41.8
+     - 4.98, 39.8
+   * - limiter at vdd (uA), and mV per e-fold above
+     - 2.96, 60.6
+     - 1.39, 57.5
+     - 13.25, 63.4
+
+The limiter's current at vss is 5 to 20 uA, several times the 1.5 uA that the W/L ratio of XNS to
+XRN gives, and its slope above vdd is 58 to 63 mV per e-fold rather than n UT. The model takes
+the measured values, and the cause was not looked into here.
+
+Shunt probe left on main
+   The model bench failed at every corner once the ceiling replaced the soft shunt, because its
+   detector run probed the current of XML, which no longer exists. The shunt term and its probe
+   are gone, and the detector run measures the ceiling instead.
+
+Singular drain node
+   The first model receiver with the drain node stopped at its operating point with a singular
+   matrix at ``ndetector#drain`` (model bench, tt). From an all-zero start the follower's limexp
+   ran up to e^80 times isink, and a conductance that large beside the cascode's nanosiemens
+   lost the drain's pivot. The detector and the limiter now use an exponential that turns
+   linear at e^15, which a follower only reaches far beyond the carrier's peak.
+
+Ceiling attempts
+   Each attempt ran the model receiver at 0.8 V with the tt block figures of the model bench, in
+   a scratch deck outside the repository, against the transistors' fall 220.06 us, rise 99.02 us
+   and env_max_v 0.278 V (``signoff sim signoff/lfwake.toml decode --corner tt --at
+   carrier=0.8``).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Model detector
+        - Rise (us)
+        - Fall (us)
+        - env_max_v
+      * - no ceiling (ceiling 5 V)
+        - 89.19
+        - 245.21
+        - 0.711
+      * - stiff drain at the ceiling (cslope 1 mV)
+        - 96.48
+        - 223.00
+        - 0.296
+      * - cascode with its measured slope, cdrain 1 fF
+        - 100.68
+        - 222.27
+        - 0.272
+      * - cascode with its measured slope and cdrain (kept)
+        - 100.41
+        - 222.63
+        - 0.277
+
+   Without the ceiling the model's fall is 25 us late. A clamp at the ceiling alone gets the fall,
+   but lets env ride 18 mV too high and rises 2.5 us early, because the real drain sags under the
+   charge pulses. cdrain moves the delays by under 0.4 us and is kept, since it is measured.
+
+Limiter in the model
+   At slow_cold a 0.8 V field reaches ``rfin`` as 0.7665 V on the transistors (decode bench), the
+   lowest of the three corners, because the shunt at vss carries 19.7 uA. The model receiver
+   gives 0.7585 V with the limiter and 0.7932 V without it, and its fall delay 242.49 us with it
+   and 244.89 us without (scratch deck with the slow_cold block figures, as above). The limiter
+   is kept.
+
+Integration of the model receiver
+   The model's receiver deck ran under the trapezoidal rule, because it does not include the
+   header that carries ``method=gear``. It now sets gear itself, as every long transient does.
+   At tt and 0.8 V the fall moved from 223.00 to 222.63 us and the pin peak from 0.7936 to
+   0.7876 V (transistors 0.7872 V).
+
+Model figures at the three corners
+   The model rows are from ``signoff sim signoff/lfwake.toml model --corner CORNER``, and the
+   transistor rows from ``signoff sim signoff/lfwake.toml decode --corner CORNER --at
+   carrier=LEVEL``. Delays are in us, and env_max_v is env's largest rise over env_off.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow_cold
+        - fast_hot
+      * - code
+        - 12
+        - 19
+        - 5
+      * - corner error (%)
+        - 0.746
+        - 1.347
+        - 1.042
+      * - Q, model and transistors
+        - 0.754, 0.751
+        - 0.763, 0.749
+        - 0.765, 0.763
+      * - rise at 0.3 V, model and transistors
+        - 146.19, 144.41
+        - 146.06, 143.20
+        - 156.14, 155.90
+      * - rise at 0.8 V, model and transistors
+        - 100.41, 99.02
+        - 106.49, 103.70
+        - 98.12, 97.79
+      * - fall at 0.3 V, model and transistors
+        - 173.69, 171.03
+        - 195.36, 194.84
+        - 152.68, 150.03
+      * - fall at 0.8 V, model and transistors
+        - 222.63, 220.06
+        - 242.49, 242.65
+        - 202.02, 199.64
+      * - worst rise less the transistors' worst
+        - +1.78
+        - +2.86
+        - +0.24
+      * - worst fall less the transistors' worst
+        - +2.57
+        - -0.16
+        - +2.38
+      * - env_max_v at 0.8 V, model and transistors
+        - 0.277, 0.278
+        - 0.251, 0.255
+        - 0.323, 0.320
+      * - pin peak at 0.8 V, model and transistors (V)
+        - 0.7876, 0.7872
+        - 0.7585, 0.7665
+        - 0.7893, 0.7887
+      * - bit errors at 0.3 and 0.8 V, model and transistors
+        - 0, 0
+        - 0, 0
+        - 0, 0
+
+   Every model row and goal holds at the three corners: the corner within 5 %, no bit error, and
+   both worst delays within 3 us of the transistors'.
