@@ -19,9 +19,9 @@ module lfwake_detector(rfin, vcm, env, thr);
     (* type="instance" *) parameter real slope = 35e-3 from (0:inf);
     (* type="instance" *) parameter real vgs = 0.23;
     (* type="instance" *) parameter real offset = 87e-3;
-    (* type="instance" *) parameter real ceiling = 0.21 from (0:inf);
+    (* type="instance" *) parameter real ceiling = 0.218 from (0:inf);
     (* type="instance" *) parameter real cslope = 35e-3 from (0:inf);
-    (* type="instance" *) parameter real cdrain = 0.55e-12 from (0:inf);
+    (* type="instance" *) parameter real cdrain = 0.66e-12 from (0:inf);
 
     analog begin
         // sink, which rises with env
@@ -47,10 +47,10 @@ module lfwake_limiter(vdd, vss, rfin, vcm);
     inout vdd, vss, rfin, vcm;
     electrical vdd, vss, rfin, vcm;
 
-    (* type="instance" *) parameter real ineg = 1.5e-6 from (0:inf);
-    (* type="instance" *) parameter real sneg = 45e-3 from (0:inf);
-    (* type="instance" *) parameter real ipos = 1.5e-6 from (0:inf);
-    (* type="instance" *) parameter real spos = 45e-3 from (0:inf);
+    (* type="instance" *) parameter real ineg = 8.6e-6 from (0:inf);
+    (* type="instance" *) parameter real sneg = 40e-3 from (0:inf);
+    (* type="instance" *) parameter real ipos = 3.0e-6 from (0:inf);
+    (* type="instance" *) parameter real spos = 61e-3 from (0:inf);
 
     analog begin
         // shunts with their knees at the rails
