@@ -434,7 +434,7 @@ points that they are compared with) and from the sign-off run that fills the tab
 
    Filter response from env to filt at the trimmed code, at each corner's own temperature and
    supply, with the extracted OTA (solid) and the Verilog-A model (dashed). Source:
-   ``make model``. Above about 15 kHz both level off between -26 and -35 dB, because each OTA
+   ``make model``. Above about 15 kHz both level off between -26 and -36 dB, because each OTA
    couples its two inputs, which the model carries as one capacitance. The model is fitted at
    4 kHz and is meant for the passband and the corner.
 
@@ -442,20 +442,22 @@ points that they are compared with) and from the sign-off run that fills the tab
 
    Bit errors and ``wake`` delays against carrier peak at ``rfin``, through the Verilog-A
    model receiver at each corner, with the code from the AC search at 27 C and 1.8 V. Source:
-   ``make model``. Every carrier from 0.2 to 1.0 V decodes with no bit
-   error at every corner, and at 0.1 V the four ones of the pattern are missed. The rise delay
-   falls from 190 to 226 us at 0.2 V to 79 to 87 us at 1.0 V. The fall delay grows with the
-   carrier, because the envelope must droop further to the release level, and reaches 318 us at
-   1.0 V at slow_cold, which leaves 57 us before the 375 us sample. The model carries the
-   detector's shunt limit, so a carrier above 0.8 V lifts env less than it would without it.
+   ``make model``. Every carrier from 0.3 to 1.0 V decodes with no bit error at every corner.
+   At 0.2 V the model decodes at tt and slow_cold and gives 3 bit errors at fast_hot, where the
+   rising trip lies near the carrier's peak, and at 0.1 V the four ones of the pattern are missed.
+   The rise delay falls from 146 to 156 us at 0.3 V to 93 to 103 us at 1.0 V. The fall delay
+   grows with the carrier until env reaches the detector's ceiling, and from 0.8 to 1.0 V it
+   grows by only 4 to 9 us. It reaches 247 us at 1.0 V at slow_cold, which leaves 128 us before
+   the 375 us sample. The model carries the ceiling and the input limiter, each as measured on
+   the transistors at that corner.
 
 .. figure:: model_trim_temperature.png
 
    Filter corner against temperature with the code held, at both supply limits, through the
    Verilog-A model (lines), with the transistor points at 0, 27 and 70 C (markers). Source:
-   ``make model``. The model lies within 1.3 % of the transistors at
-   every transistor point (worst at slow_cold, 0 C, 1.62 V), and every corner stays within 3.77
-   to 4.17 kHz.
+   ``make model``. The model lies within 1.4 % of the transistors at
+   every transistor point (worst at slow_cold, 0 C, 1.62 V), and every corner stays within 3.89
+   to 4.16 kHz.
 
 .. figure:: startup.png
 

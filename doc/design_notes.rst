@@ -1654,3 +1654,15 @@ Model figures at the three corners
 
    Every model row and goal holds at the three corners: the corner within 5 %, no bit error, and
    both worst delays within 3 us of the transistors'.
+
+Long records with the ceiling and the limiter
+   ``make model`` was run again, one corner at a time (``signoff sim signoff/lfwake.toml
+   model_records --corner CORNER --out build/model_records/CORNER``, then ``python3
+   scripts/model_records.py --combine build/model_records``). The fall delay now levels off once
+   env reaches the ceiling: from 0.8 to 1.0 V it grows by 4.0 us at slow_cold, 7.3 us at tt and
+   8.9 us at fast_hot, and its worst is 246.51 us at 1.0 V at slow_cold, against 318 us in the
+   records of the shunt model. At fast_hot a 0.2 V carrier now gives 3 bit errors, where the
+   earlier records decoded it. The model's rising trip lies near 0.2 V there, and gear
+   integration damps the tank's peak at ``rfin`` from 0.200 to 0.198 V, which the same deck
+   decodes under the trapezoidal rule with a rise of 324 us (scratch deck with the fast_hot
+   block figures). The transistors were not run at 0.2 V for this note.
