@@ -7,7 +7,6 @@ vsup vdd 0 {vdd}
 
 * bias the blocks from the reference, its DAC output loaded as in the receiver
 xref vdd 0 iref_dac ibias_det ibias_cmp iref_grd iref_vcm iref_lim ptat_reference
-xlvcm iref_vcm iref_vcm 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xldac iref_dac iref_dac 0 0 sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * shape the envelope, scaled to {carrier}
@@ -23,6 +22,10 @@ vook ook 0 pwl(0 0 300u 0 301u {0.1/carrier} 1300u {0.35/carrier} 1301u 0
 bemf emf 0 v = {carrier/20} * sin(2*3.14159265*125e3*time) * v(ook)
 xtank vdd emf rfin vcm reader_tank
 
+* the part's own tank return, on the board's capacitor in the fixture
+xvcm vdd 0 iref_vcm vcm vcm_bias
+cwire_vcm iref_vcm 0 5f
+
 * load env with the filter input and slice it against thr
 XD vdd 0 rfin vcm ibias_det env thr envelope_detector
 XL vdd 0 rfin vcm iref_lim field_limiter
@@ -37,13 +40,14 @@ cpin wake 0 10p
 
 * add wire loads
 cwire_env env 0 5f
+ienvac 0 env dc 0 ac 1
 cwire_thr thr 0 5f
 cwire_det ibias_det 0 3f
 cwire_cmp ibias_cmp 0 5f
 
 .control
 set num_threads=1
-save @m.xref.xm6.msky130_fd_pr__pfet_01v8[id] v(vdd) v(ook) v(rfin) v(vcm) v(env) v(thr) v(out)
+save @m.xref.xm6.msky130_fd_pr__pfet_01v8[id] v(vdd) v(ook) v(rfin) v(vcm) v(env) v(thr) v(out) @m.xd.xms1.msky130_fd_pr__nfet_01v8[id] @m.xd.xms2.msky130_fd_pr__nfet_01v8[id] @m.xd.xms3.msky130_fd_pr__nfet_01v8[id]
 tran 0.1u 4400u 0 0.1u
 
 let half = 0.5*v(vdd)[0]
@@ -77,13 +81,6 @@ echo "env_on_v = $&env_on_v"
 echo "env_top_v = $&env_top"
 echo "ripple_mv = $&ripple_mv"
 
-* take the droop after the 0.8 V burst from whole-period averages 32 us apart
-let early = 0
-let late = 0
-meas tran early avg v(env) from=3309u to=3317u
-meas tran late avg v(env) from=3341u to=3349u
-let droop_mv_us = 1000*(early - late)/32
-echo "droop_mv_us = $&droop_mv_us"
 
 * find the rising trip on the ramp as the rfin peak of the last carrier period
 let rise_time = 9
@@ -133,5 +130,17 @@ let fall_time = 9
 meas tran fall_time when v(out)=$&half fall=1 from=2301u to=2800u
 let fall_us = 1e6*(fall_time - 2301u)
 echo "fall_us = $&fall_us"
+
+* take the droop as the sink current over the capacitance on env, at the carrier-off level
+* The ceiling holds env while the tank rings down after each burst, and env then follows the
+* ring-down, so no window of the record sees the sink alone.
+op
+let sink_na = 1e9*(@m.xd.xms1.msky130_fd_pr__nfet_01v8[id] + @m.xd.xms2.msky130_fd_pr__nfet_01v8[id] + @m.xd.xms3.msky130_fd_pr__nfet_01v8[id])
+print sink_na
+set sink = "$&sink_na"
+ac lin 1 100k 100k
+let env_pf = 1e12*imag(1/v(env))/(2*pi*100k)
+let droop_mv_us = $sink/env_pf
+print env_pf droop_mv_us
 .endc
 .end

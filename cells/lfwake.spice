@@ -7,6 +7,7 @@ xfilter vdd vss env filt ibias gmc_lowpass
 xcomparator vdd vss filt thr iref_cmp data hysteresis_comparator
 xguard vdd vss iref_grd data wake wake_guard
 xlimiter vdd vss rfin vcm iref_lim field_limiter
+xvcm vdd vss iref_vcm vcm vcm_bias
 
 * estimated wire loads between blocks
 cwire_env env vss 5f

@@ -20,10 +20,6 @@ XMSP2 sp1 iref sp2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 XMSP3 sp2 iref sp3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSP4 sp3 iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPB pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pfet bias of the starved pull-ups
-XMSX1 x iref sx1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four in series, 1.0 nA at tt
-XMSX2 sx1 iref sx2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSX3 sx2 iref sx3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSX4 sx3 iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSZ z iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears z once the reference runs again
 
 * copy the reference resistor from vdd to t
@@ -73,18 +69,143 @@ XMFZ fire z vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 p
 
 * latch the hold node low
 * Once released, h sits at vss, so the gate below sees a full swing and draws no current.
-XMF h fire q vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ h falls in about 1 us
+* The release waits for data to be low, so a bit cut by a supply event never reaches the pin in
+* part. Once h is low, en keeps it there whatever data does.
+XMF h fire r vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ h falls in about 1 us
+XMFD r quiet q vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMFK h en q vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMK q ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMQP quiet data vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMQN quiet data vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* detect vdd below 1.21 to 1.45 V
-* y rises once vdd no longer covers the hvt diode pair and the nfet's gate drive at 1.0 nA. The
-* pair's weak-inversion term grows with temperature and offsets part of the thresholds' fall.
-XMA1 xa x vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series set the level near 1.35 V at tt
-XMA2 x x xa vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDB y x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMUY y pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* detect vdd below the level
+* ref is Vbe plus four PTAT steps, 1.31 V at slow_cold and tt, and the level is where 7/8 of vdd
+* crosses it, 1.50 V at every corner. y rises below the level and resets the hold.
+
+* bias the steps from iref
+* pc sets the sources and, through ns, the sinks, so a mismatch of the pc diodes cancels in every
+* step's current ratio. W1 L4 units keep the gate on pc small, and pc settles within 50 us of iref.
+XMLCa1 pc iref mlcas1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two stacks of four, 2.0 nA into pc
+XMLCa2 mlcas1 iref mlcas2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLCa3 mlcas2 iref mlcas3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLCa4 mlcas3 iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLCb1 pc iref mlcbs1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLCb2 mlcbs1 iref mlcbs2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLCb3 mlcbs2 iref mlcbs3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLCb4 mlcbs3 iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLP1 pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two diodes, so each W1 L4 source below carries 1.0 nA
+XMLP2 pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* mirror pc into the sinks
+* The sinks hang from ns rather than from iref. On iref they tripled its gate, and the reference's
+* guard output then took 250 us to start at slow_cold.
+XMLNa ns pc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.0 nA into eight units, 0.25 nA each
+XMLNb ns pc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLD1 ns ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLD2 ns ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLD3 ns ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLD4 ns ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLD5 ns ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLD6 ns ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLD7 ns ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLD8 ns ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* hold the upper steps low until u1 is up
+* The pfet diodes' gates ride on their wells. Started from 0 V with the wells, they sit 0.6 V too
+* high and take a millisecond to come down on 0.25 nA, with ref at vdd. start rises with vdd on its
+* MIM, grounds g2 to g4 and holds y high, and lets go about 50 us after iref runs and u1 is up.
+* The chain then settles from below within about 100 us. A slow ramp never lifts start.
+XCS vdd start sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
+XMSA start iref startx vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 5 nA once iref runs
+XMSB startx u1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Vbe at the foot
+XQL vss vss u0 sky130_fd_pr__pnp_05v5_W0p68L0p68 $ takes step 1's 2.0 nA
+
+* step up through nfets
+* The nfets share the substrate, so the step is UT ln(64 x 8) with no slope factor in it. lvt keeps
+* g1 at 1.07 V at slow_cold, 0.4 V under the level.
+XMLS1a g1 pc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLS1b g1 pc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLA1 g1 g1 u0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode at 2.0 nA
+XMLF1a vdd g1 u1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 64 times the diode's W/L, at step 2's 0.25 nA
+XMLF1b vdd g1 u1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* step up three times through pfets
+* Each pfet pair sits in its own well, so each step is n UT ln(96 x 3), the follower taking 0.75 nA
+* against its diode's 0.25 nA. The diodes' wide W keeps g2 0.15 V above vss at slow_cold.
+XMLS2a u2 pc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLA2a g2 g2 u1 u1 sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ three wide units against a W2 L4 follower
+XMLA2b g2 g2 u1 u1 sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMLA2c g2 g2 u1 u1 sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMLF2 vss g2 u2 u2 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLK2 g2 ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLH2 g2 start vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLS3a u3 pc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLA3a g3 g3 u2 u2 sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMLA3b g3 g3 u2 u2 sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMLA3c g3 g3 u2 u2 sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMLF3 vss g3 u3 u3 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLK3 g3 ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLH3 g3 start vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLS4a ref pc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLA4a g4 g4 u3 u3 sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMLA4b g4 g4 u3 u3 sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMLA4c g4 g4 u3 u3 sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMLF4 vss g4 ref ref sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLK4 g4 ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLH4 g4 start vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* take 7/8 of vdd
+* Eight matched lvt diodes, each in its own well, set the tap with 0.5 pA at slow_cold and 1.45 V,
+* far above the wells' leakage, and 4.5 nA at fast_hot and 1.98 V. At slow_cold they take tens of
+* ms to move the tap, so the MIMs set it through every supply event. The lower MIM is trimmed for
+* the wells, the follower's gate and XCT on the tap, whose capacitance grows at low bias, so that a
+* ramp from 0 V leaves the tap at 0.874 to 0.875 of vdd at slow_cold. A supply step then moves the
+* tap by 0.885 to 0.887 of itself, which shifts the level by 2 mV in a brown-out to 1.40 V.
+XMV1 tap tap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMV2 dv1 dv1 tap tap sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMV3 dv2 dv2 dv1 dv1 sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMV4 dv3 dv3 dv2 dv2 sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMV5 dv4 dv4 dv3 dv3 sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMV6 dv5 dv5 dv4 dv4 sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMV7 dv6 dv6 dv5 dv5 sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMV8 vss vss dv6 dv6 sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCV1 vdd tap sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ seven of 0.2 pF
+XCV2 vdd tap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCV3 vdd tap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCV4 vdd tap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCV5 vdd tap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCV6 vdd tap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCV7 vdd tap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCW1 vss tap sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3 $ 0.14 pF
+
+* shift both inputs down
+* A pair with its inputs near 1.31 V would sit at the triode edge at slow_cold and 1.5 V.
+XMSU su ref vdd vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W4 L4 followers and pair keep the offset near 1 mV
+XMST st tap vdd vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCT tap st sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ carries a fast dip of the tap past the follower's 0.5 nA
+XMKUa su ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units, 0.5 nA
+XMKUb su ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKTa st ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKTb st ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* compare the tap with ref
+XMCTa tail ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCTb tail ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC1 cm st tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC2 above su tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCM cm cm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCO above cm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* swing y to the rails
+* above cannot fall below the pair's tail, so a pfet reads it against vdd.
+XMUY y above vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small gate, so above swings in under 10 us
+XMDB y ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAS above start vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * detect a deep dip from a stored level
+* z and mem leave the rails during a dip, because they hold the level that the supply left
 * mem charges to about 0.3 V below vdd and keeps that level through a dip, because its pfets sit in
 * a well on mem. When vdd falls 0.5 V or more below mem, XMZ lifts z above vdd, which powers the
 * reset while the reference has stopped.

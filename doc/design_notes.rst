@@ -1475,6 +1475,417 @@ Threshold
    soft limit. The trip stays inside 150 to 200 mV at tt. The threshold bench was not run at
    slow_cold or fast_hot, nor under mismatch.
 
+Guard level and release
+-----------------------
+
+The guard's level detector now compares 7/8 of the supply with ``ref``, a bandgap voltage built from
+the kit's pnp and four PTAT steps, so the level sits at ``ref`` times 8/7 and hardly moves with
+process or temperature. The release waits for ``data`` to be low, so a bit that a supply event
+cuts is dropped whole instead of leaving part of it on the pin. The hold, the drop detector and the
+pin driver are unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Function
+   * - Bias
+     - ``pc``, two pfet diodes fed from ``iref``; ``ns``, eight nfet diodes fed from ``pc``
+     - 1.0 nA sources and 0.25 nA sinks for the steps, 0.5 nA for the comparator
+   * - Vbe
+     - ``sky130_fd_pr__pnp_05v5_W0p68L0p68`` at 2.0 nA
+     - ``u0``, about 0.57 V at tt
+   * - Step 1
+     - lvt nfet diode and follower, 64:1 in W/L, 8:1 in current
+     - ``u1`` = ``u0`` + UT ln(512), with no slope factor
+   * - Steps 2 to 4
+     - pfet diode and follower in one well each, 96:1 in W/L, 1:3 in current
+     - ``ref`` = ``u1`` + 3 n UT ln(288), 1.31 V at tt
+   * - Tap
+     - eight matched lvt pfet diodes, seven 0.2 pF MIMs from ``vdd`` and one 0.14 pF MIM to ``vss``
+     - ``tap`` = 7/8 of ``vdd``
+   * - Comparator
+     - nfet followers on ``ref`` and ``tap``, nfet pair with a pfet mirror, pfet output
+     - ``y`` high below the level
+   * - Start
+     - 0.2 pF MIM on ``start``, discharged once ``iref`` runs and ``u1`` is up
+     - holds the upper steps and ``y`` until the chain can settle from below
+
+The nfet step shares the substrate, so its voltage is UT ln(K) whatever the slope factor. The pfet
+steps carry n, but only three of them are needed once the nfet step has lifted ``u1`` far enough
+above their diodes' gate drive. The lowest pfet diode's gate sits 0.15 V above ``vss`` at
+slow_cold, and the nfet step's gate 0.4 V under the level, so the chain works from about 1.3 V up.
+
+A pfet diode's gate rides on its own well, the source below it. From a cold start every node of
+the chain begins at 0 V, the gates rise with the wells, and the 0.25 nA sinks take about a
+millisecond to pull them back down, with ``ref`` at the supply meanwhile. ``start`` rises with the
+supply on its MIM and grounds the three gates while the bias comes up, and it holds ``y`` high. It
+is discharged once ``iref`` runs and ``u1`` has passed an nfet threshold, and the chain then
+settles from below in about 100 us. A 10 ms ramp or a brown-out never lifts ``start``.
+
+The tap's diodes carry 0.5 pA at slow_cold and 1.45 V, which keeps the tap well away from the
+wells' leakage but takes tens of milliseconds to move it. The MIMs therefore set the tap through
+every event at slow_cold, and the lower one is trimmed so that a ramp from 0 V leaves the tap at
+0.874 to 0.875 of the supply there. A 0.1 pF MIM carries a fast dip of the tap to its follower, so
+a 20 us dip to 1.2 V resets the guard at every corner.
+
+Release
+   The hold node's latch now goes through an nfet driven by ``data`` inverted, so ``h`` can fall
+   only while ``data`` is low. Once ``h`` is low, ``en`` holds it there through a second nfet,
+   whatever ``data`` does. A release that finds ``data`` high waits for it to fall.
+
+Current
+   The guard draws 17.4 nA from ``vdd`` with the pin released, against 8.5 nA before, besides the
+   5.2 nA that the reference delivers into ``iref`` (the guard and the reference alone after a
+   100 us ramp to 1.8 V at tt, run outside the repository with the same deck for both cells).
+   The receiver draws 0.441 uA at tt, against 0.432 uA before (``signoff sim signoff/lfwake.toml
+   supply --corner tt``).
+
+Level at the corners and under mismatch
+   A DC sweep of the supply through the guard and the reference alone (run outside the
+   repository) puts the level at 1.501, 1.505 and 1.499 V at tt, slow_cold and fast_hot, both on
+   the way up and on the way down. With the kit's mismatch models and seeds 1 to 10 in the same
+   deck, it reads 1.465 to 1.541 V at tt, 1.469 to 1.543 V at slow_cold and 1.463 to 1.539 V at
+   fast_hot. In the receiver, the supply-events bench says where the detector lets go on the 10 ms
+   ramp and on the brown-out's return, and where it asserts on the brown-out's 1 ms fall (table
+   below).
+
+Supply events
+   The bench now adds a brown-out to the 10 ms ramp's record, 1 ms down from the supply to 1.40 V,
+   100 us there and 2 ms back, and a carrier burst from 5.0 to 6.2 ms to the events record, with a
+   20 us dip to 0.8 V at 5.55 ms inside it. The pattern starts at 7.0 ms. ``release_vdd_v`` is the
+   lowest supply at any rise of ``en`` above half the supply, over every record, and ``runts``
+   counts the pulses of ``wake`` above half the supply that are shorter than 100 us, over every
+   record, with the supply below 0.6 V counted as low. Each record must show one release for each
+   of its supply events (five, one and two), or the bench fails. ``hold_us`` runs on the 100 us
+   ramp from the last fall of ``y`` below half the supply before the release to the release.
+   ``false_wakes`` leaves out the burst and the 0.5 ms after it.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - false_wakes
+        - bit_errors
+        - hold_us
+        - release_vdd_v
+        - runts
+        - level lets go, 10 ms ramp and return
+        - level asserts, 1 ms fall
+        - CPU time
+      * - tt
+        - 0
+        - 0
+        - 485.08
+        - 1.6017
+        - 0
+        - 1.518 and 1.521 V
+        - 1.481 V
+        - 242 s
+      * - slow_cold
+        - 0
+        - 0
+        - 610.3
+        - 1.5844
+        - 0
+        - 1.523 and 1.518 V
+        - 1.483 V
+        - 236 s
+      * - fast_hot
+        - 0
+        - 0
+        - 362.1
+        - 1.5844
+        - 0
+        - 1.517 and 1.522 V
+        - 1.481 V
+        - 344 s
+
+   The figures are from ``signoff sim signoff/lfwake.toml supply_events --corner CORNER``, with
+   two corners running at once. The release after the dip inside the burst came at 6.38, 6.40 and
+   6.36 ms at tt, slow_cold and fast_hot, after ``data`` had fallen at the burst's end, where the
+   hold alone would have let go at about 6.0 to 6.2 ms. The detector lets go 15 to 20 mV above its
+   DC level on the slow ramps and asserts 20 mV below it on the 1 ms fall, because the comparator
+   settles in about 10 us on its 0.5 nA. The bench takes 41 to 84 % more CPU time than the 164 to
+   187 s before, for the longer records and the 78 more devices of the guard.
+
+Hold under mismatch
+   With ten samples at each corner, the ramp_100us record reads a hold of 457.1 to 516.75 us at tt
+   (sigma 19.7 us), 569.26 to 655.29 us at slow_cold (sigma 28.1 us) and 344.9 to 382.39 us at
+   fast_hot (sigma 12.5 us), no runt, and the release at the full supply in every sample
+   (``signoff sim verify/mismatch.toml supply_events --corner CORNER --samples 10 -j 2``, one
+   corner at a time). That run holds the 100 us ramp alone, so the brown-out and the burst were not
+   run under mismatch.
+
+Decode after the change
+   With the first of these circuits whose sinks hung from ``iref``, decode at slow_cold lost the
+   first bit at 0.8 and 1.5 V (see below). With the final cell, ``signoff sim signoff/lfwake.toml
+   decode --corner slow_cold --at carrier=0.8`` reads no bit error, a rise delay of 88.88 us and a
+   margin of 82.79 us, and ``--at carrier=1.5`` no bit error and 41.5 us, as before. The guard lets
+   go 0.937 ms after the start of the 100 us ramp at slow_cold (supply-events bench), ahead of the
+   first bit's rise at 1.089 ms at 0.8 V.
+
+Attempts
+   The figures below are from DC sweeps and transients of the guard and the reference alone, run
+   outside the repository, unless a command is named.
+
+   1. Pfet steps from Vbe. With four pfet steps straight from the pnp, the first diode's gate
+      needed to sit 0.62 V under ``u0`` and was pinned at 4 mV, so that step ran starved. The first
+      step is now an nfet step, which lifts ``u1`` by 0.16 V.
+   2. Comparator at 1.3 V. With its inputs at ``ref`` and ``tap``, the nfet pair sat at the triode
+      edge at slow_cold and its output moved only 0.15 V over 40 mV of the supply. Followers now
+      shift both inputs down by a gate-source voltage, and a pfet reads the output against the
+      supply.
+   3. Wide units of W16 L4. The level read 1.501 to 1.509 V over the corners and 1.459 to 1.515 V
+      under mismatch, but after a 100 us ramp ``y`` had not let go 1.2 ms later at slow_cold. The
+      chain's sources loaded ``pb`` with 112 um2 of gate on 1 nA, and the pfet diodes' gates,
+      lifted with their wells, came down on 0.1 nA. Units of L1, a bias of their own for the steps
+      and the ``start`` node cut that to 0.3 to 0.5 ms.
+   4. Short wide units. With the wide devices at L0.5 the level moved to 1.63 to 1.69 V and rose
+      with temperature, from the short devices' threshold. They stay at L1.
+   5. Self-cascode steps. A stack of six self-cascode nfet pairs from ``vss``, with the pnp on top,
+      gave a PTAT voltage that grew only 1.16 times from slow_cold to fast_hot, and ``ref`` fell
+      from 1.357 to 1.288 V over the corners. It was dropped.
+   6. Sinks on ``iref``. Stacks of 16 and 8 units on ``iref`` tripled the gate on the reference's
+      guard output, which then took 120 to 300 us to start at slow_cold. The guard let go at
+      1.11 ms and decode at slow_cold lost the first bit at 0.8 and 1.5 V (``signoff sim
+      signoff/lfwake.toml decode --corner slow_cold``, one bit error at each). The sinks now hang
+      from ``ns``, fed from ``pc``.
+   7. Pfet units of W1 L4. Small units on ``pc`` let it settle in 50 us but widened the level under
+      mismatch to about 1.46 to 1.54 V. A unit's own error stays in its step, while the errors of
+      ``pc``'s diodes cancel between sources and sinks, so the units stay small.
+   8. Dip to 1.2 V. At slow_cold the events record showed four releases, not five: the 20 us dip
+      to 1.2 V never reset the guard, since the tap's follower and the comparator's output slewed
+      on 0.5 nA (``signoff sim signoff/lfwake.toml supply_events --corner slow_cold``). The
+      0.1 pF MIM from ``tap`` to the follower and a W0.42 L0.5 output pfet make the reset.
+   9. The tap's MIMs. With a seventh of the upper MIMs below, the tap sat at 0.862 of the supply
+      after the 10 ms ramp at slow_cold, and the level let go at 1.546 V in the receiver
+      (supply-events bench at slow_cold). The lower MIM is now trimmed, and the level lets go at
+      1.523 V there.
+   10. Brown-out fall. With a 100 us fall to 1.40 V, the detector asserted at 1.400 to 1.413 V,
+       20 to 30 us late. A brown-out now falls over 1 ms, and the bench reads the detector's
+       falling edge at 1.48 V.
+
+Tank return
+-----------
+
+``vcm_bias`` sets the tank return ``vcm`` at half the supply from the chip, so the board needs
+only the tank and a 10 nF decoupling capacitor from ``vcm`` to ground. The reader-tank fixture
+(``benches/reader_tank.sp``) now holds exactly that, with the capacitor's 10 GOhm insulation
+resistance, and every bench that uses it runs on the part's own ``vcm``. Only the pin-trim bench
+drives ``vcm``, from the tester's 50 Ohm source, with the bias in place. The detector bench
+carries its own ``vcm_bias``, biased from the reference's ``iref_vcm`` output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - ``vdd``, ``vss``
+     - Supply
+   * - ``iref``
+     - Bias from the reference's ``iref_vcm`` output (5.2 nA at tt)
+   * - ``vcm``
+     - Tank return, on the board's 10 nF
+
+The cell has four parts.
+
+* A divider sets ``half``. Two 2 pF MIMs put it at half the supply on every supply edge, and a
+  stack of six pfet diodes, each in its own n-well, holds it there at DC. The stack carries only
+  picoamps at slow_cold, so the MIMs must dominate every other capacitance on ``half``.
+* A class-A transconductor of 5 nA holds ``vcm`` at ``half`` once the part has settled. Its drive
+  is a few nA and its time constant on 10 nF is about 0.1 s, so it only trims leakage and the
+  supply's slow drift, and a tester's source overrides it. Only nfet junctions touch ``vcm``. The
+  pull-up passes through an lvt nfet cascode whose gate is ``vdd``, so no p+ node on ``vcm`` can
+  forward-bias into a collapsed n-well in a dip.
+* A boost charges the board's capacitor. The difference of a cascoded 2.5 uA lvt pair (``vcm``
+  against ``half``) is rectified by a pfet diode and copied 150 times into ``vcm``, through an lvt
+  nfet that keeps the copy's p+ drain off ``vcm`` as the cascode does. The boost therefore tapers
+  to zero as ``vcm`` reaches ``half`` and cannot drive it past.
+* Two timers switch the boost's tail. The node ``t`` hangs from ``vdd`` on 0.2 pF, so it starts
+  high on every rise of the supply, and a 5 nA copy of ``iref`` lets it fall in about 50 us. A
+  copy of the boost (one 75th) holds it up while the boost runs, which keeps the boost armed
+  through a 10 ms supply ramp. Once ``t`` has fallen, the boost's diode sits at the rail, so
+  nothing lifts ``t`` again until the supply moves. The node ``w`` hangs from ``vdd`` on 2 pF and
+  falls through twelve L8 units in series, in about 15 ms at tt and 12 to 20 ms over the corners
+  (read from its slope in copies of the block bench run outside the repository). It closes the boost's tail for
+  good, because a ``vcm`` held below ``half`` by a source, as a tester's, would otherwise keep the
+  boost running and ``t`` high for as long as the source holds it.
+
+A dip to 0 V couples ``t`` and ``w`` below ground, where the nfet junctions clamp them, and the
+supply's return lifts them to 1.2 V or more, so the boost rearms after a deep dip. It does not rearm
+after the dips to 0.8 and 1.2 V, and it need not, because nothing discharges ``vcm`` in a dip.
+
+A tester that powers the part with its source on ``vcm`` meets the boost while ``w`` is high, so
+it should wait 30 ms after power-up before it measures through ``vcm``. The pin-trim bench starts
+from an operating point, in which both timers have run out.
+
+Results
+~~~~~~~
+
+Figures of the block bench (``signoff sim signoff/lfwake.toml vcm_bias --corner CORNER``). The
+settled error is the larger of the levels before the dip and at the end of the record. The boost
+is the mean charging current from 10 to 90 % of the settled level after a 100 us ramp. The drive
+is the largest current into a tester's 50 Ohm source that sweeps 50 mV either side of vdd/2 once
+``w`` has fallen.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - tt
+     - slow_cold
+     - fast_hot
+   * - ``vcm`` from vdd/2
+     - at most 30 mV
+     - 3.90 mV
+     - 3.32 mV
+     - 4.84 mV
+   * - Quiescent current, without the 5 nA input
+     - at most 20 nA
+     - 10.6 nA
+     - 8.7 nA
+     - 13.7 nA
+   * - Boost
+     - at least 80 uA
+     - 200 uA
+     - 167 uA
+     - 241 uA
+   * - Drive into the tester's source
+     - at most 1 uA
+     - 3.4 nA
+     - 2.8 nA
+     - 4.0 nA
+
+Figures of the receiver with ``vcm_bias`` and the board's 10 nF, each from ``signoff sim
+signoff/lfwake.toml BENCH --corner CORNER`` (decode with ``--at carrier=0.8``). The pin trim ran
+with reltol at 1e-4 (see below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Supply current (supply)
+     - goal at most 0.48 uA at tt
+     - 0.4476 uA
+     - 0.3672 uA
+     - 0.5794 uA
+   * - ``vcm`` from its settled level at a release (supply_events)
+     - at most 5 mV
+     - 3.73 mV
+     - 2.86 mV
+     - 4.36 mV
+   * - Edges of ``wake`` with no field and bit errors after the events (supply_events)
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+   * - Guard hold after the 100 us ramp (supply_events)
+     - 300 to 700 us
+     - 478.7 us
+     - 611.2 us
+     - 344.9 us
+   * - Pin code against the AC code (pin_trim)
+     - 0 codes
+     - 11 against 11
+     - 19 against 19
+     - 5 against 5
+   * - Bit errors and sample margin at 0.8 V (decode)
+     - 0 and at least 75 us
+     - 0 and 120.2 us
+     - 0 and 81.4 us
+     - 0 and 156.2 us
+   * - Reference start-up, 90 % (startup)
+     - at most 200 us
+     - 54.8 us
+     - 64.4 us
+     - 46.1 us
+
+The supply current at tt is 15.6 nA above the 0.432 uA that the README states without the cell,
+which is the cell's 10.6 nA and its 5.2 nA input.
+
+The supply-events bench reads ``vcm`` at every release of the guard against its settled share of
+the supply, that is its level at the end of the record scaled by the supply at the release. For
+every release at a steady supply that is the distance from the final level that the row names.
+With the guard's present level the release on the 10 ms ramp comes while the supply still rises
+(at 1.29 V at fast_hot), where the final level itself has not been reached, so the share is the
+only settled value there. The worst release is that one at every corner. The 1 us ramp and the
+three dips read 0.3 to 0.6 mV, and the 100 us ramp 0.01 mV.
+
+Under ten mismatch samples at tt, on the 100 us ramp that ``verify/mismatch.toml`` runs, ``vcm``
+lay 0.004 to 0.069 mV from its settled level at the release, and the guard's hold read 442.2 to
+506.7 us (``signoff sim verify/mismatch.toml supply_events --corner tt --samples 10``). A first
+run refused the figure as lacking its unit's prefix, so the supply-events bench lists
+``vcm_error_mv`` in ``as_printed``, as the crossings' ``vcm_bias`` bench lists ``drive_ua``.
+
+Not run here: the other mismatch rows (``verify/mismatch.toml``), the crossings, and the step, thd,
+dac, filter, comparator, ota and reference benches. The model bench ran at tt (model decode 0 bit
+errors, corner 0.76 % from the transistors', ``signoff sim signoff/lfwake.toml model --corner
+tt``), and the detector bench at tt. The threshold bench ran once at tt with its 30 samples
+before the last three changes to the boost, which is off in its operating point (sigma 11.3 mV,
+release level 25.9 mV, ``signoff sim signoff/lfwake.toml threshold --corner tt``). In the model
+bench's receiver, ``vcm_bias`` is vdd/2 behind 5 kOhm on the board's 10 nF, which charges at
+180 uA at first and settles within 0.3 ms, as the boost does.
+
+Failures met on the way
+~~~~~~~~~~~~~~~~~~~~~~~
+
+First cell
+   The first cell loaded ``half`` with a W20 L1 boost pair on 0.8 pF MIMs, took its tail from a
+   W50 L0.5 copy, and armed the boost through inverters on its two timer nodes. At tt ``half``
+   sat 29 mV low just after the ramp, ``vcm`` 22.4 mV from vdd/2, and the boost gave 27.5 uA
+   (22.9 uA at slow_cold). The inverter on the slowly rising window node drew 60.9 nA at tt and
+   693 nA at fast_hot while it crossed (``signoff sim signoff/lfwake.toml vcm_bias --corner
+   CORNER``). The MIMs are now 2 pF, the pair W4 L0.5, the tail W200 L1, and the timer nodes
+   drive the tail switches' gates directly.
+
+Boost above half on a slow ramp
+   With a W4 L2 pfet mirror on the pair, a 10 ms supply ramp collapsed the mirror near 1 V
+   (its diode at 30 mV above ground), so the pair read ``vcm`` as low and the boost drove it 50 mV
+   above ``half``. ``t`` then fell, and ``vcm`` stayed at 0.728 V against 0.898 V for ``half`` at
+   the end of the ramp (tt, a copy of the block bench with a 10 ms ramp, run outside the
+   repository). The mirror is now lvt, L1, and holds from a 1 V supply. A pair sized 1.5 to 1
+   to stop the boost short of ``half`` left ``vcm`` 25 mV low at the end of the same ramp, so
+   the pair is matched.
+
+Operating point on a false root
+   With ``vcm`` on the capacitor alone, the supply bench read 1191 uA at tt. Its operating point
+   at 0 V supply had put the detector's res_xhigh_po on the kit's false root, 46.6 kV on the
+   detector's drain node. The board's 10 GOhm did not move it; a nodeset of 0 V on
+   ``xdut.xdetector.drain`` did. The supply, startup, decode and supply-events decks, which start
+   on a supply ramp, carry that nodeset.
+
+Idle current
+   With ``t`` on 0.29 pF and a 2.5 nA fall, the boost's 2.5 uA tail ran into the supply bench's
+   idle window from 0.5 ms, and the row read 0.4748 uA at tt against 0.4476 uA with 0.2 pF and
+   5 nA (``signoff sim signoff/lfwake.toml supply --corner tt``).
+
+vcm at the release on the 10 ms ramp
+   Against the level at the end of the record, the release on the 10 ms ramp read 187 mV at tt,
+   because the guard lets go at 1.43 V. Against the settled share, ``vcm``'s lag behind ``half``
+   while the boost tracks the ramp set the figure. It read 6.56 mV at fast_hot with the boost
+   copied 75 times and 5.44 mV copied 150 times. The swing of the rectifier's diode reached the
+   pair through its drains and shifted its balance by a few mV, and cascodes on the pair brought
+   fast_hot to 4.36 mV (``signoff sim signoff/lfwake.toml supply_events --corner fast_hot``).
+   The guard's level is moving to 1.45 to 1.55 V, which puts that release higher on the ramp,
+   where the lag is smaller.
+
+Pin code at slow_cold
+   After the boost's copy was doubled, the pin trim at slow_cold returned code 20 against the AC
+   search's 19, although the AC corners (3.980 and 4.086 kHz) put 19 clearly nearer. b4k had moved
+   from 37.99 to 37.81 mV and a200 from 31.30 to 31.42 mV. In the pin trim's operating point the
+   boost is off and the cell draws 0.18 nA from the tester's source, which cannot move a
+   threshold by 0.2 mV. The same cell gave code 19 with reltol at 1e-4 (b4k 37.95 mV, a200
+   31.30 mV), so the default reltol let the time steps alone move the toggling amplitudes by about
+   0.4 %. The pin-trim deck now sets reltol to 1e-4, and returns the AC code at the three corners.
+   The bench then takes 317 CPU-seconds at slow_cold against 114 s before.
+
 Model of the stand-alone part
 -----------------------------
 
