@@ -1889,11 +1889,13 @@ Pin code at slow_cold
 Model of the stand-alone part
 -----------------------------
 
-The model detector carries the env ceiling, and a new module ``lfwake_limiter`` carries the input
-limiter. The model bench measures both in its block runs at each corner and writes them into the
-instance lines, so the figures below come from ``signoff sim signoff/lfwake.toml model --corner
-CORNER`` unless a note says otherwise. ``vcm`` is still the fixture's in the model's receiver deck,
-because ``vcm_bias`` had not reached main while this work was done.
+The model detector carries the env ceiling, a module ``lfwake_limiter`` carries the input
+limiter, and a module ``lfwake_vcm`` drives ``vcm`` as ``vcm_bias`` does. The model bench
+measures each of them in its block runs at each corner and writes them into the instance lines,
+so the figures below come from ``signoff sim signoff/lfwake.toml model --corner CORNER`` unless a
+note says otherwise. The notes up to the long records were run while ``vcm`` still came from the
+fixture's vdd/2 source behind 1 kohm, before ``vcm_bias`` reached main. The last note gives the
+figures with the part's own ``vcm``.
 
 The detector's follower now charges env from an internal node ``drain``, through a subthreshold
 drain factor (1 - exp(-(drain - env)/UT)), and a cascode feeds ``drain`` with isink times

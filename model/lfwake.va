@@ -29,7 +29,8 @@ module lfwake_detector(rfin, vcm, env, thr);
 
         // follower charge from its drain
         // The drain factor pinches the charge off as env reaches the drain, which is the ceiling.
-        I(drain, env) <+ isink * `capped_exp((V(rfin, env) - vgs) / slope) * (1 - `capped_exp(-V(drain, env) / $vt($temperature)));
+        I(drain, env) <+ isink * `capped_exp((V(rfin, env) - vgs) / slope)
+            * (1 - `capped_exp(-V(drain, env) / $vt($temperature)));
 
         // cascode from the ceiling level, which carries isink with the drain at ceiling above thr
         I(drain) <+ -isink * `capped_exp((V(thr) + ceiling - V(drain)) / cslope);
@@ -116,5 +117,31 @@ module lfwake_comparator(vdd, vss, inp, inn, out);
         // output stage
         // The drive switches within a hundredth of the state's swing, so rout and the pin load set the edge.
         I(out, vss) <+ (V(out, vss) - V(vdd, vss) * (1 + tanh(300 * V(state))) / 2) / rout;
+    end
+endmodule
+
+module lfwake_vcm(vdd, vss, vcm);
+    inout vdd, vss, vcm;
+    electrical vdd, vss, vcm;
+
+    (* type="instance" *) parameter real ratio = 0.499 from (0:1);
+    (* type="instance" *) parameter real idrive = 2e-9 from (0:inf);
+    (* type="instance" *) parameter real vdrive = 20e-3 from (0:inf);
+    (* type="instance" *) parameter real iboost = 200e-6 from (0:inf);
+    (* type="instance" *) parameter real vboost = 40e-3 from (0:inf);
+    (* type="instance" *) parameter real switchoff = 2e-3 from [0:inf);
+
+    real error;
+
+    analog begin
+        error = V(vss) + ratio * V(vdd, vss) - V(vcm);
+
+        // settled hold, class A
+        I(vcm, vss) <+ -idrive * tanh(error / vdrive);
+
+        // boost from vdd, off within switchoff of the level
+        // The part disarms its boost on a timer once vcm has settled, and rearms it on a supply
+        // rise. The model keeps it armed, so it acts whenever vcm lies more than switchoff below.
+        I(vdd, vcm) <+ iboost * tanh(max(error - switchoff, 0) / vboost);
     end
 endmodule

@@ -32,7 +32,8 @@ MIM_DENSITY = 2e-15
 MODEL_CARDS = """.model detector_model lfwake_detector
 .model filter_model lfwake_filter
 .model comparator_model lfwake_comparator
-.model limiter_model lfwake_limiter"""
+.model limiter_model lfwake_limiter
+.model vcm_model lfwake_vcm"""
 
 
 def model_parameters(blocks):
@@ -47,6 +48,8 @@ def model_parameters(blocks):
                        f"tau={blocks.cmp_tau:.6g} rout={blocks.rout:.6g}"),
         "limiter": (f"ineg={blocks.ineg:.6g} sneg={blocks.sneg:.6g} "
                     f"ipos={blocks.ipos:.6g} spos={blocks.spos:.6g}"),
+        "vcm": (f"ratio={blocks.vcm_ratio:.6g} idrive={blocks.vcm_drive:.6g} vdrive={blocks.vcm_vdrive:.6g} "
+                f"iboost={blocks.vcm_boost:.6g} vboost={blocks.vcm_vboost:.6g} switchoff={blocks.vcm_switchoff:.6g}"),
     }
 
 
@@ -101,12 +104,8 @@ def decode_deck(blocks, carrier):
 * keyed field
 {keyed_field(carrier)}
 
-* vcm_bias as vdd/2 behind 5 kOhm
-* The board's 10 nF then charges at 180 uA at first and settles within 0.3 ms, as the boost does.
-bvcm vcmsource 0 v = v(vdd)/2
-rvcm vcmsource vcm 5k
-
-* model limiter, detector, filter and comparator, loaded by the wake pin
+* model vcm bias, limiter, detector, filter and comparator, loaded by the wake pin
+nvcm vdd 0 vcm vcm_model {parameters["vcm"]}
 nlimiter vdd 0 rfin vcm limiter_model {parameters["limiter"]}
 ndetector rfin vcm env thr detector_model {parameters["detector"]}
 nfilter env filt filter_model {parameters["filter"]}
@@ -221,6 +220,12 @@ def parameter_figures(blocks, cell_text):
         "limiter_vss_slope_mv": blocks.sneg * 1e3,
         "limiter_vdd_ua": blocks.ipos * 1e6,
         "limiter_vdd_slope_mv": blocks.spos * 1e3,
+        "vcm_level_mv": (blocks.vcm_ratio - 0.5) * blocks.vdd * 1e3,
+        "vcm_drive_na": blocks.vcm_drive * 1e9,
+        "vcm_drive_range_mv": blocks.vcm_vdrive * 1e3,
+        "vcm_boost_ua": blocks.vcm_boost * 1e6,
+        "vcm_boost_range_mv": blocks.vcm_vboost * 1e3,
+        "vcm_switchoff_mv": blocks.vcm_switchoff * 1e3,
         "thr_offset_mv": blocks.thr_offset * 1e3,
         "ramp_offset_mv": blocks.ramp_offset * 1e3,
         "ramp_half_mv": blocks.ramp_half * 1e3,

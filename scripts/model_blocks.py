@@ -10,14 +10,14 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import IREF_DESIGN, IREF_WINDOW  # noqa: E402
-from model_measure import (admittance_matrix, comparator_trips, corner_hz, droop_rate,  # noqa: E402
-                           ceiling_fit, edge_time, excess_pole, filter_capacitance, fit_comparator, follower_slope,
+from model_measure import (admittance_matrix, boost_fit, ceiling_fit, class_a_fit, comparator_trips,  # noqa: E402
+                           corner_hz, droop_rate, edge_time, excess_pole, filter_capacitance, fit_comparator, follower_slope,
                            node_capacitance, q_from_overshoot, rail_knee, sink_tilt, step_overshoot, switch_delay,
                            tanh_range)
 from spice import Session, SimulationError, figures  # noqa: E402
 from run_setup import (FILTER_PROBE, RECEIVER_PROBE, ROOT, guard_nodeset, header_at, netlist_at,  # noqa: E402
                        reference_na, say, string_nodeset)
-from stimulus import pin_ties  # noqa: E402
+from stimulus import pin_ties, supply_ramp  # noqa: E402
 from waveform import MeasurementError, column, read_table  # noqa: E402
 
 PROBE_HZ = 4e3
@@ -32,6 +32,11 @@ CEILING_LIFT = 0.5
 CEILING_PULL = 7
 # rfin past each rail for the limiter's slope
 LIMITER_PAST = 0.1
+# vcm held off its level, the board's capacitor, the source's resistance for the free level, and the ramp record
+VCM_OFFSETS = (10e-3, 50e-3)
+BOARD = 10e-9
+FREE = 1e10
+VCM_RECORD = 0.6e-3
 SPARE_PROBE = "@m.xspare.xm7.msky130_fd_pr__pfet_01v8[id]"
 EXTRA_SINK = 15e-9
 LIFT = 0.3
@@ -97,6 +102,12 @@ class Blocks:
     sneg: float
     ipos: float
     spos: float
+    vcm_ratio: float
+    vcm_drive: float
+    vcm_vdrive: float
+    vcm_boost: float
+    vcm_vboost: float
+    vcm_switchoff: float
 
 
 def values_of(session, commands, names):
@@ -494,6 +505,89 @@ def measure_limiter(folder, header_text, netlist, vdd):
     return {"ineg": ineg, "sneg": sneg, "ipos": ipos, "spos": spos}
 
 
+def vcm_deck(header_text, netlist, force):
+    """vcm_bias on its reference, held from a source through a resistor, or on the board's capacitor after a ramp."""
+    if force:
+        supply = "vsupply vdd 0 {vdd}"
+        load = f"vforce forcing 0 dc {{vdd/2}}\nrforce forcing vcm {FREE}"
+        nodeset = string_nodeset("xreference")
+        saved = "i(vforce)"
+    else:
+        supply = supply_ramp()
+        load = "cboard vcm 0 10n\nrboard vcm 0 10g"
+        nodeset = ""
+        saved = ""
+    return f"""* vcm bias on its reference output
+{header_text}
+.include {netlist}
+{supply}
+
+* reference, its other outputs into diodes
+xreference vdd 0 iref_dac iref_det iref_cmp iref_grd iref_vcm iref_lim ptat_reference
+xldac iref_dac iref_dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xldet iref_det iref_det 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlcmp iref_cmp iref_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlgrd iref_grd iref_grd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xllim iref_lim iref_lim 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwire_vcm iref_vcm 0 5f
+
+* cell on a source, or on the board's capacitor
+xvcm vdd 0 iref_vcm vcm vcm_bias
+{load}
+
+{nodeset}
+.save v(vdd) v(vcm) {saved} {FILTER_PROBE}
+.end
+"""
+
+
+def measure_vcm(folder, header_text, netlist, vdd):
+    """Settled level and drive of vcm_bias from operating points, and its boost after a supply ramp."""
+    deck = os.path.join(folder, "vcm_force.sp")
+    with open(deck, "w") as handle:
+        handle.write(vcm_deck(header_text, netlist, True))
+    pulled = {}
+    with Session(deck, folder, os.path.join(folder, "vcm_force.log")) as session:
+        reference_na(session, FILTER_PROBE)
+
+        # take the level with the source far away, then hold vcm off it
+        (level,) = values_of(session, ["op", "let level = v(vcm)", "print level"], ["level"])
+        session.step(["alter rforce = 1"])
+        for offset in (-VCM_OFFSETS[1], -VCM_OFFSETS[0], VCM_OFFSETS[0], VCM_OFFSETS[1]):
+            # The source takes in what the cell pushes into vcm.
+            (pushed,) = values_of(session, [
+                f"alter vforce dc = {level + offset:.6f}",
+                "op",
+                "let pushed = i(vforce)",
+                "print pushed",
+            ], ["pushed"])
+            pulled[offset] = -pushed
+
+    deck = os.path.join(folder, "vcm_ramp.sp")
+    with open(deck, "w") as handle:
+        handle.write(vcm_deck(header_text, netlist, False))
+    wave = fresh(folder, "vcm_ramp.txt")
+    with Session(deck, folder, os.path.join(folder, "vcm_ramp.log")) as session:
+        session.step([
+            f"tran 1u {VCM_RECORD:g} 0 1u",
+            *WRITE,
+            "let vcm = v(vcm)",
+            "let supply = v(vdd)",
+            f"wrdata {wave} vcm supply",
+        ])
+    table = read_table(os.path.join(folder, wave))
+
+    # fit the hold on each side of the level, then the boost
+    above = class_a_fit([(offset, pulled[offset]) for offset in VCM_OFFSETS])
+    below = class_a_fit([(-offset, pulled[-offset]) for offset in VCM_OFFSETS])
+    idrive, vdrive = (above[0] + below[0]) / 2, (above[1] + below[1]) / 2
+    iboost, vboost, switchoff = boost_fit(column(table, "time"), column(table, "vcm"), level, BOARD)
+    say(f"vcm {level:.4f} V, drive {idrive * 1e9:.2f} nA over {vdrive * 1e3:.1f} mV, "
+        f"boost {iboost * 1e6:.1f} uA over {vboost * 1e3:.1f} mV, off {switchoff * 1e3:.2f} mV below")
+    return {"vcm_ratio": level / vdd, "vcm_drive": idrive, "vcm_vdrive": vdrive, "vcm_boost": iboost,
+            "vcm_vboost": vboost, "vcm_switchoff": switchoff}
+
+
 def measure_blocks(run, code, temp=None, vdd=None):
     """Every block figure that the model takes, at the run's process and passive corner.
 
@@ -512,7 +606,8 @@ def measure_blocks(run, code, temp=None, vdd=None):
     detector = measure_detector(folder, header_text, netlist, code, vdd)
     lowpass = measure_filter(folder, header_text, netlist, code, detector["env_off"], vdd)
     limiter = measure_limiter(folder, header_text, netlist, vdd)
-    return Blocks(code=code, temp=temp, vdd=vdd, **detector, **lowpass, **limiter)
+    bias = measure_vcm(folder, header_text, netlist, vdd)
+    return Blocks(code=code, temp=temp, vdd=vdd, **detector, **lowpass, **limiter, **bias)
 
 
 def blocks_folder(run, temp, vdd):

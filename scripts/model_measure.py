@@ -11,6 +11,8 @@ from waveform import MeasurementError, crossings
 FOLD = 2 / (3 * math.sqrt(3))
 # least coupling read as rounding rather than a fault, in farads
 COUPLING_FLOOR = 1e-15
+# share of the boost's peak taken as its end
+TAIL = 1e-3
 
 
 def q_from_overshoot(overshoot):
@@ -197,6 +199,69 @@ def node_capacitance(impedance, frequency):
     if capacitance <= 0:
         raise MeasurementError(f"the node reads {capacitance:g} F, not a capacitance")
     return capacitance
+
+
+def boost_fit(time, vcm, level, capacitance, start=0.0):
+    """Boost current, its volts of taper and its switch-off error, from vcm charging a capacitor.
+
+    The charging current is capacitance times the slope of vcm, and the boost is its peak after
+    start. Past the peak, the errors below level where the current falls to half and to 0.1 % of
+    the peak fit iboost tanh((error - switchoff)/vboost). Returns (iboost, vboost, switchoff).
+    """
+    time = np.asarray(time, dtype=float)
+    vcm = np.asarray(vcm, dtype=float)
+    if time.size < 10 or time.size != vcm.size or not np.all(np.isfinite(vcm)):
+        raise MeasurementError("no vcm record")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("the vcm record's time is garbled")
+    # pair each step's current with vcm at its middle
+    current = capacitance * np.diff(vcm) / np.diff(time)
+    vcm = (vcm[1:] + vcm[:-1]) / 2
+    time = (time[1:] + time[:-1]) / 2
+    after = np.nonzero(time >= start)[0]
+    if after.size < 10:
+        raise MeasurementError("the record ends before the boost")
+    peak_index = after[int(np.argmax(current[after]))]
+    iboost = float(current[peak_index])
+    if iboost <= 0:
+        raise MeasurementError("vcm never charges")
+
+    def error_where(fraction):
+        below = np.nonzero(current[peak_index:] < fraction * iboost)[0]
+        if below.size == 0:
+            raise MeasurementError(f"the boost never falls to {100 * fraction:g} % of its peak")
+        index = peak_index + int(below[0])
+        share = (fraction * iboost - current[index - 1]) / (current[index] - current[index - 1])
+        return level - float(vcm[index - 1] + share * (vcm[index] - vcm[index - 1]))
+
+    half = error_where(0.5)
+    tail = error_where(TAIL)
+    if tail < 0 or half <= tail:
+        raise MeasurementError(f"the boost tapers off at {tail * 1e3:.2f} mV and halves at {half * 1e3:.2f} mV")
+    vboost = (half - tail) / (math.atanh(0.5) - math.atanh(TAIL))
+    return iboost, vboost, max(tail - vboost * math.atanh(TAIL), 0.0)
+
+
+def class_a_fit(points):
+    """Drive limit and volts of range of idrive tanh(offset/vdrive), from two (offset, current) points.
+
+    The points lie on the same side of zero, in either order.
+    """
+    (offset1, current1), (offset2, current2) = sorted(points, key=lambda point: abs(point[0]))
+    if offset1 == 0 or offset1 * offset2 <= 0 or current1 * offset1 <= 0 or current2 * offset2 <= 0:
+        raise MeasurementError("the drive points do not push back toward the level")
+    ratio = current2 / current1
+    span = offset2 / offset1
+    if not 1 < ratio < span:
+        raise MeasurementError(f"a drive ratio of {ratio:.3f} over {span:.3f} times the offset fits no tanh")
+    low, high = 1e-6 * abs(offset1), 1e3 * abs(offset2)
+    for _ in range(200):
+        vdrive = math.sqrt(low * high)
+        if math.tanh(offset2 / vdrive) / math.tanh(offset1 / vdrive) > ratio:
+            high = vdrive
+        else:
+            low = vdrive
+    return current2 / math.tanh(offset2 / vdrive), vdrive
 
 
 def droop_rate(time, env, start, stop):

@@ -328,13 +328,16 @@ def test_model_parameters_carry_the_figures():
                    ceiling=0.2135, cslope=36.2e-3, cdrain=0.571e-12, env_ceiling=0.2012,
                    thr_offset=87e-3, ramp_offset=0.1e-3, ramp_half=12.6e-3, cmp_offset=0.1e-3, cmp_half=10.3e-3,
                    cmp_tau=7.5e-6, rout=19.6e3, edge=0.43e-6, delay=8.3e-6, fc_transistor=4.03e3,
-                   q_transistor=0.766, ineg=1.52e-6, sneg=46.1e-3, ipos=1.38e-6, spos=44.7e-3)
+                   q_transistor=0.766, ineg=1.52e-6, sneg=46.1e-3, ipos=1.38e-6, spos=44.7e-3,
+                   vcm_ratio=0.4988, vcm_drive=3.1e-9, vcm_vdrive=31e-3, vcm_boost=225e-6, vcm_vboost=0.105,
+                   vcm_switchoff=2.2e-3)
     lines = model.model_parameters(Blocks(**figures))
     assert "c1=4.08e-12" in lines["filter"] and "c2=2.15e-12" in lines["filter"]
     assert "vgs=0.2274" in lines["detector"] and "offset=0.087" in lines["detector"]
     assert "half=0.0103" in lines["comparator"] and "tau=7.5e-06" in lines["comparator"]
     assert "ceiling=0.2135" in lines["detector"] and "cdrain=5.71e-13" in lines["detector"]
     assert "ineg=1.52e-06" in lines["limiter"] and "spos=0.0447" in lines["limiter"]
+    assert "iboost=0.000225" in lines["vcm"] and "idrive=3.1e-09" in lines["vcm"]
 
 
 def test_verilog_a_keeps_to_continuous_time():
@@ -343,7 +346,7 @@ def test_verilog_a_keeps_to_continuous_time():
     for banned in ("cross", "timer", "transition", "idtmod", "absdelay", "last_crossing", "above"):
         assert not re.search(rf"\b{banned}\s*\(", code), banned
     modules = re.findall(r"\bmodule\s+(\w+)", code)
-    assert sorted(modules) == ["lfwake_comparator", "lfwake_detector", "lfwake_filter", "lfwake_limiter"]
+    assert sorted(modules) == ["lfwake_comparator", "lfwake_detector", "lfwake_filter", "lfwake_limiter", "lfwake_vcm"]
 
 
 def test_bench_refuses_to_run_outside_signoff(monkeypatch):
@@ -470,8 +473,70 @@ def test_decode_deck_holds_the_limiter_and_integrates_by_gear():
                    ceiling=0.2135, cslope=36.2e-3, cdrain=0.571e-12, env_ceiling=0.2012,
                    thr_offset=87e-3, ramp_offset=0.1e-3, ramp_half=12.6e-3, cmp_offset=0.1e-3, cmp_half=10.3e-3,
                    cmp_tau=7.5e-6, rout=19.6e3, edge=0.43e-6, delay=8.3e-6, fc_transistor=4.03e3,
-                   q_transistor=0.766, ineg=1.52e-6, sneg=46.1e-3, ipos=1.38e-6, spos=44.7e-3)
+                   q_transistor=0.766, ineg=1.52e-6, sneg=46.1e-3, ipos=1.38e-6, spos=44.7e-3,
+                   vcm_ratio=0.4988, vcm_drive=3.1e-9, vcm_vdrive=31e-3, vcm_boost=225e-6, vcm_vboost=0.105,
+                   vcm_switchoff=2.2e-3)
     deck = model.decode_deck(Blocks(**figures), 0.8)
     assert re.search(r"(?m)^nlimiter vdd 0 rfin vcm limiter_model ineg=1.52e-06 ", deck)
     assert re.search(r"(?m)^ndetector rfin vcm env thr detector_model .*ceiling=0.2135", deck)
     assert re.search(r"(?m)^\.options method=gear$", deck)
+    assert re.search(r"(?m)^nvcm vdd 0 vcm vcm_model ratio=0.4988 .*switchoff=0.0022$", deck)
+    assert not re.search(r"(?m)^[bvr]\S*\s", deck.split("* model vcm bias")[1])
+
+
+# vcm bias
+
+def charging_record(iboost=225e-6, vboost=0.105, switchoff=2.2e-3, level=0.8979, capacitance=10e-9):
+    time = np.arange(0, 400e-6, 0.02e-6)
+    vcm = np.zeros_like(time)
+    for index in range(1, time.size):
+        error = level - vcm[index - 1]
+        current = iboost * math.tanh(max(error - switchoff, 0) / vboost) if time[index] > 80e-6 else 0.0
+        vcm[index] = vcm[index - 1] + current * (time[index] - time[index - 1]) / capacitance
+    return time, vcm
+
+
+def test_boost_of_a_known_taper():
+    time, vcm = charging_record()
+    iboost, vboost, switchoff = mm.boost_fit(time, vcm, 0.8979, 10e-9)
+    assert iboost == pytest.approx(225e-6, rel=0.01)
+    assert vboost == pytest.approx(0.105, rel=0.02)
+    assert switchoff == pytest.approx(2.2e-3, abs=0.1e-3)
+
+
+def test_boost_scales_with_the_capacitor():
+    time, vcm = charging_record(capacitance=20e-9)
+    assert mm.boost_fit(time, vcm, 0.8979, 20e-9)[0] == pytest.approx(225e-6, rel=0.01)
+    assert mm.boost_fit(time, vcm, 0.8979, 10e-9)[0] == pytest.approx(112.5e-6, rel=0.01)
+
+
+def test_boost_refuses_a_falling_or_garbled_record():
+    time, vcm = charging_record()
+    with pytest.raises(MeasurementError):
+        mm.boost_fit(time, vcm[::-1], 0.8979, 10e-9)
+    with pytest.raises(MeasurementError):
+        mm.boost_fit(time, np.where(time > 300e-6, np.nan, vcm), 0.8979, 10e-9)
+    with pytest.raises(MeasurementError):
+        mm.boost_fit(time[:5], vcm[:5], 0.8979, 10e-9)
+    with pytest.raises(MeasurementError):
+        mm.boost_fit(time, vcm, 0.8979 - 10e-3, 10e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_class_a_drive_known(order, sign):
+    points = [(sign * offset, sign * 3.1e-9 * math.tanh(offset / 31e-3)) for offset in (10e-3, 50e-3)][::order]
+    idrive, vdrive = mm.class_a_fit(points)
+    assert idrive == pytest.approx(3.1e-9, rel=1e-6)
+    assert vdrive == pytest.approx(31e-3, rel=1e-6)
+
+
+def test_class_a_drive_refuses_wrong_sign_and_no_tanh():
+    with pytest.raises(MeasurementError):
+        mm.class_a_fit([(10e-3, -1e-9), (50e-3, -3e-9)])
+    with pytest.raises(MeasurementError):
+        mm.class_a_fit([(10e-3, 1e-9), (50e-3, 0.9e-9)])
+    with pytest.raises(MeasurementError):
+        mm.class_a_fit([(10e-3, 1e-9), (50e-3, 6e-9)])
+    with pytest.raises(MeasurementError):
+        mm.class_a_fit([(-10e-3, -1e-9), (50e-3, 3e-9)])

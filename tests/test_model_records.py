@@ -86,7 +86,9 @@ def blocks_at(temp, vdd, code=13):
                    env_ceiling=0.2012, thr_offset=87e-3,
                    ramp_offset=0.1e-3, ramp_half=12.6e-3, cmp_offset=0.1e-3, cmp_half=10.3e-3, cmp_tau=7.5e-6,
                    rout=19.6e3, edge=0.43e-6, delay=8.3e-6, fc_transistor=4.03e3, q_transistor=0.766,
-                   ineg=1.52e-6, sneg=46.1e-3, ipos=1.38e-6, spos=44.7e-3)
+                   ineg=1.52e-6, sneg=46.1e-3, ipos=1.38e-6, spos=44.7e-3,
+                   vcm_ratio=0.4988, vcm_drive=3.1e-9, vcm_vdrive=31e-3, vcm_boost=225e-6, vcm_vboost=0.105,
+                   vcm_switchoff=2.2e-3)
     return Blocks(code=code, temp=temp, vdd=vdd, **figures)
 
 
