@@ -2079,3 +2079,100 @@ Long records with the ceiling and the limiter
    integration damps the tank's peak at ``rfin`` from 0.200 to 0.198 V, which the same deck
    decodes under the trapezoidal rule with a rise of 324 us (scratch deck with the fast_hot
    block figures). The transistors were not run at 0.2 V for this note.
+
+vcm from the model
+   With ``vcm_bias`` on main, the model's receiver deck lost the stand-in vdd/2 source behind
+   5 kohm, and ``lfwake_vcm`` drives the fixture's 10 nF alone, as the transistors do. It holds
+   ``vcm`` at its measured share of the supply with a class-A drive idrive tanh(error/vdrive),
+   and adds a boost from vdd of iboost tanh((error - switchoff)/vboost) while ``vcm`` lies more
+   than switchoff below that level. The block run biases ``vcm_bias`` from ``ptat_reference``. It
+   takes the settled level at an operating point with ``vcm`` held from vdd/2 through 10 Gohm,
+   then holds ``vcm`` 10 and 50 mV either side of that level through 1 ohm and fits the drive on
+   each side. A second deck ramps the supply in 100 us with the cell on 10 nF. The boost is the
+   peak of 10 nF times the slope of ``vcm``, and the errors where that current falls to half and
+   to 0.1 % of its peak set vboost and switchoff.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow_cold
+        - fast_hot
+      * - settled level less vdd/2 (mV)
+        - -3.04
+        - -2.25
+        - -3.98
+      * - drive (nA), over vdrive (mV)
+        - 5.65, 83.1
+        - 4.45, 75.9
+        - 7.75, 97.5
+      * - boost (uA), over vboost (mV)
+        - 223.6, 111.4
+        - 188.2, 100.8
+        - 279.9, 120.7
+      * - switch-off level below the settled level (mV)
+        - 1.61
+        - 1.91
+        - 1.44
+
+   The part disarms its boost on a timer once ``vcm`` has settled, and rearms it on the next rise
+   of the supply. The model has no such timer, so its boost acts whenever ``vcm`` lies more than
+   switchoff below the level. In the model's decode at fast_hot ``vcm`` sits 1.42 mV below the
+   level from 150 us on and moves by under 10 uV through the pattern, so the boost stays off
+   there. The model's boost also follows the supply ramp from its start, so at fast_hot its
+   ``vcm`` reads 0.940 V at 100 us against the transistors' 0.795 V, and from 150 us on the two
+   lie within 1 mV (0.9846 against 0.9852 V at 1 ms).
+
+   The model and transistor figures with the part's own ``vcm`` (and the guard's new level on
+   the transistors) are below, from ``signoff sim signoff/lfwake.toml model --corner CORNER`` and
+   ``signoff sim signoff/lfwake.toml decode --corner CORNER --at carrier=LEVEL``. Delays are in
+   us.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow_cold
+        - fast_hot
+      * - corner error (%)
+        - 0.746
+        - 1.347
+        - 1.042
+      * - Q, model and transistors
+        - 0.754, 0.751
+        - 0.763, 0.749
+        - 0.765, 0.763
+      * - rise at 0.3 V, model and transistors
+        - 146.19, 144.49
+        - 146.06, 143.25
+        - 156.13, 156.00
+      * - rise at 0.8 V, model and transistors
+        - 100.40, 99.06
+        - 106.48, 103.71
+        - 98.12, 97.84
+      * - fall at 0.3 V, model and transistors
+        - 173.69, 171.06
+        - 195.36, 194.94
+        - 152.68, 150.03
+      * - fall at 0.8 V, model and transistors
+        - 222.63, 220.07
+        - 242.37, 242.73
+        - 202.04, 199.65
+      * - worst rise less the transistors' worst
+        - +1.70
+        - +2.81
+        - +0.13
+      * - worst fall less the transistors' worst
+        - +2.56
+        - -0.36
+        - +2.39
+      * - bit errors at 0.3 and 0.8 V, model and transistors
+        - 0, 0
+        - 0, 0
+        - 0, 0
+
+   Every model row and goal holds at the three corners with the part's own ``vcm``. The delays
+   moved by under 0.2 us against the runs on the fixture's source. The long records of ``make
+   model`` were not run again with ``lfwake_vcm``.
