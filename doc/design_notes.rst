@@ -1885,3 +1885,294 @@ Pin code at slow_cold
    31.30 mV), so the default reltol let the time steps alone move the toggling amplitudes by about
    0.4 %. The pin-trim deck now sets reltol to 1e-4, and returns the AC code at the three corners.
    The bench then takes 317 CPU-seconds at slow_cold against 114 s before.
+
+Model of the stand-alone part
+-----------------------------
+
+The model detector carries the env ceiling, a module ``lfwake_limiter`` carries the input
+limiter, and a module ``lfwake_vcm`` drives ``vcm`` as ``vcm_bias`` does. The model bench
+measures each of them in its block runs at each corner and writes them into the instance lines,
+so the figures below come from ``signoff sim signoff/lfwake.toml model --corner CORNER`` unless a
+note says otherwise. The notes up to the long records were run while ``vcm`` still came from the
+fixture's vdd/2 source behind 1 kohm, before ``vcm_bias`` reached main. The last note gives the
+figures with the part's own ``vcm``.
+
+The detector's follower now charges env from an internal node ``drain``, through a subthreshold
+drain factor (1 - exp(-(drain - env)/UT)), and a cascode feeds ``drain`` with isink times
+exp((thr + ceiling - drain)/cslope) against a capacitance cdrain. This is XMC and XMF as built, so
+env stops at the drain, and the drain sags as the follower's charge pulses draw more current.
+The detector run lifts ``rfin`` 0.5 V above ``vcm`` through a DC source in series with its pulse
+source, reads the drain less thr with only the sink drawing and again with seven times the sink
+added on env, and fits ceiling and cslope to the two points. An AC current into the drain at
+125 kHz gives cdrain. The limiter run biases ``field_limiter`` from ``ptat_reference``, holds
+``vcm`` at half the supply, and reads the shunt's current with ``rfin`` at vss - 0.1 V, vss, vdd
+and vdd + 0.1 V. The model shunts ``rfin`` to ``vcm`` with the current at each rail and its volts
+per e-fold past it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - ceiling, drain less thr at the sink current (mV)
+     - 218.0
+     - 198.9
+     - 253.5
+   * - env less thr with ``rfin`` lifted (mV)
+     - 216.5
+     - 197.7
+     - 251.1
+   * - cslope (mV per e-fold)
+     - 35.1
+     - 31.9
+     - 40.2
+   * - cdrain (fF)
+     - 660
+     - 734
+     - 589
+   * - limiter at vss (uA), and mV per e-fold below
+     - 8.59, 40.1
+     - 19.71, 41.8
+     - 4.98, 39.8
+   * - limiter at vdd (uA), and mV per e-fold above
+     - 2.96, 60.6
+     - 1.39, 57.5
+     - 13.25, 63.4
+
+The limiter's current at vss is 5 to 20 uA, several times the 1.5 uA that the W/L ratio of XNS to
+XRN gives, and its slope above vdd is 58 to 63 mV per e-fold rather than n UT. The model takes
+the measured values, and the cause was not looked into here.
+
+Shunt probe left on main
+   The model bench failed at every corner once the ceiling replaced the soft shunt, because its
+   detector run probed the current of XML, which no longer exists. The shunt term and its probe
+   are gone, and the detector run measures the ceiling instead.
+
+Singular drain node
+   The first model receiver with the drain node stopped at its operating point with a singular
+   matrix at ``ndetector#drain`` (model bench, tt). From an all-zero start the follower's limexp
+   ran up to e^80 times isink, and a conductance that large beside the cascode's nanosiemens
+   lost the drain's pivot. The detector and the limiter now use an exponential that turns
+   linear at e^15, which a follower only reaches far beyond the carrier's peak.
+
+Ceiling attempts
+   Each attempt ran the model receiver at 0.8 V with the tt block figures of the model bench, in
+   a scratch deck outside the repository, against the transistors' fall 220.06 us, rise 99.02 us
+   and env_max_v 0.278 V (``signoff sim signoff/lfwake.toml decode --corner tt --at
+   carrier=0.8``).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Model detector
+        - Rise (us)
+        - Fall (us)
+        - env_max_v
+      * - no ceiling (ceiling 5 V)
+        - 89.19
+        - 245.21
+        - 0.711
+      * - stiff drain at the ceiling (cslope 1 mV)
+        - 96.48
+        - 223.00
+        - 0.296
+      * - cascode with its measured slope, cdrain 1 fF
+        - 100.68
+        - 222.27
+        - 0.272
+      * - cascode with its measured slope and cdrain (kept)
+        - 100.41
+        - 222.63
+        - 0.277
+
+   Without the ceiling the model's fall is 25 us late. A clamp at the ceiling alone gets the fall,
+   but lets env ride 18 mV too high and rises 2.5 us early, because the real drain sags under the
+   charge pulses. cdrain moves the delays by under 0.4 us and is kept, since it is measured.
+
+Limiter in the model
+   At slow_cold a 0.8 V field reaches ``rfin`` as 0.7665 V on the transistors (decode bench), the
+   lowest of the three corners, because the shunt at vss carries 19.7 uA. The model receiver
+   gives 0.7585 V with the limiter and 0.7932 V without it, and its fall delay 242.49 us with it
+   and 244.89 us without (scratch deck with the slow_cold block figures, as above). The limiter
+   is kept.
+
+Integration of the model receiver
+   The model's receiver deck ran under the trapezoidal rule, because it does not include the
+   header that carries ``method=gear``. It now sets gear itself, as every long transient does.
+   At tt and 0.8 V the fall moved from 223.00 to 222.63 us and the pin peak from 0.7936 to
+   0.7876 V (transistors 0.7872 V).
+
+Model figures at the three corners
+   The model rows are from ``signoff sim signoff/lfwake.toml model --corner CORNER``, and the
+   transistor rows from ``signoff sim signoff/lfwake.toml decode --corner CORNER --at
+   carrier=LEVEL``. Delays are in us, and env_max_v is env's largest rise over env_off.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow_cold
+        - fast_hot
+      * - code
+        - 12
+        - 19
+        - 5
+      * - corner error (%)
+        - 0.746
+        - 1.347
+        - 1.042
+      * - Q, model and transistors
+        - 0.754, 0.751
+        - 0.763, 0.749
+        - 0.765, 0.763
+      * - rise at 0.3 V, model and transistors
+        - 146.19, 144.41
+        - 146.06, 143.20
+        - 156.14, 155.90
+      * - rise at 0.8 V, model and transistors
+        - 100.41, 99.02
+        - 106.49, 103.70
+        - 98.12, 97.79
+      * - fall at 0.3 V, model and transistors
+        - 173.69, 171.03
+        - 195.36, 194.84
+        - 152.68, 150.03
+      * - fall at 0.8 V, model and transistors
+        - 222.63, 220.06
+        - 242.49, 242.65
+        - 202.02, 199.64
+      * - worst rise less the transistors' worst
+        - +1.78
+        - +2.86
+        - +0.24
+      * - worst fall less the transistors' worst
+        - +2.57
+        - -0.16
+        - +2.38
+      * - env_max_v at 0.8 V, model and transistors
+        - 0.277, 0.278
+        - 0.251, 0.255
+        - 0.323, 0.320
+      * - pin peak at 0.8 V, model and transistors (V)
+        - 0.7876, 0.7872
+        - 0.7585, 0.7665
+        - 0.7893, 0.7887
+      * - bit errors at 0.3 and 0.8 V, model and transistors
+        - 0, 0
+        - 0, 0
+        - 0, 0
+
+   Every model row and goal holds at the three corners: the corner within 5 %, no bit error, and
+   both worst delays within 3 us of the transistors'.
+
+Long records with the ceiling and the limiter
+   ``make model`` was run again, one corner at a time (``signoff sim signoff/lfwake.toml
+   model_records --corner CORNER --out build/model_records/CORNER``, then ``python3
+   scripts/model_records.py --combine build/model_records``). The fall delay now levels off once
+   env reaches the ceiling: from 0.8 to 1.0 V it grows by 4.0 us at slow_cold, 7.3 us at tt and
+   8.9 us at fast_hot, and its worst is 246.51 us at 1.0 V at slow_cold, against 318 us in the
+   records of the shunt model. At fast_hot a 0.2 V carrier now gives 3 bit errors, where the
+   earlier records decoded it. The model's rising trip lies near 0.2 V there, and gear
+   integration damps the tank's peak at ``rfin`` from 0.200 to 0.198 V, which the same deck
+   decodes under the trapezoidal rule with a rise of 324 us (scratch deck with the fast_hot
+   block figures). The transistors were not run at 0.2 V for this note.
+
+vcm from the model
+   With ``vcm_bias`` on main, the model's receiver deck lost the stand-in vdd/2 source behind
+   5 kohm, and ``lfwake_vcm`` drives the fixture's 10 nF alone, as the transistors do. It holds
+   ``vcm`` at its measured share of the supply with a class-A drive idrive tanh(error/vdrive),
+   and adds a boost from vdd of iboost tanh((error - switchoff)/vboost) while ``vcm`` lies more
+   than switchoff below that level. The block run biases ``vcm_bias`` from ``ptat_reference``. It
+   takes the settled level at an operating point with ``vcm`` held from vdd/2 through 10 Gohm,
+   then holds ``vcm`` 10 and 50 mV either side of that level through 1 ohm and fits the drive on
+   each side. A second deck ramps the supply in 100 us with the cell on 10 nF. The boost is the
+   peak of 10 nF times the slope of ``vcm``, and the errors where that current falls to half and
+   to 0.1 % of its peak set vboost and switchoff.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow_cold
+        - fast_hot
+      * - settled level less vdd/2 (mV)
+        - -3.04
+        - -2.25
+        - -3.98
+      * - drive (nA), over vdrive (mV)
+        - 5.65, 83.1
+        - 4.45, 75.9
+        - 7.75, 97.5
+      * - boost (uA), over vboost (mV)
+        - 223.6, 111.4
+        - 188.2, 100.8
+        - 279.9, 120.7
+      * - switch-off level below the settled level (mV)
+        - 1.61
+        - 1.91
+        - 1.44
+
+   The part disarms its boost on a timer once ``vcm`` has settled, and rearms it on the next rise
+   of the supply. The model has no such timer, so its boost acts whenever ``vcm`` lies more than
+   switchoff below the level. In the model's decode at fast_hot ``vcm`` sits 1.42 mV below the
+   level from 150 us on and moves by under 10 uV through the pattern, so the boost stays off
+   there. The model's boost also follows the supply ramp from its start, so at fast_hot its
+   ``vcm`` reads 0.940 V at 100 us against the transistors' 0.795 V, and from 150 us on the two
+   lie within 1 mV (0.9846 against 0.9852 V at 1 ms).
+
+   The model and transistor figures with the part's own ``vcm`` (and the guard's new level on
+   the transistors) are below, from ``signoff sim signoff/lfwake.toml model --corner CORNER`` and
+   ``signoff sim signoff/lfwake.toml decode --corner CORNER --at carrier=LEVEL``. Delays are in
+   us.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow_cold
+        - fast_hot
+      * - corner error (%)
+        - 0.746
+        - 1.347
+        - 1.042
+      * - Q, model and transistors
+        - 0.754, 0.751
+        - 0.763, 0.749
+        - 0.765, 0.763
+      * - rise at 0.3 V, model and transistors
+        - 146.19, 144.49
+        - 146.06, 143.25
+        - 156.13, 156.00
+      * - rise at 0.8 V, model and transistors
+        - 100.40, 99.06
+        - 106.48, 103.71
+        - 98.12, 97.84
+      * - fall at 0.3 V, model and transistors
+        - 173.69, 171.06
+        - 195.36, 194.94
+        - 152.68, 150.03
+      * - fall at 0.8 V, model and transistors
+        - 222.63, 220.07
+        - 242.37, 242.73
+        - 202.04, 199.65
+      * - worst rise less the transistors' worst
+        - +1.70
+        - +2.81
+        - +0.13
+      * - worst fall less the transistors' worst
+        - +2.56
+        - -0.36
+        - +2.39
+      * - bit errors at 0.3 and 0.8 V, model and transistors
+        - 0, 0
+        - 0, 0
+        - 0, 0
+
+   Every model row and goal holds at the three corners with the part's own ``vcm``. The delays
+   moved by under 0.2 us against the runs on the fixture's source. The long records of ``make
+   model`` were not run again with ``lfwake_vcm``.

@@ -11,6 +11,8 @@ from waveform import MeasurementError, crossings
 FOLD = 2 / (3 * math.sqrt(3))
 # least coupling read as rounding rather than a fault, in farads
 COUPLING_FLOOR = 1e-15
+# share of the boost's peak taken as its end
+TAIL = 1e-3
 
 
 def q_from_overshoot(overshoot):
@@ -156,18 +158,110 @@ def sink_tilt(first, second):
     return tilt
 
 
-def shunt_knee(points, env_off, current=1e-9):
-    """Level above env_off at which the shunt limit carries current, and its volts per e-fold.
+def ceiling_fit(points, isink):
+    """Level above thr at which the ceiling's cascode carries isink, and its volts per e-fold.
 
-    points are two (env, shunt current) operating points, in either order.
+    points are two (level above thr, cascode current) operating points, in either order. The
+    level falls as the current rises, as on a source follower.
     """
-    (env1, shunt1), (env2, shunt2) = sorted(points)
-    if shunt1 <= 0 or shunt2 <= shunt1 or env2 <= env1:
-        raise MeasurementError("the shunt currents do not rise with env")
-    kslope = (env2 - env1) / math.log(shunt2 / shunt1)
-    if not 10e-3 < kslope < 200e-3:
-        raise MeasurementError(f"shunt slope {kslope * 1e3:.1f} mV per e-fold is not that of a subthreshold device")
-    return env1 - env_off - kslope * math.log(shunt1 / current), kslope
+    (current1, level1), (current2, level2) = sorted((current, level) for level, current in points)
+    if current1 <= 0 or current2 <= current1 or isink <= 0:
+        raise MeasurementError("the cascode currents give no ceiling")
+    if level2 >= level1:
+        raise MeasurementError("the ceiling does not fall as the cascode current rises")
+    cslope = (level1 - level2) / math.log(current2 / current1)
+    if not 10e-3 < cslope < 200e-3:
+        raise MeasurementError(f"ceiling slope {cslope * 1e3:.1f} mV per e-fold is not that of a subthreshold follower")
+    return level1 + cslope * math.log(current1 / isink), cslope
+
+
+def rail_knee(points, rail, direction):
+    """Current of a limiter shunt with rfin at a rail, and its volts per e-fold beyond it.
+
+    points are two (rfin, shunt current) operating points, in either order. direction is +1 for
+    the shunt above vdd, whose current rises with rfin, and -1 for the one below vss.
+    """
+    (beyond1, current1), (beyond2, current2) = sorted((direction * (level - rail), abs(current))
+                                                      for level, current in points)
+    if beyond2 <= beyond1 or current1 <= 0 or current2 <= current1:
+        raise MeasurementError("the shunt current does not rise past the rail")
+    slope = (beyond2 - beyond1) / math.log(current2 / current1)
+    if not 10e-3 < slope < 200e-3:
+        raise MeasurementError(f"shunt slope {slope * 1e3:.1f} mV per e-fold is not that of a subthreshold device")
+    return current1 * math.exp(-beyond1 / slope), slope
+
+
+def node_capacitance(impedance, frequency):
+    """Capacitance to ground of a node, from its impedance to a unit current injection."""
+    if not np.isfinite(impedance) or impedance == 0:
+        raise MeasurementError("the injection gives no impedance")
+    capacitance = (1 / impedance).imag / (2 * math.pi * frequency)
+    if capacitance <= 0:
+        raise MeasurementError(f"the node reads {capacitance:g} F, not a capacitance")
+    return capacitance
+
+
+def boost_fit(time, vcm, level, capacitance, start=0.0):
+    """Boost current, its volts of taper and its switch-off error, from vcm charging a capacitor.
+
+    The charging current is capacitance times the slope of vcm, and the boost is its peak after
+    start. Past the peak, the errors below level where the current falls to half and to 0.1 % of
+    the peak fit iboost tanh((error - switchoff)/vboost). Returns (iboost, vboost, switchoff).
+    """
+    time = np.asarray(time, dtype=float)
+    vcm = np.asarray(vcm, dtype=float)
+    if time.size < 10 or time.size != vcm.size or not np.all(np.isfinite(vcm)):
+        raise MeasurementError("no vcm record")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("the vcm record's time is garbled")
+    # pair each step's current with vcm at its middle
+    current = capacitance * np.diff(vcm) / np.diff(time)
+    vcm = (vcm[1:] + vcm[:-1]) / 2
+    time = (time[1:] + time[:-1]) / 2
+    after = np.nonzero(time >= start)[0]
+    if after.size < 10:
+        raise MeasurementError("the record ends before the boost")
+    peak_index = after[int(np.argmax(current[after]))]
+    iboost = float(current[peak_index])
+    if iboost <= 0:
+        raise MeasurementError("vcm never charges")
+
+    def error_where(fraction):
+        below = np.nonzero(current[peak_index:] < fraction * iboost)[0]
+        if below.size == 0:
+            raise MeasurementError(f"the boost never falls to {100 * fraction:g} % of its peak")
+        index = peak_index + int(below[0])
+        share = (fraction * iboost - current[index - 1]) / (current[index] - current[index - 1])
+        return level - float(vcm[index - 1] + share * (vcm[index] - vcm[index - 1]))
+
+    half = error_where(0.5)
+    tail = error_where(TAIL)
+    if tail < 0 or half <= tail:
+        raise MeasurementError(f"the boost tapers off at {tail * 1e3:.2f} mV and halves at {half * 1e3:.2f} mV")
+    vboost = (half - tail) / (math.atanh(0.5) - math.atanh(TAIL))
+    return iboost, vboost, max(tail - vboost * math.atanh(TAIL), 0.0)
+
+
+def class_a_fit(points):
+    """Drive limit and volts of range of idrive tanh(offset/vdrive), from two (offset, current) points.
+
+    The points lie on the same side of zero, in either order.
+    """
+    (offset1, current1), (offset2, current2) = sorted(points, key=lambda point: abs(point[0]))
+    if offset1 == 0 or offset1 * offset2 <= 0 or current1 * offset1 <= 0 or current2 * offset2 <= 0:
+        raise MeasurementError("the drive points do not push back toward the level")
+    ratio = current2 / current1
+    span = offset2 / offset1
+    if not 1 < ratio < span:
+        raise MeasurementError(f"a drive ratio of {ratio:.3f} over {span:.3f} times the offset fits no tanh")
+    low, high = 1e-6 * abs(offset1), 1e3 * abs(offset2)
+    for _ in range(200):
+        vdrive = math.sqrt(low * high)
+        if math.tanh(offset2 / vdrive) / math.tanh(offset1 / vdrive) > ratio:
+            high = vdrive
+        else:
+            low = vdrive
+    return current2 / math.tanh(offset2 / vdrive), vdrive
 
 
 def droop_rate(time, env, start, stop):
