@@ -5,9 +5,11 @@
 * The board's capacitor holds vcm, and the tank ties rfin to it, so the wells follow them.
 
 * set the negative knee at vss
-* The reference's 5 nA runs through XRN, so at rfin = vss the shunt XNS carries that current
-* times its W/L ratio, whatever its threshold.
-XRN iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.68 ps=1.68 $ 1.9 nA per square, so XNS takes 1.5 uA at rfin = vss
+* The reference's 5 nA runs through XRN, whose gate drives the shunt XNS, so the knee follows the
+* threshold whatever the corner. XNS's drain sits on vcm, 0.4 V above XRN's, and at L0.15 that
+* lifts its current at rfin = vss to 5 to 20 uA over the corners (model bench's limiter run),
+* against 1.5 uA by W/L alone.
+XRN iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.68 ps=1.68 $ 1.9 nA per square
 XCN iref vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF, so the shunt's gate charge moves iref by tens of mV, not the 0.1 V that the diode would rectify
 
 * set the positive knee at vdd from a copy of the same current

@@ -647,3 +647,121 @@ Review of the plan beyond the specification
      - minor
      - The model subcircuit scales its supply current by code.
      - Not built yet, with X7.
+
+Review of the receiver with the guard, the env limit and the trim through vcm
+-----------------------------------------------------------------------------
+
+The cells, benches and documents of the guarded receiver were read, CI was run on a clean clone,
+and the receiver was run outside the project through body cases, held-out patterns, slow supply
+ramps and mismatch. The rows below are the findings that the part's stand-alone work answers.
+Z5, Z7, Z8, Z9 and Z10 (figures from older circuits, block benches loaded as in the receiver,
+the datasheet's customer sections, a second pattern and the least field at fast_hot) are not
+built yet, and stand in ``signoff/pending``. Figures are from ``signoff sim signoff/lfwake.toml
+BENCH --corner CORNER`` at tt, slow_cold and fast_hot unless stated otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 26 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - Z1
+     - A 1.5 V field swings ``rfin`` 0.5 V past each rail and puts -2.2 V across the follower's
+       gate and source.
+     - serious
+     - ``field_limiter`` shunts the tank to ``vcm`` once ``rfin`` passes a rail, with each knee
+       set by a replica on the reference's 5 nA, so the threshold cancels. Its wells follow the
+       lower or higher of ``rfin`` and ``vcm``.
+     - Decode at 1.5 and 3 V: ``rfin_excess_v`` RFIN_EXCESS, ``terminal_v`` TERMINAL, rows
+       ``rfin_excess`` and ``terminal_voltage``.
+   * - Z2
+     - The soft env limit lets env reach env_off + 0.9 V at fast_hot, and the fall delay grows
+       with the field.
+     - serious
+     - A cascode XMC feeds the follower's drain from a level one low-density lvt diode above
+       ``thr``, so env cannot rise above about ``thr`` + 0.21 V, with no added current.
+     - Decode at 0.3, 0.8, 1.5 and 3 V: ``env_max_v`` ENV_MAX, least margin MARGIN, rows
+       ``env_ceiling`` and ``decode_margin`` with goals at 75 and 100 us.
+   * - Z3
+     - The fixture's ideal vdd/2 behind 1 kOhm stands for a divider of about 450 uA on a board.
+     - serious
+     - ``vcm_bias`` holds ``vcm`` on the board's 10 nF, and the fixture keeps only the tank and
+       the capacitor.
+     - The decode, supply-events, supply, threshold, start-up and detector benches run on the
+       part's own ``vcm``. Supply current SUPPLY at tt (goal at most 0.48 uA).
+   * - Z4
+     - The out-of-reach record of the 1.5 V margin was not true.
+     - serious
+     - The record is withdrawn (``doc/design_notes.rst``, Env ceiling).
+     - Margin at 1.5 V MARGIN15.
+   * - Z6
+     - ``guard_hold`` counted from min(1.62 V, 0.99 vdd), not from the guard's level.
+     - minor
+     - The hold counts from the level detector's output ``y`` letting go on the 100 us ramp.
+     - Supply-events bench: hold HOLD. Tests of the hold at 1.62, 1.8 and 1.98 V in
+       ``tests/test_supply_events.py``.
+   * - Z11
+     - The guard's level spread 1.21 to 1.45 V, so it let go at 1.27 V on a slow ramp.
+     - serious
+     - 7/8 of the supply against a bandgap voltage of the kit's pnp and four PTAT steps.
+     - Level 1.499 to 1.505 V at the three corners and 1.463 to 1.543 V under ten mismatch
+       samples a corner (the guard and the reference alone, run outside the repository).
+       Supply-events bench with a brown-out to 1.40 V and a 2 ms return: ``release_vdd_v``
+       RELEASE, row ``release_supply``.
+   * - Z12
+     - A dip inside a keyed-on bit left a runt of 4.4 to 94 us on ``wake``.
+     - serious
+     - The guard lets go only while ``data`` is low.
+     - Supply-events bench with a 20 us dip to 0.8 V inside a carrier burst: ``runts`` 0 at the
+       three corners, row ``runts``.
+   * - Z13
+     - Trapezoidal integration rang ``wake`` 235 mV past the rails, and one mismatch sample's
+       resistor copy sat on the false root.
+     - moderate
+     - Gear integration in every run, with at most 0.1 us steps under a carrier; ``.ic`` on the
+       copy where a deck starts from a steady supply; every command bench fails on a saved node
+       more than 0.3 V past a rail for more than 1 us, other than nodes that a cell's comment
+       names.
+     - Every command bench at the three corners; ``tests/test_rails.py``.
+
+Review of the plan for a part that stands alone
+-----------------------------------------------
+
+The plan for the limiter, the tank return and the ceiling was reviewed by hand and in numpy
+before the cells were drawn up. P4 belongs to the wake-pattern mode, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 26 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - P1
+     - A passive stack cannot fit the window from 0.76 to 0.96 V, and the knee passes 0.4 mA
+       peaks.
+     - serious
+     - Replica-set knees at the rails, shunts of W120 L0.15 sized for 0.4 mA.
+     - ``pin_peak_v`` at 0.8 V PIN_PEAK (row ``pin_peak``, at least 0.76 V); ``rfin_excess_v``
+       at 3 V RFIN3.
+   * - P2
+     - 36 uA takes 275 us to charge 10 nF at fast_hot, against a 328 us hold.
+     - moderate
+     - A boost of 167 to 241 uA that tapers off at ``half``.
+     - ``vcm_error_mv`` VCM_ERROR at the releases on a settled supply (row ``vcm_error``).
+   * - P3
+     - A strong ``vcm`` output fights the tester's 50 Ohm source at each tone crossing.
+     - serious
+     - A settled drive of a few nA, and a window that closes the boost 12 to 20 ms after
+       power-up.
+     - Pin-trim bench with the bias in place: pin code equal to the AC code, PIN_CODES.
+   * - P4
+     - The wake-pattern mode's bit clock is no better than the held corner.
+     - moderate
+     - Not built yet.
+     - None yet.
