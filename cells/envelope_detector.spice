@@ -34,7 +34,9 @@ XPC ceil top vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58
 * is thr + n*UT*ln of the density ratio of XNA and XMC, and adds no current.
 XNA ceil ceil thr thr sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 2.5 nA, about 1000 times XMC's density at 15 nA
 XMC vdd ceil drain drain sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCC ceil vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+* XCC returns to vcm, which thr follows, so a tone on vcm moves ceil with no current through XNA.
+* To vss it loaded thr with 25 nS at 4 kHz, and thr fell 6 % behind a 4 kHz tone on vcm.
+XCC ceil vcm sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 XCD drain vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
 
 * hold the peak

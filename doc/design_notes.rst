@@ -2176,3 +2176,78 @@ vcm from the model
    Every model row and goal holds at the three corners with the part's own ``vcm``. The delays
    moved by under 0.2 us against the runs on the fixture's source. The long records of ``make
    model`` were not run again with ``lfwake_vcm``.
+
+The stand-alone receiver
+------------------------
+
+The limiter, the ceiling, ``vcm_bias`` and the guard's new level were designed apart and then
+put together in one receiver. The notes below are what the whole receiver showed that the blocks
+alone had not.
+
+Supply current over the budget
+   The first whole supply bench read 0.483 uA at tt, over the 0.48 uA goal (``signoff sim
+   signoff/lfwake.toml supply --corner tt``). A copy of the bench with a 0 V source in each
+   block's supply, run by hand in a scratch folder, gave the reference 115.6 nA, the filter
+   254.6 nA, the guard 25.6 nA, the limiter 24.0 nA, the detector 20.7 nA, the comparator 19.8 nA
+   and ``vcm_bias`` 10.8 nA, averaged from 0.5 to 1 ms. The limiter's two knee copies XMN1 and
+   XMN2 carried 12 nA each against the 5.2 nA of their diode XRN, because at L0.15 their drains
+   at ``gp`` (1.34 V) drew 2.3 times the current of XRN's drain at 0.49 V. A cascode XMNC with its
+   gate on ``vcm`` now holds their drains at 0.36 to 0.40 V, and one pfet diode XRP takes their
+   current in place of two, which keeps ``gp`` within 17 to 31 mV of its level before (operating
+   points of the reference and the limiter at the three process corners, scratch deck). The
+   limiter draws 8.0 to 9.6 nA, and the receiver 0.468 uA at tt.
+
+Code tie at tt
+   With every block in, the AC search at tt found code 12 (4.066 kHz) while code 11 gave
+   3.928 kHz, 0.17 % of the corner from a tie, and the pin trim took code 11 (``signoff sim
+   signoff/lfwake.toml pin_trim --corner tt``). The corners at the three process corners then
+   lay 0.17 % (tt), 0.8 % (slow_cold, between codes 19 and 20) and 1.0 % (fast_hot, between 4
+   and 5) from a tie. The filter MIMs are now 0.3 % longer, which puts each corner 0.45 % or more
+   from its nearest tie.
+
+vcm at the guard's release
+   ``vcm_error_mv`` first compared ``vcm`` with its share of the supply at each release, because
+   the guard's old level let go on the 10 ms ramp while the supply still rose. With the guard's
+   brown-out to 1.40 V and its 2 ms return that read 92 and 179 mV at tt and fast_hot: after the
+   brown-out the board's capacitor holds ``vcm`` at its level while the supply comes back, and the
+   guard lets go at 1.60 V, before the supply has returned. The figure now judges ``vcm`` against
+   its final value at each release where the supply lies within 10 mV of its own final value, and
+   names the releases on a moving supply in the log. It reads 0.341, 1.221 and 0.391 mV at tt,
+   slow_cold and fast_hot (``signoff sim signoff/lfwake.toml supply_events --corner CORNER``,
+   before the MIMs above were lengthened), over the five releases of the events record, the
+   100 us ramp and, at slow_cold, the 10 ms ramp, whose release comes once the supply has
+   reached 1.62 V.
+
+Guard's enable in a dip to 0 V
+   At slow_cold the rail check failed the supply-events bench, because the guard's enable ``en``
+   stayed 487 mV above the collapsed supply for 21.8 us in the dip to 0 V. The guard had let go
+   before the dip, so ``en`` was high, and its gate load holds it until XMEP's drain junction has
+   discharged it into the well. That is not ringing, and the guard's cell now says that ``en``
+   leaves the rails in a dip.
+
+Planted fault in vcm_bias
+   ``tests/faults/vcm_arm_gate_on_vss.patch`` ties the gate of XTD, which lets the arming node
+   ``t`` fall after power-up, to vss. ``t`` then stays high, the boost's tail runs until the
+   window closes 12 to 20 ms after power-up, and the supply bench read 2.834 uA at tt in a patched
+   copy of the project, which fails the specification's 2.2 uA row (``signoff sim
+   signoff/lfwake.toml supply --corner tt``).
+
+Pin code with the ceiling
+   With every block in and the MIMs lengthened, the pin trim took code 11 against the AC search's
+   12 at tt and 18 against 19 at slow_cold, where the corner at the pin code, 3.854 kHz, missed
+   its bound by 1.17 %, while fast_hot agreed (``signoff sim signoff/lfwake.toml pin_trim --corner
+   CORNER``). The trim rests on a tone on ``vcm`` reaching the comparator through ``thr`` alone.
+   The ceiling broke that in two ways, seen in an AC run of the reference and the detector with
+   ``rfin`` held at the window centre (scratch deck at tt). XCC, 1 pF from ``ceil`` to vss, drew
+   its current through XNA from ``thr``, so ``thr`` followed a 4 kHz tone on ``vcm`` by 0.936
+   and a 200 Hz tone by 0.977. And ``ceil`` moves the follower's drain with ``vcm``, which reaches
+   env through the follower's DIBL by 2.4 % at both frequencies, and env then passes the filter.
+   XCC now returns to ``vcm``, which takes the first away (0.976 at both frequencies). The second
+   remains.
+
+   With XCC on ``vcm`` the pin code equals the AC code at tt (12) and fast_hot (5), but
+   slow_cold takes 21 against 19, with b4k 37.95 mV against 40.65 mV with XCC on vss. The corner
+   held at code 21 lies within 4.13 to 4.33 kHz there, inside the filter-corner bounds, and the
+   final check passes the part. Neither attempt removes the path through the follower's drain,
+   which needs a ceiling that leaves the drain still under a tone on ``vcm``, so the pin-code
+   goal stands in ``signoff/pending`` at slow_cold with these two attempts.

@@ -1,6 +1,6 @@
 # lfwake
 
-lfwake is a 125 kHz on-off-keyed wake-up receiver for a wearable patch chip on SKY130. It slices the field of a reader into data on the `wake` pin, from a weak field of 300 mV carrier peak at the pin to a reader against the skin at 0.8 V, and draws about 0.43 uA from a 1.8 V supply. A parallel LC tank (2 mH, Q 20, 810 pF) sits between `rfin` and the mid-supply return `vcm`. A MOS envelope detector turns the carrier into a baseband level, a second-order gm-C low-pass of wide-linear-range subthreshold OTAs cleans it, and a hysteresis comparator slices it against a threshold taken from a replica of the detector. A wake guard holds `wake` low from power-up and after any supply event until the supply has been back in range for 300 to 700 us, so a patch on a body never wakes its host on a supply dip. A PTAT beta-multiplier reference biases every block, and a 5-bit current DAC trims the filter corner once at 27 C.
+lfwake is a 125 kHz on-off-keyed wake-up receiver for a wearable patch chip on SKY130. It slices the field of a reader into data on the `wake` pin, from a weak field of 300 mV carrier peak at the pin to a reader against the skin at 0.8 V, and draws about 0.47 uA from a 1.8 V supply. A parallel LC tank (2 mH, Q 20, 810 pF) sits between `rfin` and the mid-supply return `vcm`, which the part holds itself, so the board needs only the tank and a 10 nF capacitor. An input limiter keeps `rfin` within reach of the rails for fields up to 3 V. A MOS envelope detector turns the carrier into a baseband level, a second-order gm-C low-pass of wide-linear-range subthreshold OTAs cleans it, and a hysteresis comparator slices it against a threshold taken from a replica of the detector. A wake guard holds `wake` low from power-up and after any supply event until the supply has been back in range for 300 to 700 us, so a patch on a body never wakes its host on a supply dip. A PTAT beta-multiplier reference biases every block, and a 5-bit current DAC trims the filter corner once at 27 C.
 
 The OTA is the design's core. Each input drives the n-well of a bulk-driven pfet_01v8_lvt in a pseudo-resistive divider of pfets, so a large input swing reaches a weak-inversion nfet pair as a few tens of millivolts, and gm stays within 10 % of its centre value over a 0.8 Vpp input range (5.6 % at worst, ota bench on the extracted OTA at the sf, 1.62 V, 0 C crossing, `signoff sim verify/crossings.toml ota --corner sf_1v62_0c`).
 
@@ -21,23 +21,28 @@ The [datasheet](doc/datasheet.rst) is the user guide: pins, operating conditions
 
 ## Results
 
-Every figure is from `signoff run signoff/lfwake.toml`, with the worst value over the corners and conditions that the row names. linear_ota is drawn ([layout](#layout)), and every row that holds it simulates its extracted netlist (capacitance only). The other five blocks are simulated from their schematics with estimated wire loads ([views](#views)). The model rows compare the Verilog-A model (`model/lfwake.va`), fitted at each corner by the model bench, with those transistors.
+Every figure is from `signoff run signoff/lfwake.toml`, with the worst value over the corners and conditions that the row names. linear_ota is drawn ([layout](#layout)), and every row that holds it simulates its extracted netlist (capacitance only). The other seven blocks are simulated from their schematics with estimated wire loads ([views](#views)). The model rows compare the Verilog-A model (`model/lfwake.va`), fitted at each corner by the model bench, with those transistors.
 
 | Row | Limit | Figure | Worst at | Source | Command |
 |---|---|---|---|---|---|
-| Supply current, 1.8 V, 27 C | at most 2.2 uA (stretch 1 uA) | 0.441 uA | tt | extracted OTA | `signoff sim signoff/lfwake.toml supply --corner tt` |
+| Supply current, 1.8 V, 27 C | at most 2.2 uA (stretch 1 uA) | SUPPLY uA | tt | extracted OTA | `signoff sim signoff/lfwake.toml supply --corner tt` |
+| Supply current with the limiter, `vcm_bias` and the guard's level (project goal) | at most 0.48 uA | SUPPLY uA | tt | extracted OTA | `signoff sim signoff/lfwake.toml supply --corner tt` |
 | Filter corner, trimmed at 27 C, held at 0 and 70 C, 1.62 and 1.98 V | 3.6 to 4.4 kHz | 3.80 to 4.17 kHz | tt 0 C 1.62 V, fast_hot 70 C 1.98 V | extracted OTA | `make trim CORNER=tt TEMP=0 VDD=1.62` |
 | Filter THD, 0.8 Vpp, 500 Hz | at most -36 dB (stretch -42 dB) | -49.5 dB | slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml thd --corner slow_cold` |
 | Decode 10110010 at 2 kb/s, 0.3 and 0.8 V, typical | 0 bit errors | 0 | tt | extracted OTA | `make sim CORNER=tt` |
 | Decode, every corner | 0 bit errors | 0 | all | extracted OTA | `make sim CORNER=slow_cold` |
-| Decode sample margin at 0.3 and 0.8 V, at the trimmed code (project goal) | at least 75 us | 82.8 us | slow_cold, 0.8 V | extracted OTA | `make sim CORNER=slow_cold` |
-| Decode at 1.5 V carrier peak (project goal) | 0 bit errors | 0 | all | extracted OTA | `signoff sim signoff/lfwake.toml decode --corner slow_cold --at carrier=1.5` |
-| Decode sample margin at 1.5 V (project goal) | at least 75 us | 41.5 us, out of reach | slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml decode --corner slow_cold --at carrier=1.5` |
+| Decode sample margin at 0.3, 0.8, 1.5 and 3 V, at the trimmed code (project goals) | at least 75 us, and 100 us | MARGIN us | MARGIN_AT | extracted OTA | `signoff sim signoff/lfwake.toml decode --corner slow_cold --at carrier=3` |
+| Decode at 1.5 and 3 V open-circuit field (project goal) | 0 bit errors | 0 | all | extracted OTA | `signoff sim signoff/lfwake.toml decode --corner slow_cold --at carrier=3` |
+| `rfin` beyond either rail at 1.5 and 3 V (project goal) | at most 0.3 V | RFIN_EXCESS V | RFIN_AT | extracted OTA | `signoff sim signoff/lfwake.toml decode --corner tt --at carrier=3` |
+| Largest voltage between two terminals of a MOS device on `rfin` or `vcm`, 1.5 and 3 V (project goal) | at most 1.98 V | TERMINAL V | fast_hot | extracted OTA | `signoff sim signoff/lfwake.toml decode --corner fast_hot --at carrier=3` |
+| Carrier peak reaching `rfin` from a 0.8 V field (project goal) | at least 0.76 V | PIN_PEAK V | slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml decode --corner slow_cold --at carrier=0.8` |
+| Largest env above env_off, 0.3 to 3 V (project goal) | at most 0.35 V | ENV_MAX V | fast_hot, 3 V | extracted OTA | `signoff sim signoff/lfwake.toml decode --corner fast_hot --at carrier=3` |
 | Supply events with no field: edges of `wake` above half the supply (project goal) | 0 | 0 | all | extracted OTA | `signoff sim signoff/lfwake.toml supply_events --corner slow_cold` |
 | Pattern after the supply events (project goal) | 0 bit errors | 0 | all | extracted OTA | `signoff sim signoff/lfwake.toml supply_events --corner slow_cold` |
 | Wake guard hold from its level detector after a 100 us ramp (project goal) | 300 to 700 us | 362 to 610 us | fast_hot, slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml supply_events --corner fast_hot` |
 | Lowest supply at a release of the wake guard (project goal) | at least 1.45 V | 1.584 V | slow_cold, fast_hot | extracted OTA | `signoff sim signoff/lfwake.toml supply_events --corner slow_cold` |
 | Pulses of wake shorter than 100 us through the supply events (project goal) | 0 | 0 | all | extracted OTA | `signoff sim signoff/lfwake.toml supply_events --corner slow_cold` |
+| `vcm` from its final value at a release of the guard on a settled supply (project goal) | at most 5 mV | VCM_ERROR mV | slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml supply_events --corner slow_cold` |
 | Threshold sigma at the carrier, 30 samples | at most 30 mV | 11.8 mV | tt | extracted OTA | `signoff sim signoff/lfwake.toml threshold --corner tt --samples 30` |
 | Release level, mean less three sigma of 30 samples (project row) | printed | 19.9 mV | tt | extracted OTA | `signoff sim signoff/lfwake.toml threshold --corner tt --samples 30` |
 | Bias start-up, 90 % within | at most 200 us | 64.1 us | slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml startup --corner slow_cold` |
@@ -46,19 +51,20 @@ Every figure is from `signoff run signoff/lfwake.toml`, with the worst value ove
 | Model against transistors, filter corner | within 5 % | 1.27 % | slow_cold | model and extracted OTA | `signoff sim signoff/lfwake.toml model --corner slow_cold` |
 | Model receiver decodes at 0.3 and 0.8 V (project goal) | 0 bit errors | 0 | all | model | `signoff sim signoff/lfwake.toml model --corner tt` |
 | Model's worst wake delays against the transistors' (project goal) | within 8 us | rise +3.3 us, fall +6.2 us | fast_hot rise, slow_cold fall | model and extracted OTA | `signoff sim signoff/lfwake.toml model --corner slow_cold` |
-| Pin trim code against the AC search's (project goal) | 0 codes | 0 | all | extracted OTA | `signoff sim signoff/lfwake.toml pin_trim --corner slow_cold` |
+| Pin trim code against the AC search's (project goal) | 0 codes | 2 codes, pending | slow_cold (tt and fast_hot 0) | extracted OTA | `signoff sim signoff/lfwake.toml pin_trim --corner slow_cold` |
 | Corner held at the pin code (project goal) | 3.6 to 4.4 kHz | 3.80 to 4.17 kHz | tt, fast_hot | extracted OTA | `signoff sim signoff/lfwake.toml pin_trim --corner fast_hot` |
 | Part rejected by the tester's final check (project goal) | 0 | 0 | all | extracted OTA | `signoff sim signoff/lfwake.toml pin_trim --corner tt` |
-| Pin code's corner under 10 mismatch samples, within half a step plus 1 % of 4 kHz (outside CI) | margin at least 0 % | 0.93 % | tt, sample 3 | extracted OTA | `signoff sim verify/mismatch.toml pin_trim --corner tt` |
-| Wake guard hold under 10 mismatch samples a corner (outside CI) | 300 to 700 us | 344.9 to 655.3 us | fast_hot, slow_cold | extracted OTA | `signoff sim verify/mismatch.toml supply_events` |
+| Pin code's corner under 10 mismatch samples, within half a step plus 1 % of 4 kHz (outside CI, run before the ceiling, the limiter and `vcm_bias` were in) | margin at least 0 % | 0.93 % | tt, sample 3 | extracted OTA | `signoff sim verify/mismatch.toml pin_trim --corner tt` |
+| Wake guard hold under 10 mismatch samples a corner (outside CI, run before the limiter and `vcm_bias` were in) | 300 to 700 us | 344.9 to 655.3 us | fast_hot, slow_cold | extracted OTA | `signoff sim verify/mismatch.toml supply_events` |
+| `vcm` at the guard's release under 10 mismatch samples at tt (outside CI) | at most 5 mV | 0.123 mV | sample 3 | extracted OTA | `signoff sim verify/mismatch.toml supply_events --corner tt --samples 10` |
 
-The wake guard sits between the comparator and the pin. It times its hold on a 2.2 pF MIM from vdd against a copy of the reference resistor, so the hold goes as R C. A level detector resets it below 1.50 V, where 7/8 of the supply crosses a bandgap of the kit's pnp and four PTAT steps, and a drop detector that needs no bias resets it on a deep dip, when the reference has stopped. The guard lets go only while the comparator's output is low, so a bit cut by a supply event never reaches the pin in part. The supply-events bench runs the receiver with the board's `vcm` fixture through supply ramps of 1 us, 100 us and 10 ms, dips to 0, 0.8 and 1.2 V for 20 us, 0.1 V steps, a brown-out to 1.40 V with a 2 ms return and a 20 us dip inside a carrier burst, in three records, and then decodes the pattern at 0.3 V ([doc/design_notes.rst](doc/design_notes.rst), Wake guard, and Guard level and release). The detector limits env with a shunt pfet whose knee sits one lvt diode below `thr`, so a field above 0.8 V no longer drives env to the supply. At 1.5 V the part decodes with no bit error at every corner, but the tank's ring-down and the filter's slew from the higher env leave 41.5 us before the sample at slow_cold. Three recorded attempts show the 75 us goal out of reach there ([doc/design_notes.rst](doc/design_notes.rst), Strong fields), so it stands in the pending list with its best figure.
+The wake guard sits between the comparator and the pin. It times its hold on a 2.2 pF MIM from vdd against a copy of the reference resistor, so the hold goes as R C. A level detector resets it below 1.50 V, where 7/8 of the supply crosses a bandgap of the kit's pnp and four PTAT steps, and a drop detector that needs no bias resets it on a deep dip, when the reference has stopped. The guard lets go only while the comparator's output is low, so a bit cut by a supply event never reaches the pin in part. The supply-events bench runs the receiver on its own `vcm` and the board's 10 nF through supply ramps of 1 us, 100 us and 10 ms, dips to 0, 0.8 and 1.2 V for 20 us, 0.1 V steps, a brown-out to 1.40 V with a 2 ms return and a 20 us dip inside a carrier burst, in three records, and then decodes the pattern at 0.3 V ([doc/design_notes.rst](doc/design_notes.rst), Wake guard, and Guard level and release). The detector holds env under a ceiling about 0.21 V above `thr`: a cascode feeds the follower's drain from a level one low-density lvt diode above `thr`, so env cannot rise past it, and a field above about 0.45 V no longer slows the release. An input limiter shunts the tank to `vcm` once `rfin` passes a rail, with knees set by replicas on the reference's 5 nA, so fields up to 3 V open-circuit leave `rfin` within 0.3 V of the rails and the pattern decodes with more than 100 us left before the sample ([doc/design_notes.rst](doc/design_notes.rst), Input limiter and Env ceiling). `vcm_bias` holds the tank's return at half the supply on the board's 10 nF with a few nA once settled, and a boost of 167 to 241 uA that switches itself off charges the capacitor within the guard's hold after power-up and after a supply event ([doc/design_notes.rst](doc/design_notes.rst), Tank return).
 
 The decode bench searches the trim code first with the AC search, and then runs the pattern at that code and at the corner's own supply and temperature. It counts each wake-up with no field between 0.5 ms and the first bit as a bit error, and prints the rise and fall delays of `wake` and the time left before the bit sample by the later of them.
 
 The model bench finds the trimmed code, measures the blocks at that code and corner (OTA gm, linear range and excess phase, the capacitances on n1 and out and the coupling between each OTA's inputs at 4 kHz, the detector's follower, sink and hold, the comparator's trips and delay), writes them into the model's instance lines, and compares the model filter with the transistor filter. It also decodes the pattern through the model receiver. The planted fault `c1_unit_on_out` (one C1 unit wired to out) fails the overshoot row at every corner (24.4 to 25.9 %) and moves the model bench's C1 and C2 from 3940 and 1858 fF to 2675 and 3129 fF, and the model's Q from 0.754 to 1.245 (transistors 0.751 to 1.237), at tt in a patched copy ([doc/design_review.rst](doc/design_review.rst), W5).
 
-The pin-trim bench runs the tester's procedure through `rfin`, `vcm` and `wake` ([datasheet](doc/datasheet.rst), Trim procedure). A tone on `vcm` reaches only the replica gates, so the comparator sees it with no filter in its path, and the ratio of the smallest toggling `vcm` tones at 4 kHz and 200 Hz carries the comparator's own dynamics. The 4 kHz `rfin` test tone is taken from that ratio, so no characterised constant is needed, and the pin code equals the AC search's code at the three corners. Under ten mismatch samples at tt the pin code lies one below the AC code in three samples, each within 0.25 % of a tie, and every sample's corner meets its bound ([doc/design_notes.rst](doc/design_notes.rst), Trim through the pins).
+The pin-trim bench runs the tester's procedure through `rfin`, `vcm` and `wake` ([datasheet](doc/datasheet.rst), Trim procedure). A tone on `vcm` reaches only the replica gates, so the comparator sees it with no filter in its path, and the ratio of the smallest toggling `vcm` tones at 4 kHz and 200 Hz carries the comparator's own dynamics. The 4 kHz `rfin` test tone is taken from that ratio, so no characterised constant is needed, and with the env ceiling the pin code equals the AC search's code at tt and fast_hot but lies two codes above it at slow_cold, because the ceiling moves the follower's drain with `vcm`, so part of a `vcm` tone passes the filter ([doc/design_notes.rst](doc/design_notes.rst), Pin code with the ceiling). The corner at the pin code still lies within 4.13 to 4.33 kHz there. Under ten mismatch samples at tt the pin code lies one below the AC code in three samples, each within 0.25 % of a tie, and every sample's corner meets its bound ([doc/design_notes.rst](doc/design_notes.rst), Trim through the pins).
 
 Outside CI, `make crossings` holds the same rows and the design budgets at eight crossings of process, supply, temperature and passives and at the three corners, and `make mismatch` runs ten mismatch samples of decode, start-up, THD, the pin trim and the guard's hold. With the guard and the env limit in, the supply-events, threshold, supply, filter, trim, detector and comparator benches were run at every crossing and decode at 1.5 V at ff, 1.62 V, 70 C, and every row and budget held there except the detector droop's 6 mV/us floor, which is listed in the pending list ([doc/design_review.rst](doc/design_review.rst), Review of the built receiver). The other benches of `make crossings` were not run again. `make model` runs the model's long records: bit errors and delays against carrier level from 0.1 to 1.0 V, and the corner from 0 to 70 C with the code held, each at the three corners ([datasheet](doc/datasheet.rst), Typical curves).
 
