@@ -322,15 +322,20 @@ def test_mim_area_follows_the_netlist():
         model.mim_area_ff(text, "in")
 
 
+def block_figures():
+    """Block figures of one corner, near those of tt."""
+    return dict(code=13, temp=27.0, vdd=1.8, gm=66.7e-9, vlin=0.338, pole=48.5e3, c1=4.08e-12, c2=2.15e-12, cx=87e-15,
+                c_out_read=1.93e-12, env_off=0.6726, vcm=0.9, isink=15.5e-9, tilt=0.2, hold=2.17e-12, slope=35.4e-3,
+                ceiling=0.2135, cslope=36.2e-3, cdrain=0.571e-12, env_ceiling=0.2012,
+                thr_offset=87e-3, ramp_offset=0.1e-3, ramp_half=12.6e-3, cmp_offset=0.1e-3, cmp_half=10.3e-3,
+                cmp_tau=7.5e-6, rout=19.6e3, edge=0.43e-6, delay=8.3e-6, fc_transistor=4.03e3,
+                q_transistor=0.766, ineg=1.52e-6, sneg=46.1e-3, ipos=1.38e-6, spos=44.7e-3,
+                vcm_ratio=0.4988, vcm_drive=3.1e-9, vcm_vdrive=31e-3, vcm_boost=225e-6, vcm_vboost=0.105,
+                vcm_switchoff=2.2e-3)
+
+
 def test_model_parameters_carry_the_figures():
-    figures = dict(code=13, temp=27.0, vdd=1.8, gm=66.7e-9, vlin=0.338, pole=48.5e3, c1=4.08e-12, c2=2.15e-12, cx=87e-15,
-                   c_out_read=1.93e-12, env_off=0.6726, vcm=0.9, isink=15.5e-9, tilt=0.2, hold=2.17e-12, slope=35.4e-3,
-                   ceiling=0.2135, cslope=36.2e-3, cdrain=0.571e-12, env_ceiling=0.2012,
-                   thr_offset=87e-3, ramp_offset=0.1e-3, ramp_half=12.6e-3, cmp_offset=0.1e-3, cmp_half=10.3e-3,
-                   cmp_tau=7.5e-6, rout=19.6e3, edge=0.43e-6, delay=8.3e-6, fc_transistor=4.03e3,
-                   q_transistor=0.766, ineg=1.52e-6, sneg=46.1e-3, ipos=1.38e-6, spos=44.7e-3,
-                   vcm_ratio=0.4988, vcm_drive=3.1e-9, vcm_vdrive=31e-3, vcm_boost=225e-6, vcm_vboost=0.105,
-                   vcm_switchoff=2.2e-3)
+    figures = block_figures()
     lines = model.model_parameters(Blocks(**figures))
     assert "c1=4.08e-12" in lines["filter"] and "c2=2.15e-12" in lines["filter"]
     assert "vgs=0.2274" in lines["detector"] and "offset=0.087" in lines["detector"]
@@ -468,14 +473,7 @@ def test_rail_knee_refuses_the_wrong_rail_and_flat_points():
 
 
 def test_decode_deck_holds_the_limiter_and_integrates_by_gear():
-    figures = dict(code=13, temp=27.0, vdd=1.8, gm=66.7e-9, vlin=0.338, pole=48.5e3, c1=4.08e-12, c2=2.15e-12, cx=87e-15,
-                   c_out_read=1.93e-12, env_off=0.6726, vcm=0.9, isink=15.5e-9, tilt=0.2, hold=2.17e-12, slope=35.4e-3,
-                   ceiling=0.2135, cslope=36.2e-3, cdrain=0.571e-12, env_ceiling=0.2012,
-                   thr_offset=87e-3, ramp_offset=0.1e-3, ramp_half=12.6e-3, cmp_offset=0.1e-3, cmp_half=10.3e-3,
-                   cmp_tau=7.5e-6, rout=19.6e3, edge=0.43e-6, delay=8.3e-6, fc_transistor=4.03e3,
-                   q_transistor=0.766, ineg=1.52e-6, sneg=46.1e-3, ipos=1.38e-6, spos=44.7e-3,
-                   vcm_ratio=0.4988, vcm_drive=3.1e-9, vcm_vdrive=31e-3, vcm_boost=225e-6, vcm_vboost=0.105,
-                   vcm_switchoff=2.2e-3)
+    figures = block_figures()
     deck = model.decode_deck(Blocks(**figures), 0.8)
     assert re.search(r"(?m)^nlimiter vdd 0 rfin vcm limiter_model ineg=1.52e-06 ", deck)
     assert re.search(r"(?m)^ndetector rfin vcm env thr detector_model .*ceiling=0.2135", deck)
