@@ -2251,3 +2251,13 @@ Pin code with the ceiling
    final check passes the part. Neither attempt removes the path through the follower's drain,
    which needs a ceiling that leaves the drain still under a tone on ``vcm``, so the pin-code
    goal stands in ``signoff/pending`` at slow_cold with these two attempts.
+
+Droop at the crossings with the ceiling
+   The detector bench takes the droop as the sink current over the capacitance on env, read in
+   an operating point and a 100 kHz AC run at the carrier-off level, because the ceiling holds
+   env through the tank's ring-down and no window of the record sees the sink alone. Over the
+   eleven points of ``verify/crossings.toml`` it reads 3.94 mV/us (slow_cold) to 8.06 mV/us
+   (fast_hot): 5.46 at tt, 4.77 to 7.88 at the eight crossings, so the 6 mV/us floor is missed at
+   seven points and the 8 mV/us ceiling at fast_hot by 0.06 mV/us. Ripple at 0.8 V is 29.0 to
+   46.3 mVpp (``signoff sim verify/crossings.toml detector --corner POINT``). The row stays in
+   ``signoff/pending``, and the fall delay that it stood for is held by the decode margin.
