@@ -2195,7 +2195,8 @@ Supply current over the budget
    gate on ``vcm`` now holds their drains at 0.36 to 0.40 V, and one pfet diode XRP takes their
    current in place of two, which keeps ``gp`` within 17 to 31 mV of its level before (operating
    points of the reference and the limiter at the three process corners, scratch deck). The
-   limiter draws 8.0 to 9.6 nA, and the receiver 0.468 uA at tt.
+   limiter draws 8.0 to 9.6 nA, and the receiver 0.468 uA at tt. The limiter figures at vdd in
+   the table of Model of the stand-alone part were read before this change.
 
 Code tie at tt
    With every block in, the AC search at tt found code 12 (4.066 kHz) while code 11 gave
