@@ -2262,3 +2262,9 @@ Droop at the crossings with the ceiling
    seven points and the 8 mV/us ceiling at fast_hot by 0.06 mV/us. Ripple at 0.8 V is 29.0 to
    46.3 mVpp (``signoff sim verify/crossings.toml detector --corner POINT``). The row stays in
    ``signoff/pending``, and the fall delay that it stood for is held by the decode margin.
+
+3 V at the ff, 1.62 V, 70 C crossing
+   With the four parts in, a 3 V field at that crossing decodes with no bit error, with 160.35 us
+   left before the sample, ``rfin`` 0.225 V past a rail at most, 1.62 V across the terminals of
+   the devices on ``rfin`` and ``vcm`` at most, and env 0.321 V above env_off at most (``signoff
+   sim verify/crossings.toml decode --corner ff_1v62_70c --at carrier=3``).
