@@ -1288,6 +1288,11 @@ gate-drain overlap coupled ``rfin`` into the drain (0.71 to 1.06 V at 0.3 V fiel
 coupled into ``ceil`` through XMC, and XNA passed the kicks into thr, which rose by 0.1 V during
 each burst (the scratch deck of Input limiter). With the MIMs, thr moves by under 8 mV.
 
+Attempt 3 of Pin code with the ceiling (below) later moved XNA onto a third replica XMT3 that
+reads the detector's own half of the supply, so that a tone on ``vcm`` no longer moves the
+follower's drain. The ceiling then lies 0.245 to 0.343 V above env_off over the three corners,
+the kicks into ``ceil`` no longer reach ``thr``, and XCC returns to vss.
+
 env's largest value above env_off moves from a 0.8 V to a 3 V field by 12 mV at tt, 9 mV at
 slow_cold and 14 mV at fast_hot (decode bench, table below), so the ceiling holds within 30 mV.
 The release no longer slows with the field: the fall delay at 3 V is within a few us of that at
@@ -2252,6 +2257,48 @@ Pin code with the ceiling
    final check passes the part. Neither attempt removes the path through the follower's drain,
    which needs a ceiling that leaves the drain still under a tone on ``vcm``, so the pin-code
    goal stands in ``signoff/pending`` at slow_cold with these two attempts.
+
+Attempt 3, a ceiling on the detector's own half of the supply
+   The ceiling's level now comes from a third replica XMT3 (W16.5 L0.35, the replicas' density)
+   whose gate reads ``mid``, the detector's own half of the supply from two 1 pF MIMs and a stack
+   of six pfet diodes, as ``vcm_bias`` makes its ``half``. XNA stands on XMT3's source ``lvl``
+   instead of on ``thr``, so neither a tone on ``vcm`` nor the carrier's kicks into ``ceil``
+   reach ``thr`` or the follower's drain, and XCC returns to vss. The replicas and the ceiling
+   each take half a unit, from two 5 nA units in series, so the detector draws what it drew
+   before: the AC run below read 136.6 nA for the reference and the detector at tt, against
+   136.3 nA with the ceiling on ``thr``. In an AC run of the reference and the detector with
+   ``rfin`` held 0 to 0.2 V above ``vcm`` (scratch deck, not in the project, at the three
+   corners), env followed a tone on ``vcm`` by 0.01 to 0.07 %, against 1.9 to 7 % before, and
+   ``thr`` by 0.983 at both 200 Hz and 4 kHz. The ceiling lies 0.275 V (tt), 0.245 V
+   (slow_cold) and 0.343 V (fast_hot) above env_off in the same runs, against 0.296, 0.267 and
+   0.347 V, and ``thr`` sits 74.4, 66.2 and 85.2 mV above env_off, against 77.6, 68.1 and 93.2
+   mV, because the replicas' current no longer depends on XPC's copy.
+
+   The pin trim then gave code 12 at tt (AC code 12) and 5 at fast_hot (5), and 20 at slow_cold
+   against the AC search's 19, with the corner held at code 20 within 4.019 to 4.217 kHz
+   (``signoff sim signoff/lfwake.toml pin_trim --corner CORNER``). At slow_cold the AC corners are
+   3.962 kHz at code 19 and 4.069 kHz at code 20. The sixth test calls code 20 nearer unless its
+   corner lies more than half a step, 1.43 %, above 4 kHz, that is above 4.057 kHz, so it misses
+   that tie by 0.28 %. At tt code 12's 4.053 kHz lies 0.52 % under its own tie, 4.074 kHz.
+
+   Three further trials, each at the three corners or at the two that decide, and none kept:
+
+   - The 4 kHz ``rfin`` tone also passes env's pole, the follower's gm over env's 2.7 pF, about
+     26 kHz, which a ``vcm`` tone does not: the same AC run read env 0.988 (tt), 0.981
+     (slow_cold) and 0.993 (fast_hot) of its 200 Hz value at 4 kHz. Raising the test tone by
+     that pole's 1.17 % at tt gave code 19 at slow_cold and 11 at tt.
+   - A 0.87 pF MIM on ``thr``, a third of env's capacitance for a third of its current, matched
+     the two poles in the AC run within 0.06 % at each corner, but b4k rose by 2.1 % at tt and
+     2.9 % at slow_cold, not by the 1.3 % and 2.0 % of the AC run, and the codes were 19 at
+     slow_cold and 11 at tt. A 0.43 pF MIM gave the same two codes.
+
+   So the tester reads the corner within about ±0.6 %, and at slow_cold and tt the AC corners lie
+   0.28 % and 0.52 % from the sixth test's tie, on opposite sides. The filter's MIM lengths set
+   where the corners fall against the ties, and the 0.3 % change of Code tie at tt already
+   placed them about as far from the ties at tt and slow_cold together as they can be (about
+   0.5 % each by the nearest-corner rule), since a shift that moves one away moves the other
+   closer. The pin-code goal stays in ``signoff/pending`` with its
+   best figure, one code at slow_cold with the corner held in bounds, after three attempts.
 
 Droop at the crossings with the ceiling
    The detector bench takes the droop as the sink current over the capacitance on env, read in

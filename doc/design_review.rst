@@ -681,8 +681,9 @@ BENCH --corner CORNER`` at tt, slow_cold and fast_hot unless stated otherwise.
      - The soft env limit lets env reach env_off + 0.9 V at fast_hot, and the fall delay grows
        with the field.
      - serious
-     - A cascode XMC feeds the follower's drain from a level one low-density lvt diode above
-       ``thr``, so env cannot rise above about ``thr`` + 0.21 V, with no added current.
+     - A cascode XMC feeds the follower's drain from a level one low-density lvt diode above a
+       replica of ``thr`` that reads the detector's own half of the supply, so env cannot rise
+       more than 0.25 to 0.34 V above env_off, with no added current.
      - Decode at 0.3, 0.8, 1.5 and 3 V: ``env_max_v`` ENV_MAX, least margin MARGIN, rows
        ``env_ceiling`` and ``decode_margin`` with goals at 75 and 100 us.
    * - Z3
