@@ -2300,6 +2300,16 @@ Attempt 3, a ceiling on the detector's own half of the supply
    closer. The pin-code goal stays in ``signoff/pending`` with its
    best figure, one code at slow_cold with the corner held in bounds, after three attempts.
 
+Model env at power-up
+   With the ceiling on ``mid``, the model bench failed at slow_cold in CI (``.ci/run`` on a clean
+   clone): the model receiver's env started at -0.3001 V with the supply at 0 and stayed more than
+   0.3 V below vss for 1.62 us. The model's sink drew its current at any env, so with ``rfin`` at
+   0 env settled one vgs below it, and slow_cold's vgs had reached 0.3001 V. The transistors'
+   sink is an nfet mirror, which stops at ground, so the model's sink now carries the factor
+   1 - exp(-V(env)/UT). The model bench then passed at slow_cold, with the corner 1.33 % off the
+   transistors', rise 146.34 us and fall 244.19 us against 143.48 and 245.19 us, and no bit
+   error (``signoff sim signoff/lfwake.toml model --corner slow_cold``).
+
 Droop at the crossings with the ceiling
    The detector bench takes the droop as the sink current over the capacitance on env, read in
    an operating point and a 100 kHz AC run at the carrier-off level, because the ceiling holds

@@ -675,7 +675,7 @@ BENCH --corner CORNER`` at tt, slow_cold and fast_hot unless stated otherwise.
      - ``field_limiter`` shunts the tank to ``vcm`` once ``rfin`` passes a rail, with each knee
        set by a replica on the reference's 5 nA, so the threshold cancels. Its wells follow the
        lower or higher of ``rfin`` and ``vcm``.
-     - Decode at 1.5 and 3 V: ``rfin_excess_v`` RFIN_EXCESS, ``terminal_v`` TERMINAL, rows
+     - Decode at 1.5 and 3 V: ``rfin_excess_v`` 0.088 to 0.216 V, ``terminal_v`` at most the supply (1.62, 1.8 and 1.98 V), rows
        ``rfin_excess`` and ``terminal_voltage``.
    * - Z2
      - The soft env limit lets env reach env_off + 0.9 V at fast_hot, and the fall delay grows
@@ -684,7 +684,7 @@ BENCH --corner CORNER`` at tt, slow_cold and fast_hot unless stated otherwise.
      - A cascode XMC feeds the follower's drain from a level one low-density lvt diode above a
        replica of ``thr`` that reads the detector's own half of the supply, so env cannot rise
        more than 0.25 to 0.34 V above env_off, with no added current.
-     - Decode at 0.3, 0.8, 1.5 and 3 V: ``env_max_v`` ENV_MAX, least margin MARGIN, rows
+     - Decode at 0.3, 0.8, 1.5 and 3 V: ``env_max_v`` 0.207 to 0.334 V, least margin 120.7 us (slow_cold, 3 V), rows
        ``env_ceiling`` and ``decode_margin`` with goals at 75 and 100 us.
    * - Z3
      - The fixture's ideal vdd/2 behind 1 kOhm stands for a divider of about 450 uA on a board.
@@ -692,17 +692,17 @@ BENCH --corner CORNER`` at tt, slow_cold and fast_hot unless stated otherwise.
      - ``vcm_bias`` holds ``vcm`` on the board's 10 nF, and the fixture keeps only the tank and
        the capacitor.
      - The decode, supply-events, supply, threshold, start-up and detector benches run on the
-       part's own ``vcm``. Supply current SUPPLY at tt (goal at most 0.48 uA).
+       part's own ``vcm``. Supply current 0.468 uA at tt (goal at most 0.48 uA).
    * - Z4
      - The out-of-reach record of the 1.5 V margin was not true.
      - serious
      - The record is withdrawn (``doc/design_notes.rst``, Env ceiling).
-     - Margin at 1.5 V MARGIN15.
+     - Margin at 1.5 V 139.4 us (tt), 122.7 us (slow_cold) and 153.4 us (fast_hot).
    * - Z6
      - ``guard_hold`` counted from min(1.62 V, 0.99 vdd), not from the guard's level.
      - minor
      - The hold counts from the level detector's output ``y`` letting go on the 100 us ramp.
-     - Supply-events bench: hold HOLD. Tests of the hold at 1.62, 1.8 and 1.98 V in
+     - Supply-events bench: hold 485.7 us (tt), 610.8 us (slow_cold) and 362.2 us (fast_hot). Tests of the hold at 1.62, 1.8 and 1.98 V in
        ``tests/test_supply_events.py``.
    * - Z11
      - The guard's level spread 1.21 to 1.45 V, so it let go at 1.27 V on a slow ramp.
@@ -711,7 +711,7 @@ BENCH --corner CORNER`` at tt, slow_cold and fast_hot unless stated otherwise.
      - Level 1.499 to 1.505 V at the three corners and 1.463 to 1.543 V under ten mismatch
        samples a corner (the guard and the reference alone, run outside the repository).
        Supply-events bench with a brown-out to 1.40 V and a 2 ms return: ``release_vdd_v``
-       RELEASE, row ``release_supply``.
+       1.602 V (tt), 1.584 V (slow_cold) and 1.584 V (fast_hot), row ``release_supply``.
    * - Z12
      - A dip inside a keyed-on bit left a runt of 4.4 to 94 us on ``wake``.
      - serious
@@ -748,19 +748,20 @@ before the cells were drawn up. P4 belongs to the wake-pattern mode, which is no
        peaks.
      - serious
      - Replica-set knees at the rails, shunts of W120 L0.15 sized for 0.4 mA.
-     - ``pin_peak_v`` at 0.8 V PIN_PEAK (row ``pin_peak``, at least 0.76 V); ``rfin_excess_v``
-       at 3 V RFIN3.
+     - ``pin_peak_v`` at 0.8 V 0.767 to 0.790 V (row ``pin_peak``, at least 0.76 V); ``rfin_excess_v``
+       at 3 V 0.197 to 0.216 V.
    * - P2
      - 36 uA takes 275 us to charge 10 nF at fast_hot, against a 328 us hold.
      - moderate
      - A boost of 167 to 241 uA that tapers off at ``half``.
-     - ``vcm_error_mv`` VCM_ERROR at the releases on a settled supply (row ``vcm_error``).
+     - ``vcm_error_mv`` 0.34 mV (tt), 1.22 mV (slow_cold) and 0.39 mV (fast_hot) at the releases on a settled supply (row ``vcm_error``).
    * - P3
      - A strong ``vcm`` output fights the tester's 50 Ohm source at each tone crossing.
      - serious
      - A settled drive of a few nA, and a window that closes the boost 12 to 20 ms after
        power-up.
-     - Pin-trim bench with the bias in place: pin code equal to the AC code, PIN_CODES.
+     - Pin-trim bench with the bias in place: pin code 12 at tt and 5 at fast_hot, equal to the AC code, and 20 against 19 at slow_cold, in
+       ``signoff/pending`` after three attempts (``doc/design_notes.rst``, Pin code with the ceiling).
    * - P4
      - The wake-pattern mode's bit clock is no better than the held corner.
      - moderate

@@ -24,8 +24,8 @@ module lfwake_detector(rfin, vcm, env, thr);
     (* type="instance" *) parameter real cdrain = 0.66e-12 from (0:inf);
 
     analog begin
-        // sink, which rises with env
-        I(env) <+ isink * (1 + tilt * (V(env) - V(vcm) + vgs));
+        // sink, which rises with env and, as the nfet mirror does, stops at ground
+        I(env) <+ isink * (1 + tilt * (V(env) - V(vcm) + vgs)) * (1 - `capped_exp(-V(env) / $vt($temperature)));
 
         // follower charge from its drain
         // The drain factor pinches the charge off as env reaches the drain, which is the ceiling.

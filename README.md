@@ -25,34 +25,34 @@ Every figure is from `signoff run signoff/lfwake.toml`, with the worst value ove
 
 | Row | Limit | Figure | Worst at | Source | Command |
 |---|---|---|---|---|---|
-| Supply current, 1.8 V, 27 C | at most 2.2 uA (stretch 1 uA) | SUPPLY uA | tt | extracted OTA | `signoff sim signoff/lfwake.toml supply --corner tt` |
-| Supply current with the limiter, `vcm_bias` and the guard's level (project goal) | at most 0.48 uA | SUPPLY uA | tt | extracted OTA | `signoff sim signoff/lfwake.toml supply --corner tt` |
-| Filter corner, trimmed at 27 C, held at 0 and 70 C, 1.62 and 1.98 V | 3.6 to 4.4 kHz | 3.80 to 4.17 kHz | tt 0 C 1.62 V, fast_hot 70 C 1.98 V | extracted OTA | `make trim CORNER=tt TEMP=0 VDD=1.62` |
-| Filter THD, 0.8 Vpp, 500 Hz | at most -36 dB (stretch -42 dB) | -49.5 dB | slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml thd --corner slow_cold` |
+| Supply current, 1.8 V, 27 C | at most 2.2 uA (stretch 1 uA) | 0.468 uA | tt | extracted OTA | `signoff sim signoff/lfwake.toml supply --corner tt` |
+| Supply current with the limiter, `vcm_bias` and the guard's level (project goal) | at most 0.48 uA | 0.468 uA | tt | extracted OTA | `signoff sim signoff/lfwake.toml supply --corner tt` |
+| Filter corner, trimmed at 27 C, held at 0 and 70 C, 1.62 and 1.98 V | 3.6 to 4.4 kHz | 3.909 to 4.182 kHz | slow_cold 0 C 1.62 V, tt 70 C 1.98 V | extracted OTA | `make trim CORNER=slow_cold TEMP=0 VDD=1.62` |
+| Filter THD, 0.8 Vpp, 500 Hz | at most -36 dB (stretch -42 dB) | -49.4 dB | slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml thd --corner slow_cold` |
 | Decode 10110010 at 2 kb/s, 0.3 and 0.8 V, typical | 0 bit errors | 0 | tt | extracted OTA | `make sim CORNER=tt` |
 | Decode, every corner | 0 bit errors | 0 | all | extracted OTA | `make sim CORNER=slow_cold` |
-| Decode sample margin at 0.3, 0.8, 1.5 and 3 V, at the trimmed code (project goals) | at least 75 us, and 100 us | MARGIN us | MARGIN_AT | extracted OTA | `signoff sim signoff/lfwake.toml decode --corner slow_cold --at carrier=3` |
+| Decode sample margin at 0.3, 0.8, 1.5 and 3 V, at the trimmed code (project goals) | at least 75 us, and 100 us | 120.7 us | slow_cold, 3 V | extracted OTA | `signoff sim signoff/lfwake.toml decode --corner slow_cold --at carrier=3` |
 | Decode at 1.5 and 3 V open-circuit field (project goal) | 0 bit errors | 0 | all | extracted OTA | `signoff sim signoff/lfwake.toml decode --corner slow_cold --at carrier=3` |
-| `rfin` beyond either rail at 1.5 and 3 V (project goal) | at most 0.3 V | RFIN_EXCESS V | RFIN_AT | extracted OTA | `signoff sim signoff/lfwake.toml decode --corner tt --at carrier=3` |
-| Largest voltage between two terminals of a MOS device on `rfin` or `vcm`, 1.5 and 3 V (project goal) | at most 1.98 V | TERMINAL V | fast_hot | extracted OTA | `signoff sim signoff/lfwake.toml decode --corner fast_hot --at carrier=3` |
-| Carrier peak reaching `rfin` from a 0.8 V field (project goal) | at least 0.76 V | PIN_PEAK V | slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml decode --corner slow_cold --at carrier=0.8` |
-| Largest env above env_off, 0.3 to 3 V (project goal) | at most 0.35 V | ENV_MAX V | fast_hot, 3 V | extracted OTA | `signoff sim signoff/lfwake.toml decode --corner fast_hot --at carrier=3` |
+| `rfin` beyond either rail at 1.5 and 3 V (project goal) | at most 0.3 V | 0.216 V | tt, 3 V | extracted OTA | `signoff sim signoff/lfwake.toml decode --corner tt --at carrier=3` |
+| Largest voltage between two terminals of a MOS device on `rfin` or `vcm`, 1.5 and 3 V (project goal) | at most 1.98 V | 1.98 V, the supply | fast_hot | extracted OTA | `signoff sim signoff/lfwake.toml decode --corner fast_hot --at carrier=3` |
+| Carrier peak reaching `rfin` from a 0.8 V field (project goal) | at least 0.76 V | 0.767 V | slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml decode --corner slow_cold --at carrier=0.8` |
+| Largest env above env_off, 0.3 to 3 V (project goal) | at most 0.35 V | 0.334 V | fast_hot, 3 V | extracted OTA | `signoff sim signoff/lfwake.toml decode --corner fast_hot --at carrier=3` |
 | Supply events with no field: edges of `wake` above half the supply (project goal) | 0 | 0 | all | extracted OTA | `signoff sim signoff/lfwake.toml supply_events --corner slow_cold` |
 | Pattern after the supply events (project goal) | 0 bit errors | 0 | all | extracted OTA | `signoff sim signoff/lfwake.toml supply_events --corner slow_cold` |
 | Wake guard hold from its level detector after a 100 us ramp (project goal) | 300 to 700 us | 362 to 610 us | fast_hot, slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml supply_events --corner fast_hot` |
 | Lowest supply at a release of the wake guard (project goal) | at least 1.45 V | 1.584 V | slow_cold, fast_hot | extracted OTA | `signoff sim signoff/lfwake.toml supply_events --corner slow_cold` |
 | Pulses of wake shorter than 100 us through the supply events (project goal) | 0 | 0 | all | extracted OTA | `signoff sim signoff/lfwake.toml supply_events --corner slow_cold` |
-| `vcm` from its final value at a release of the guard on a settled supply (project goal) | at most 5 mV | VCM_ERROR mV | slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml supply_events --corner slow_cold` |
-| Threshold sigma at the carrier, 30 samples | at most 30 mV | 11.8 mV | tt | extracted OTA | `signoff sim signoff/lfwake.toml threshold --corner tt --samples 30` |
-| Release level, mean less three sigma of 30 samples (project row) | printed | 19.9 mV | tt | extracted OTA | `signoff sim signoff/lfwake.toml threshold --corner tt --samples 30` |
-| Bias start-up, 90 % within | at most 200 us | 64.1 us | slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml startup --corner slow_cold` |
+| `vcm` from its final value at a release of the guard on a settled supply (project goal) | at most 5 mV | 1.22 mV | slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml supply_events --corner slow_cold` |
+| Threshold sigma at the carrier, 30 samples | at most 30 mV | 10.7 mV | tt | extracted OTA | `signoff sim signoff/lfwake.toml threshold --corner tt --samples 30` |
+| Release level, mean less three sigma of 30 samples (project row) | printed | 49.7 mV | tt | extracted OTA | `signoff sim signoff/lfwake.toml threshold --corner tt --samples 30` |
+| Bias start-up, 90 % within | at most 200 us | 64.3 us | slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml startup --corner slow_cold` |
 | Filter step overshoot | at most 10 % | 6.6 % | fast_hot | extracted OTA | `signoff sim signoff/lfwake.toml step --corner fast_hot` |
-| DAC smallest step, 20 samples | at least 0 LSB | 0.77 LSB | slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml dac --corner slow_cold` |
-| Model against transistors, filter corner | within 5 % | 1.27 % | slow_cold | model and extracted OTA | `signoff sim signoff/lfwake.toml model --corner slow_cold` |
+| DAC smallest step, 20 samples | at least 0 LSB | 0.83 LSB | slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml dac --corner slow_cold` |
+| Model against transistors, filter corner | within 5 % | 1.33 % | slow_cold | model and extracted OTA | `signoff sim signoff/lfwake.toml model --corner slow_cold` |
 | Model receiver decodes at 0.3 and 0.8 V (project goal) | 0 bit errors | 0 | all | model | `signoff sim signoff/lfwake.toml model --corner tt` |
-| Model's worst wake delays against the transistors' (project goal) | within 8 us | rise +3.3 us, fall +6.2 us | fast_hot rise, slow_cold fall | model and extracted OTA | `signoff sim signoff/lfwake.toml model --corner slow_cold` |
-| Pin trim code against the AC search's (project goal) | 0 codes | 2 codes, pending | slow_cold (tt and fast_hot 0) | extracted OTA | `signoff sim signoff/lfwake.toml pin_trim --corner slow_cold` |
-| Corner held at the pin code (project goal) | 3.6 to 4.4 kHz | 3.80 to 4.17 kHz | tt, fast_hot | extracted OTA | `signoff sim signoff/lfwake.toml pin_trim --corner fast_hot` |
+| Model's worst wake delays against the transistors' (project goal) | within 8 us | rise +0.6 us, fall -1.0 us | fast_hot rise, slow_cold fall | model and extracted OTA | `signoff sim signoff/lfwake.toml model --corner slow_cold` |
+| Pin trim code against the AC search's (project goal) | 0 codes | 1 code, pending | slow_cold (tt and fast_hot 0) | extracted OTA | `signoff sim signoff/lfwake.toml pin_trim --corner slow_cold` |
+| Corner held at the pin code (project goal) | 3.6 to 4.4 kHz | 3.911 to 4.217 kHz | tt, slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml pin_trim --corner slow_cold` |
 | Part rejected by the tester's final check (project goal) | 0 | 0 | all | extracted OTA | `signoff sim signoff/lfwake.toml pin_trim --corner tt` |
 | Pin code's corner under 10 mismatch samples, within half a step plus 1 % of 4 kHz (outside CI, run before the ceiling, the limiter and `vcm_bias` were in) | margin at least 0 % | 0.93 % | tt, sample 3 | extracted OTA | `signoff sim verify/mismatch.toml pin_trim --corner tt` |
 | Wake guard hold under 10 mismatch samples a corner (outside CI, run before the limiter and `vcm_bias` were in) | 300 to 700 us | 344.9 to 655.3 us | fast_hot, slow_cold | extracted OTA | `signoff sim verify/mismatch.toml supply_events` |
