@@ -181,37 +181,37 @@ Verilog-A model with those transistors.
      - Limit
      - Worst at, source
    * - Supply current at 1.8 V, 27 C, transistors
-     - 0.432
-     - 0.432
-     - 0.432
+     - 0.4678
+     - 0.4678
+     - 0.4678
      - uA
      - at most 2.2
      - tt, extracted OTA
    * - Supply current at 1.8 V, 27 C (stretch)
-     - 0.432
-     - 0.432
-     - 0.432
+     - 0.4678
+     - 0.4678
+     - 0.4678
      - uA
      - at most 1 (stretch)
      - tt, extracted OTA
    * - Filter -3 dB corner, trimmed at 27 C and held over 0 to 70 C and supply, extracted OTA
-     - 3.798
-     - 3.798 to 4.058
-     - 4.169
+     - 3.909
+     - 3.911 to 4.182
+     - 4.182
      - kHz
      - at least 3.6, at most 4.4
-     - tt temp=0 vdd=1.62, extracted OTA
+     - tt temp=70 vdd=1.98, extracted OTA
    * - Filter THD at 0.8 Vpp single-ended, 500 Hz, trimmed
-     - -51.84
-     - -50.49
-     - -49.47
+     - -51.8
+     - -50.83
+     - -49.44
      - dB
      - at most -36
      - slow_cold, extracted OTA
    * - Filter THD at 0.8 Vpp, 500 Hz (stretch)
-     - -51.84
-     - -50.49
-     - -49.47
+     - -51.8
+     - -50.83
+     - -49.44
      - dB
      - at most -42 (stretch)
      - slow_cold, extracted OTA
@@ -230,93 +230,121 @@ Verilog-A model with those transistors.
      - at most 0
      - tt carrier=0.3, extracted OTA
    * - Detection threshold referred to carrier peak, untrimmed, mismatch sigma
-     - 11.76
-     - 11.76
-     - 11.76
+     - 10.65
+     - 10.65
+     - 10.65
      - mV
      - at most 30
      - tt, sigma of 30 samples, extracted OTA
    * - Reference at 90% of final current, counted from the start of a 100 us supply ramp
-     - 46.24
-     - 55.1
-     - 64.08
+     - 46.34
+     - 55.41
+     - 64.28
      - us
      - at most 200
      - slow_cold, extracted OTA
    * - Filter small-step overshoot (loop stability)
-     - 5.567
-     - 6.092
-     - 6.571
+     - 5.565
+     - 6.115
+     - 6.613
      - %
      - at most 10
      - fast_hot, extracted OTA
    * - Trim DAC smallest code step, every corner with mismatch
-     - 0.7742
-     - 0.7934 to 0.9743
-     - 0.977
+     - 0.8299
+     - 0.8444 to 0.9777
+     - 0.9793
      - LSB
      - at least 0
-     - slow_cold sample 4, extracted OTA
+     - slow_cold sample 7, extracted OTA
    * - Verilog-A model against transistors on the filter corner
-     - 0.757
-     - 0.757
-     - 1.268
+     - 0.7353
+     - 0.7353
+     - 1.335
      - %
      - at most 5
      - slow_cold, model against extracted OTA
+   * - Supply current at 1.8 V, 27 C, with the part's own vcm
+     - 0.4678
+     - 0.4678
+     - 0.4678
+     - uA
+     - at most 0.48 (stretch)
+     - tt, extracted OTA
    * - Release level of wake referred to carrier peak, 30 mismatch samples
-     - 19.93
-     - 19.93 to 114.2
-     - 114.2
+     - 49.67
+     - 49.67 to 116.6
+     - 116.6
      - mV
      - at least 0 (stretch)
      - tt, 3sigma of 30 samples, extracted OTA
    * - Time left before the 375 us bit sample by the latest edge of wake, at the trimmed code
-     - 82.79
-     - 121 to 189.6
-     - 210.6
+     - 120.7
+     - 137.1 to 200.5
+     - 218.3
      - us
      - at least 75 (stretch)
-     - slow_cold carrier=0.8, extracted OTA
-   * - Time left before the 375 us bit sample at 1.5 V carrier peak, at the trimmed code
-     - 41.49
-     - 73.89
-     - 115.3
-     - us
-     - at least 75 (stretch)
-     - slow_cold carrier=1.5, extracted OTA
-   * - 8-bit pattern at 2 kb/s at 1.5 V carrier peak, at the trimmed code
+     - slow_cold carrier=3, extracted OTA
+   * - 8-bit pattern at 2 kb/s at 1.5 and 3 V open-circuit field, at the trimmed code
      - 0
      - 0
      - 0
      - bits
      - at most 0 (stretch)
      - tt carrier=1.5, extracted OTA
+   * - How far rfin goes beyond either rail, through the whole decode record
+     - 0.0875
+     - 0.1148 to 0.2159
+     - 0.2159
+     - V
+     - at most 0.3 (stretch)
+     - tt carrier=3, extracted OTA
+   * - Largest voltage between any two terminals of the MOS devices on rfin and vcm
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+     - at most 1.98 (stretch)
+     - fast_hot carrier=1.5, extracted OTA
+   * - Carrier peak reaching rfin from a 0.8 V open-circuit field, with the limiter in place
+     - 0.7668
+     - 0.7886
+     - 0.7904
+     - V
+     - at least 0.76 (stretch)
+     - slow_cold carrier=0.8, extracted OTA
+   * - Largest env above env_off, read with no field before the first bit
+     - 0.2073
+     - 0.2175 to 0.2707
+     - 0.334
+     - V
+     - at most 0.35 (stretch)
+     - fast_hot carrier=3, extracted OTA
    * - Rise delay of wake through the Verilog-A model, at the trimmed code
-     - 141.2
-     - 141.4
-     - 144.6
+     - 144.8
+     - 144.8
+     - 150.8
      - us
      - at most 300 (stretch)
      - fast_hot, model
    * - Fall delay of wake through the Verilog-A model, at the trimmed code
-     - 217.7
-     - 257.1
-     - 298.4
+     - 207.7
+     - 225.8
+     - 244.2
      - us
      - at most 300 (stretch)
      - slow_cold, model
    * - Rise delay of wake at the trimmed code, transistors
-     - 84.43
-     - 86.83 to 137.6
-     - 141.2
+     - 95.06
+     - 99.94 to 142.9
+     - 150.2
      - us
      - at most 300 (stretch)
      - fast_hot carrier=0.3, extracted OTA
    * - Fall delay of wake at the trimmed code, transistors
-     - 164.4
-     - 185.4 to 254
-     - 292.2
+     - 156.7
+     - 174.5 to 223.4
+     - 245.2
      - us
      - at most 300 (stretch)
      - slow_cold carrier=0.8, extracted OTA
@@ -341,34 +369,55 @@ Verilog-A model with those transistors.
      - bits
      - at most 0 (stretch)
      - tt, extracted OTA
-   * - Time from the end of a 100 us supply ramp to the wake guard's release
-     - 347.9
-     - 484.2
-     - 617.2
+   * - Time from the wake guard's level detector letting go on a 100 us supply ramp to the guard's release
+     - 362.2
+     - 485.7
+     - 610.8
      - us
      - at least 300, at most 700 (stretch)
      - fast_hot, extracted OTA
+   * - Lowest supply at any release of the wake guard, over ramps, dips, steps and a brown-out with a 2 ms return
+     - 1.584
+     - 1.602
+     - 1.602
+     - V
+     - at least 1.45 (stretch)
+     - slow_cold, extracted OTA
+   * - Pulses of wake shorter than 100 us through the supply events, a dip inside a keyed-on bit included
+     - 0
+     - 0
+     - 0
+     - pulses
+     - at most 0 (stretch)
+     - tt, extracted OTA
+   * - Distance of vcm from its settled share of the supply at any release of the wake guard, through the supply events
+     - 0.342
+     - 0.342
+     - 1.221
+     - mV
+     - at most 5 (stretch)
+     - slow_cold, extracted OTA
    * - Code found through rfin, vcm and wake against the AC search's code, at 27 C and 1.8 V
      - 0
      - 0
-     - 0
+     - 1
      - codes
      - at most 0 (stretch)
-     - tt, extracted OTA
+     - slow_cold, extracted OTA
    * - Lowest filter corner at the pin code, held over 0 to 70 C and 1.62 to 1.98 V
-     - 3.798
-     - 3.798
-     - 3.936
+     - 3.911
+     - 3.911
+     - 4.019
      - kHz
      - at least 3.6 (stretch)
      - tt, extracted OTA
    * - Highest filter corner at the pin code, held over 0 to 70 C and 1.62 to 1.98 V
-     - 4.058
-     - 4.058
-     - 4.169
+     - 4.149
+     - 4.182
+     - 4.217
      - kHz
      - at most 4.4 (stretch)
-     - fast_hot, extracted OTA
+     - slow_cold, extracted OTA
    * - Part rejected by the final pair of 4 kHz tones at the pin code
      - 0
      - 0
@@ -563,57 +612,59 @@ t = 0 on a rising zero crossing.
      - slow_cold
      - fast_hot
    * - AC search's code
-     - 11
+     - 12
      - 19
      - 5
    * - Pin code
-     - 11
-     - 19
+     - 12
+     - 20
      - 5
    * - Window centre above vcm (mV)
-     - 64.2
-     - 64.1
-     - 64.2
+     - 73.3
+     - 71.9
+     - 74.7
    * - Half-width read on the ramp (mV)
-     - 32.6
+     - 33.1
+     - 33.4
      - 32.9
-     - 32.4
    * - b200 (mV)
-     - 31.13
-     - 31.17
-     - 31.18
+     - 31.11
+     - 31.12
+     - 31.19
    * - b4k (mV)
-     - 37.08
-     - 37.95
-     - 36.22
+     - 37.07
+     - 37.91
+     - 36.08
    * - a200 (mV)
-     - 31.31
-     - 31.29
-     - 31.29
+     - 31.72
+     - 31.73
+     - 31.82
    * - a_test (mV)
-     - 52.75
-     - 53.87
-     - 51.42
+     - 53.45
+     - 54.67
+     - 52.05
    * - Corner at the pin code, 27 C, 1.8 V (kHz)
-     - 3.934
-     - 3.982
-     - 4.062
+     - 4.053
+     - 4.069
+     - 4.043
    * - Corner held over 0 to 70 C and 1.62 to 1.98 V (kHz)
-     - 3.798 to 4.058
-     - 3.889 to 4.125
-     - 3.936 to 4.169
+     - 3.911 to 4.182
+     - 4.019 to 4.217
+     - 3.917 to 4.149
    * - Verify step
      - passes
      - passes
      - passes
    * - filt settling after a step from 31 to 0 (us)
-     - 807
-     - 824
-     - 649
+     - 810
+     - 827
+     - 651
 
-After a code step from 31 to 0, ``filt`` settles within 10 uV of its final level in at most
-824 us and the filter bias within 30 uV in at most 132 us (the settling run of the same bench),
-so the 1.5 ms wait leaves a margin.
+At slow_cold the pin code lies one above the AC search's code: the AC corner at code 20 lies 0.28 %
+beyond the tie of the last go/no-go test, within the procedure's reading error of about 0.6 %, and
+the corner held at code 20 stays inside the filter-corner limits. After a code step from 31 to 0,
+``filt`` settles within 10 uV of its final level in at most 827 us and the filter bias within
+30 uV in at most 133 us (the settling run of the same bench), so the 1.5 ms wait leaves a margin.
 
 Application notes
 -----------------
