@@ -1207,6 +1207,12 @@ The spec rows alone at the three corners (``make datasheet``, ``signoff run sign
 clean clone, both configurations with their faults, took 11 min 10 s on 8 cores and 71.5
 CPU-minutes, against the 30 minutes that CI aims at.
 
+With the limiter, ``vcm_bias``, the ceiling and the guard's new level in, and decode at four
+fields, ``.ci/run`` on a clean clone with an empty HOME took 21 min 53 s on 8 cores and 143.1
+CPU-minutes (the run that the README's figures come from). Its longest runs were the 30
+threshold samples, decode at the twelve corner and field points, supply_events (about 2.5 min of
+wall time at fast_hot) and pin_trim.
+
 
 Clean transients
 ----------------
@@ -2318,7 +2324,10 @@ Droop at the crossings with the ceiling
    (fast_hot): 5.46 at tt, 4.77 to 7.88 at the eight crossings, so the 6 mV/us floor is missed at
    seven points and the 8 mV/us ceiling at fast_hot by 0.06 mV/us. Ripple at 0.8 V is 29.0 to
    46.3 mVpp (``signoff sim verify/crossings.toml detector --corner POINT``). The row stays in
-   ``signoff/pending``, and the fall delay that it stood for is held by the decode margin.
+   ``signoff/pending``, and the fall delay that it stood for is held by the decode margin. These
+   runs came before attempt 3 of Pin code with the ceiling, which leaves the sink and the
+   capacitance on env as they were; the detector bench at tt read 5.46 mV/us again after it
+   (``signoff sim signoff/lfwake.toml detector --corner tt``).
 
 3 V at the ff, 1.62 V, 70 C crossing
    With the four parts in, a 3 V field at that crossing decodes with no bit error, with 160.35 us
