@@ -1209,9 +1209,8 @@ CPU-minutes, against the 30 minutes that CI aims at.
 
 With the limiter, ``vcm_bias``, the ceiling and the guard's new level in, and decode at four
 fields, ``.ci/run`` on a clean clone with an empty HOME took 21 min 53 s on 8 cores and 143.1
-CPU-minutes (the run that the README's figures come from). Its longest runs were the 30
-threshold samples, decode at the twelve corner and field points, supply_events (about 2.5 min of
-wall time at fast_hot) and pin_trim.
+CPU-minutes (the run that the README's figures come from). The log gives only the time at which
+each bench run starts, so the share of each bench was not measured.
 
 
 Clean transients
