@@ -66,7 +66,7 @@ The model bench finds the trimmed code, measures the blocks at that code and cor
 
 The pin-trim bench runs the tester's procedure through `rfin`, `vcm` and `wake` ([datasheet](doc/datasheet.rst), Trim procedure). A tone on `vcm` reaches only the replica gates, so the comparator sees it with no filter in its path, and the ratio of the smallest toggling `vcm` tones at 4 kHz and 200 Hz carries the comparator's own dynamics. The 4 kHz `rfin` test tone is taken from that ratio, so no characterised constant is needed, and the pin code equals the AC search's code at tt and fast_hot but lies one code above it at slow_cold, where the AC corner at code 20 lies 0.28 % beyond the tie of the tester's last test, within the tester's reading error of about 0.6 % ([doc/design_notes.rst](doc/design_notes.rst), Pin code with the ceiling). The corner at the pin code still lies within 4.02 to 4.22 kHz there. Under ten mismatch samples at tt the pin code lies one below the AC code in three samples, each within 0.25 % of a tie, and every sample's corner meets its bound ([doc/design_notes.rst](doc/design_notes.rst), Trim through the pins).
 
-Outside CI, `make crossings` holds the same rows and the design budgets at eight crossings of process, supply, temperature and passives and at the three corners, and `make mismatch` runs ten mismatch samples of decode, start-up, THD, the pin trim and the guard's hold. With the limiter, the ceiling, `vcm_bias` and the guard's new level in, the detector bench was run at the eleven points and decode at 3 V at ff, 1.62 V, 70 C, and the supply-events bench under ten mismatch samples at tt. The droop's 6 mV/us floor is missed at seven points, as listed in the pending list ([doc/design_notes.rst](doc/design_notes.rst), Droop at the crossings with the ceiling). The other benches of `make crossings` and `make mismatch` were last run on the receiver before these four parts, and were not run again. `make model` runs the model's long records: bit errors and delays against carrier level from 0.1 to 1.0 V, and the corner from 0 to 70 C with the code held, each at the three corners ([datasheet](doc/datasheet.rst), Typical curves). They were run with the ceiling and the limiter in the model, before `vcm_bias` was.
+Outside CI, `make crossings` holds the same rows and the design budgets at eight crossings of process, supply, temperature and passives and at the three corners, and `make mismatch` runs ten mismatch samples of decode, start-up, THD, the pin trim and the guard's hold. With the limiter, the ceiling, `vcm_bias` and the guard's new level in, the detector bench was run at the eleven points and decode at 3 V at ff, 1.62 V, 70 C, and the supply-events bench under ten mismatch samples at tt, all before the ceiling took its level from the detector's own half of the supply; of those, only the detector bench at tt was run again after that change, and its droop did not move. The droop's 6 mV/us floor is missed at seven points, as listed in the pending list ([doc/design_notes.rst](doc/design_notes.rst), Droop at the crossings with the ceiling). The other benches of `make crossings` and `make mismatch` were last run on the receiver before these four parts, and were not run again. `make model` runs the model's long records: bit errors and delays against carrier level from 0.1 to 1.0 V, and the corner from 0 to 70 C with the code held, each at the three corners ([datasheet](doc/datasheet.rst), Typical curves). They were run with the ceiling and the limiter in the model, before `vcm_bias` was.
 
 What is not met stands in [signoff/pending](signoff/pending), which CI prints.
 
