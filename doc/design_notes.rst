@@ -2333,3 +2333,10 @@ Droop at the crossings with the ceiling
    left before the sample, ``rfin`` 0.225 V past a rail at most, 1.62 V across the terminals of
    the devices on ``rfin`` and ``vcm`` at most, and env 0.321 V above env_off at most (``signoff
    sim verify/crossings.toml decode --corner ff_1v62_70c --at carrier=3``).
+
+   After attempt 3 of Pin code with the ceiling, the same run gave no bit error, 154.85 us before
+   the sample, ``rfin`` 0.225 V past a rail, 1.62 V across the terminals, and env 0.320 V above
+   env_off at most. Ten mismatch samples of the supply-events bench's 100 us ramp at tt
+   (``signoff sim verify/mismatch.toml supply_events --corner tt --samples 10``) then read
+   ``vcm`` 0.001 to 0.077 mV from its settled level at the release, holds of 435.9 to 516.6 us
+   and no runt.

@@ -56,7 +56,7 @@ Every figure is from `signoff run signoff/lfwake.toml`, with the worst value ove
 | Part rejected by the tester's final check (project goal) | 0 | 0 | all | extracted OTA | `signoff sim signoff/lfwake.toml pin_trim --corner tt` |
 | Pin code's corner under 10 mismatch samples, within half a step plus 1 % of 4 kHz (outside CI, run before the ceiling, the limiter and `vcm_bias` were in) | margin at least 0 % | 0.93 % | tt, sample 3 | extracted OTA | `signoff sim verify/mismatch.toml pin_trim --corner tt` |
 | Wake guard hold under 10 mismatch samples a corner (outside CI, run before the limiter and `vcm_bias` were in) | 300 to 700 us | 344.9 to 655.3 us | fast_hot, slow_cold | extracted OTA | `signoff sim verify/mismatch.toml supply_events` |
-| `vcm` at the guard's release under 10 mismatch samples at tt (outside CI) | at most 5 mV | 0.123 mV | sample 3 | extracted OTA | `signoff sim verify/mismatch.toml supply_events --corner tt --samples 10` |
+| `vcm` at the guard's release under 10 mismatch samples at tt (outside CI) | at most 5 mV | 0.077 mV | sample 8 | extracted OTA | `signoff sim verify/mismatch.toml supply_events --corner tt --samples 10` |
 
 The wake guard sits between the comparator and the pin. It times its hold on a 2.2 pF MIM from vdd against a copy of the reference resistor, so the hold goes as R C. A level detector resets it below 1.50 V, where 7/8 of the supply crosses a bandgap of the kit's pnp and four PTAT steps, and a drop detector that needs no bias resets it on a deep dip, when the reference has stopped. The guard lets go only while the comparator's output is low, so a bit cut by a supply event never reaches the pin in part. The supply-events bench runs the receiver on its own `vcm` and the board's 10 nF through supply ramps of 1 us, 100 us and 10 ms, dips to 0, 0.8 and 1.2 V for 20 us, 0.1 V steps, a brown-out to 1.40 V with a 2 ms return and a 20 us dip inside a carrier burst, in three records, and then decodes the pattern at 0.3 V ([doc/design_notes.rst](doc/design_notes.rst), Wake guard, and Guard level and release). The detector holds env under a ceiling 0.25 to 0.34 V above its carrier-off level: a cascode feeds the follower's drain from a level one low-density lvt diode above a replica of `thr` that reads the detector's own half of the supply, so env cannot rise past it, and a field above about 0.45 V no longer slows the release. An input limiter shunts the tank to `vcm` once `rfin` passes a rail, with knees set by replicas on the reference's 5 nA, so fields up to 3 V open-circuit leave `rfin` within 0.3 V of the rails and the pattern decodes with more than 100 us left before the sample ([doc/design_notes.rst](doc/design_notes.rst), Input limiter and Env ceiling). `vcm_bias` holds the tank's return at half the supply on the board's 10 nF with a few nA once settled, and a boost of 167 to 241 uA that switches itself off charges the capacitor within the guard's hold after power-up and after a supply event ([doc/design_notes.rst](doc/design_notes.rst), Tank return).
 
@@ -66,7 +66,7 @@ The model bench finds the trimmed code, measures the blocks at that code and cor
 
 The pin-trim bench runs the tester's procedure through `rfin`, `vcm` and `wake` ([datasheet](doc/datasheet.rst), Trim procedure). A tone on `vcm` reaches only the replica gates, so the comparator sees it with no filter in its path, and the ratio of the smallest toggling `vcm` tones at 4 kHz and 200 Hz carries the comparator's own dynamics. The 4 kHz `rfin` test tone is taken from that ratio, so no characterised constant is needed, and the pin code equals the AC search's code at tt and fast_hot but lies one code above it at slow_cold, where the AC corner at code 20 lies 0.28 % beyond the tie of the tester's last test, within the tester's reading error of about 0.6 % ([doc/design_notes.rst](doc/design_notes.rst), Pin code with the ceiling). The corner at the pin code still lies within 4.02 to 4.22 kHz there. Under ten mismatch samples at tt the pin code lies one below the AC code in three samples, each within 0.25 % of a tie, and every sample's corner meets its bound ([doc/design_notes.rst](doc/design_notes.rst), Trim through the pins).
 
-Outside CI, `make crossings` holds the same rows and the design budgets at eight crossings of process, supply, temperature and passives and at the three corners, and `make mismatch` runs ten mismatch samples of decode, start-up, THD, the pin trim and the guard's hold. With the limiter, the ceiling, `vcm_bias` and the guard's new level in, the detector bench was run at the eleven points and decode at 3 V at ff, 1.62 V, 70 C, and the supply-events bench under ten mismatch samples at tt, all before the ceiling took its level from the detector's own half of the supply; of those, only the detector bench at tt was run again after that change, and its droop did not move. The droop's 6 mV/us floor is missed at seven points, as listed in the pending list ([doc/design_notes.rst](doc/design_notes.rst), Droop at the crossings with the ceiling). The other benches of `make crossings` and `make mismatch` were last run on the receiver before these four parts, and were not run again. `make model` runs the model's long records: bit errors and delays against carrier level from 0.1 to 1.0 V, and the corner from 0 to 70 C with the code held, each at the three corners ([datasheet](doc/datasheet.rst), Typical curves). They were run with the ceiling and the limiter in the model, before `vcm_bias` was.
+Outside CI, `make crossings` holds the same rows and the design budgets at eight crossings of process, supply, temperature and passives and at the three corners, and `make mismatch` runs ten mismatch samples of decode, start-up, THD, the pin trim and the guard's hold. With the limiter, the ceiling, `vcm_bias` and the guard's new level in, the detector bench was run at the eleven points and decode at 3 V at ff, 1.62 V, 70 C, and the supply-events bench under ten mismatch samples at tt. After the ceiling took its level from the detector's own half of the supply, decode at 3 V at ff, 1.62 V, 70 C, the supply-events mismatch samples at tt and the detector bench at tt were run again, and the eleven-point detector runs were not, since that change leaves the sink and the capacitance on env as they were. The droop's 6 mV/us floor is missed at seven points, as listed in the pending list ([doc/design_notes.rst](doc/design_notes.rst), Droop at the crossings with the ceiling). The other benches of `make crossings` and `make mismatch` were last run on the receiver before these four parts, and were not run again. `make model` runs the model's long records: bit errors and delays against carrier level from 0.1 to 1.0 V, and the corner from 0 to 70 C with the code held, each at the three corners ([datasheet](doc/datasheet.rst), Typical curves). They were run with the ceiling and the limiter in the model, before `vcm_bias` was.
 
 What is not met stands in [signoff/pending](signoff/pending), which CI prints.
 
