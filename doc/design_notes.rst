@@ -2305,6 +2305,11 @@ Attempt 3, a ceiling on the detector's own half of the supply
    closer. The pin-code goal stays in ``signoff/pending`` with its
    best figure, one code at slow_cold with the corner held in bounds, after three attempts.
 
+   Under ten mismatch samples at tt (``signoff sim verify/mismatch.toml pin_trim --corner tt
+   --samples 10``), with the ceiling on ``mid``, the pin code equals the AC code in every sample
+   (codes 10 to 16), and each held corner lies at least 0.979 % inside its bound of half a step
+   plus 1 % (sample 2). Before the ceiling, three of the ten samples took the neighbouring code.
+
 Model env at power-up
    With the ceiling on ``mid``, the model bench failed at slow_cold in CI (``.ci/run`` on a clean
    clone): the model receiver's env started at -0.3001 V with the supply at 0 and stayed more than

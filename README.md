@@ -54,7 +54,7 @@ Every figure is from `signoff run signoff/lfwake.toml`, with the worst value ove
 | Pin trim code against the AC search's (project goal) | 0 codes | 1 code, pending | slow_cold (tt and fast_hot 0) | extracted OTA | `signoff sim signoff/lfwake.toml pin_trim --corner slow_cold` |
 | Corner held at the pin code (project goal) | 3.6 to 4.4 kHz | 3.911 to 4.217 kHz | tt, slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml pin_trim --corner slow_cold` |
 | Part rejected by the tester's final check (project goal) | 0 | 0 | all | extracted OTA | `signoff sim signoff/lfwake.toml pin_trim --corner tt` |
-| Pin code's corner under 10 mismatch samples, within half a step plus 1 % of 4 kHz (outside CI, run before the ceiling, the limiter and `vcm_bias` were in) | margin at least 0 % | 0.93 % | tt, sample 3 | extracted OTA | `signoff sim verify/mismatch.toml pin_trim --corner tt` |
+| Pin code's corner under 10 mismatch samples, within half a step plus 1 % of 4 kHz (outside CI) | margin at least 0 % | 0.98 %, and the pin code equal to the AC code in every sample | tt, sample 2 | extracted OTA | `signoff sim verify/mismatch.toml pin_trim --corner tt --samples 10` |
 | Wake guard hold under 10 mismatch samples a corner (outside CI, run before the limiter and `vcm_bias` were in) | 300 to 700 us | 344.9 to 655.3 us | fast_hot, slow_cold | extracted OTA | `signoff sim verify/mismatch.toml supply_events` |
 | `vcm` at the guard's release under 10 mismatch samples at tt (outside CI) | at most 5 mV | 0.077 mV | sample 8 | extracted OTA | `signoff sim verify/mismatch.toml supply_events --corner tt --samples 10` |
 
@@ -64,7 +64,7 @@ The decode bench searches the trim code first with the AC search, and then runs 
 
 The model bench finds the trimmed code, measures the blocks at that code and corner (OTA gm, linear range and excess phase, the capacitances on n1 and out and the coupling between each OTA's inputs at 4 kHz, the detector's follower, sink and hold, the comparator's trips and delay), writes them into the model's instance lines, and compares the model filter with the transistor filter. It also decodes the pattern through the model receiver. The planted fault `c1_unit_on_out` (one C1 unit wired to out) fails the overshoot row at every corner (24.4 to 25.9 %) and moves the model bench's C1 and C2 from 3940 and 1858 fF to 2675 and 3129 fF, and the model's Q from 0.754 to 1.245 (transistors 0.751 to 1.237), at tt in a patched copy ([doc/design_review.rst](doc/design_review.rst), W5).
 
-The pin-trim bench runs the tester's procedure through `rfin`, `vcm` and `wake` ([datasheet](doc/datasheet.rst), Trim procedure). A tone on `vcm` reaches only the replica gates, so the comparator sees it with no filter in its path, and the ratio of the smallest toggling `vcm` tones at 4 kHz and 200 Hz carries the comparator's own dynamics. The 4 kHz `rfin` test tone is taken from that ratio, so no characterised constant is needed, and the pin code equals the AC search's code at tt and fast_hot but lies one code above it at slow_cold, where the AC corner at code 20 lies 0.28 % beyond the tie of the tester's last test, within the tester's reading error of about 0.6 % ([doc/design_notes.rst](doc/design_notes.rst), Pin code with the ceiling). The corner at the pin code still lies within 4.02 to 4.22 kHz there. Under ten mismatch samples at tt the pin code lies one below the AC code in three samples, each within 0.25 % of a tie, and every sample's corner meets its bound ([doc/design_notes.rst](doc/design_notes.rst), Trim through the pins).
+The pin-trim bench runs the tester's procedure through `rfin`, `vcm` and `wake` ([datasheet](doc/datasheet.rst), Trim procedure). A tone on `vcm` reaches only the replica gates, so the comparator sees it with no filter in its path, and the ratio of the smallest toggling `vcm` tones at 4 kHz and 200 Hz carries the comparator's own dynamics. The 4 kHz `rfin` test tone is taken from that ratio, so no characterised constant is needed, and the pin code equals the AC search's code at tt and fast_hot but lies one code above it at slow_cold, where the AC corner at code 20 lies 0.28 % beyond the tie of the tester's last test, within the tester's reading error of about 0.6 % ([doc/design_notes.rst](doc/design_notes.rst), Pin code with the ceiling). The corner at the pin code still lies within 4.02 to 4.22 kHz there. Under ten mismatch samples at tt, with the ceiling on the detector's own half of the supply, the pin code equals the AC code in every sample, and every sample's corner lies at least 0.98 % inside its bound ([doc/design_notes.rst](doc/design_notes.rst), Pin code with the ceiling).
 
 Outside CI, `make crossings` holds the same rows and the design budgets at eight crossings of process, supply, temperature and passives and at the three corners, and `make mismatch` runs ten mismatch samples of decode, start-up, THD, the pin trim and the guard's hold. With the limiter, the ceiling, `vcm_bias` and the guard's new level in, the detector bench was run at the eleven points and decode at 3 V at ff, 1.62 V, 70 C, and the supply-events bench under ten mismatch samples at tt. After the ceiling took its level from the detector's own half of the supply, decode at 3 V at ff, 1.62 V, 70 C, the supply-events mismatch samples at tt and the detector bench at tt were run again, and the eleven-point detector runs were not, since that change leaves the sink and the capacitance on env as they were. The droop's 6 mV/us floor is missed at seven points, as listed in the pending list ([doc/design_notes.rst](doc/design_notes.rst), Droop at the crossings with the ceiling). The other benches of `make crossings` and `make mismatch` were last run on the receiver before these four parts, and were not run again. `make model` runs the model's long records: bit errors and delays against carrier level from 0.1 to 1.0 V, and the corner from 0 to 70 C with the code held, each at the three corners ([datasheet](doc/datasheet.rst), Typical curves). They were run with the ceiling and the limiter in the model, before `vcm_bias` was.
 
