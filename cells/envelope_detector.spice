@@ -33,7 +33,8 @@ XPC ceil top vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58
 * divide the supply for the ceiling
 * A tester drives vcm with tones to trim the filter, and a ceiling that followed them would move the
 * follower's drain, whose DIBL then passes the tone to env and on through the filter. The ceiling
-* therefore reads its own half of the supply, at which vcm_bias holds vcm.
+* therefore reads its own half of the supply, at which vcm_bias holds vcm. The MIMs set mid on
+* supply edges, and the stack only holds it at DC, with picoamps.
 XCM1 vdd mid sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, sets mid on supply edges, far above XMT3's gate
 XCM2 mid vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ matches XCM1
 XS1 s1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ six diodes, each in its own well, as in vcm_bias
@@ -54,9 +55,10 @@ XML2 r2 ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps
 * hold env under a ceiling above thr
 * The ceiling level sits one low-density lvt diode above lvl, and XMC follows it down to the
 * follower's drain with the follower's own 15 nA. env can't rise above that drain, so the ceiling
-* is thr + n*UT*ln of the density ratio of XNA and XMC, plus mid - vcm.
+* is thr + n*UT*ln of the density ratio of XNA and XMC, plus mid - vcm. XPC's copy runs high on
+* its larger drain voltage and lifts lvl 2 to 23 mV above thr over the corners.
 XNA ceil ceil lvl lvl sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1.25 nA, about 500 times XMC's density, so the ceiling stays under env_off + 0.35 V at fast_hot
-XMC vdd ceil drain drain sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMC vdd ceil drain drain sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ low density at the follower's 15 nA, which with XNA's sets the ceiling
 XCC ceil vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF holds the level against the carrier on the drain
 XCD drain vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
 

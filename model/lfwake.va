@@ -33,6 +33,8 @@ module lfwake_detector(rfin, vcm, env, thr);
             * (1 - `capped_exp(-V(drain, env) / $vt($temperature)));
 
         // cascode from the ceiling level, which carries isink with the drain at ceiling above thr
+        // The part takes that level from its own half of the supply, not from vcm, so a tone on
+        // vcm moves it only in the model; with vcm settled at its level the two agree.
         I(drain) <+ -isink * `capped_exp((V(thr) + ceiling - V(drain)) / cslope);
         I(drain) <+ ddt(cdrain * V(drain));
 

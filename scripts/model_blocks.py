@@ -450,20 +450,36 @@ def measure_filter(folder, header_text, netlist, code, level, vdd):
             "fc_transistor": fc, "q_transistor": q}
 
 
+# the reference's outputs in port order, each with the diode that stands for its block
+REFERENCE_LOADS = (
+    ("iref_dac", "xldac", "w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58"),
+    ("iref_det", "xldet", "w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58"),
+    ("iref_cmp", "xlcmp", "w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58"),
+    ("iref_grd", "xlgrd", "w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58"),
+    ("iref_vcm", "xlvcm", "w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58"),
+    ("iref_lim", "xllim", "w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58"),
+)
+
+
+def reference_loaded(used):
+    """ptat_reference with every output but used into its diode, and used on a 5 fF wire."""
+    if used not in [name for name, _, _ in REFERENCE_LOADS]:
+        raise SimulationError(f"the reference has no output {used}")
+    lines = ["* reference, its other outputs into diodes",
+             "xreference vdd 0 " + " ".join(name for name, _, _ in REFERENCE_LOADS) + " ptat_reference"]
+    lines += [f"{instance} {name} {name} 0 0 sky130_fd_pr__nfet_01v8 {size}"
+              for name, instance, size in REFERENCE_LOADS if name != used]
+    lines.append(f"cwire_{used.split('_')[1]} {used} 0 5f")
+    return "\n".join(lines)
+
+
 def limiter_deck(header_text, netlist):
     return f"""* input limiter on its reference output
 {header_text}
 .include {netlist}
 vsupply vdd 0 {{vdd}}
 
-* reference, its other outputs into diodes
-xreference vdd 0 iref_dac iref_det iref_cmp iref_grd iref_vcm iref_lim ptat_reference
-xldac iref_dac iref_dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xldet iref_det iref_det 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlcmp iref_cmp iref_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlgrd iref_grd iref_grd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlvcm iref_vcm iref_vcm 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwire_lim iref_lim 0 5f
+{reference_loaded("iref_lim")}
 
 * tank terminals held by sources, vcm at mid-supply
 vcm vcm 0 dc {{vdd/2}}
@@ -522,14 +538,7 @@ def vcm_deck(header_text, netlist, force):
 .include {netlist}
 {supply}
 
-* reference, its other outputs into diodes
-xreference vdd 0 iref_dac iref_det iref_cmp iref_grd iref_vcm iref_lim ptat_reference
-xldac iref_dac iref_dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xldet iref_det iref_det 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlcmp iref_cmp iref_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlgrd iref_grd iref_grd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xllim iref_lim iref_lim 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwire_vcm iref_vcm 0 5f
+{reference_loaded("iref_vcm")}
 
 * cell on a source, or on the board's capacitor
 xvcm vdd 0 iref_vcm vcm vcm_bias

@@ -7,7 +7,8 @@ import pytest
 
 import model
 import model_measure as mm
-from model_blocks import Blocks
+from model_blocks import Blocks, reference_loaded
+from spice import SimulationError
 from waveform import MeasurementError, read_table
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
@@ -538,3 +539,21 @@ def test_class_a_drive_refuses_wrong_sign_and_no_tanh():
         mm.class_a_fit([(10e-3, 1e-9), (50e-3, 6e-9)])
     with pytest.raises(MeasurementError):
         mm.class_a_fit([(-10e-3, -1e-9), (50e-3, 3e-9)])
+
+
+# reference and its loads in the block decks
+
+def test_reference_loaded_leaves_only_the_used_output_on_a_wire():
+    text = reference_loaded("iref_lim")
+    assert "xreference vdd 0 iref_dac iref_det iref_cmp iref_grd iref_vcm iref_lim ptat_reference" in text
+    assert "cwire_lim iref_lim 0 5f" in text
+    assert "xllim" not in text
+    assert text.count("sky130_fd_pr__nfet_01v8") == 5
+    assert "xlvcm iref_vcm iref_vcm 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4" in text
+    other = reference_loaded("iref_vcm")
+    assert "cwire_vcm iref_vcm 0 5f" in other and "xlvcm" not in other and "xllim iref_lim" in other
+
+
+def test_reference_loaded_refuses_an_unknown_output():
+    with pytest.raises(SimulationError):
+        reference_loaded("iref_osc")
