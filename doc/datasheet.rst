@@ -17,8 +17,8 @@ detector holds its output under a ceiling about 0.3 V above its carrier-off leve
 fall no longer slows down in a strong field, and an input limiter across the tank keeps ``rfin``
 within 0.3 V of the rails. ``vcm_bias`` holds ``vcm`` at half the supply with a few nA once
 settled, and a boost charges the board's capacitor after power-up and after a supply event. A
-wake guard passes the comparator's output to ``wake`` only once the supply has been in range for a
-hold time of 300 to 700 us, so ``wake`` stays low through power-up and supply events. A PTAT
+wake guard passes the comparator's output to ``wake`` only once its level detector has let go and
+a hold of 300 to 700 us has passed, so ``wake`` stays low through power-up and supply events. A PTAT
 beta-multiplier reference biases every block, so gm/C and with it the filter corner stay nearly
 flat over temperature. A 5-bit current DAC on static pins sets the filter bias.
 
@@ -66,8 +66,8 @@ Pins
    * - ``wake``
      - digital out
      - High while the reader's carrier is on, after the delays given below. Held low from
-       power-up and after a supply event until the supply has been in range for the guard's
-       hold time. Drives up to 10 pF.
+       power-up and after a supply event until the guard's level detector has let go and a
+       hold of 300 to 700 us has passed. Drives up to 10 pF.
 
 Operating conditions
 --------------------
@@ -140,7 +140,8 @@ value and the corner or condition where it comes nearest to its limit. Every fig
 ``signoff run signoff/lfwake.toml`` (``make datasheet`` runs it into ``build/datasheet/signoff``).
 The five analog blocks other than the OTA are simulated from their schematics with estimated
 wire loads, and the OTA from its extracted layout (capacitance only). The model row compares the
-Verilog-A model with those transistors.
+Verilog-A model with those transistors. The THD sine is centred midway between 0.45 V and
+vdd - 0.3 V (0.885, 0.975 and 1.065 V at 1.62, 1.8 and 1.98 V).
 
 .. list-table::
    :header-rows: 1
@@ -383,7 +384,7 @@ Verilog-A model with those transistors.
      - V
      - at least 1.45 (stretch)
      - slow_cold, extracted OTA
-   * - Pulses of wake shorter than 100 us through the supply events, a dip inside a keyed-on bit included
+   * - Pulses of wake shorter than 100 us through the supply events, a 20 us dip 550 us into a 1.2 ms carrier burst included
      - 0
      - 0
      - 0
@@ -477,11 +478,6 @@ detector and comparator benches, extracted OTA, no mismatch).
      - 46.3
      - 60.0
      - mVpp
-   * - ``wake`` 10 to 90 % edge into 10 pF
-     - 0.42
-     - 0.43
-     - 0.52
-     - us
 
 Typical curves
 --------------
@@ -715,24 +711,28 @@ Tuning of the tank
 
 Power-up and supply events
    The wake guard holds ``wake`` low while the supply is below a level of 1.50 V (1.46 to 1.55 V
-   over the corners and mismatch) or the reference has stopped, and for a hold time after the
-   supply is back above it. It then lets go only while the demodulated data is low, so a bit cut
-   by a supply event is lost whole.
+   over the corners and mismatch) or the reference has stopped, and then until its level
+   detector has let go and a hold of 300 to 700 us has passed. The level detector lets go after
+   the supply is back above its level, so at slow_cold the guard releases 0.94 ms after the start
+   of a 100 us supply ramp (``signoff sim signoff/lfwake.toml supply_events --corner slow_cold``,
+   record ramp_100us). The guard lets go only while the comparator's output is low, so it never
+   starts ``wake`` partway through a bit. An event that comes while ``wake`` is high cuts that
+   pulse short, and a dip just after ``wake`` rises leaves a pulse shorter than 100 us.
    The hold is timed on a MIM against a copy of the reference resistor, so it goes as R C and
    reads 362, 485 and 610 us at fast_hot, tt and slow_cold after a 100 us supply ramp, counted
    from the level detector letting go, within 300 to 700 us (supply-events bench, ``signoff sim
    signoff/lfwake.toml supply_events --corner CORNER``). Supply ramps of 1 us, 100 us and 10 ms,
    dips to 0, 0.8 and 1.2 V for 20 us, steps of 0.1 V within the supply range and a brown-out to
    1.40 V with a 2 ms return gave no edge of ``wake`` above half the supply with no field at the
-   three corners, the guard never let go below 1.58 V, a 20 us dip inside a carrier burst left no
-   pulse shorter than 100 us on ``wake``, and the pattern that followed decoded with no bit
-   error. The eight crossings were last run with the previous level detector. Expect ``wake`` to ignore the field for the hold time
+   three corners, the guard never let go below 1.58 V, a 20 us dip 550 us into a 1.2 ms carrier
+   burst left no pulse shorter than 100 us on ``wake``, and the pattern that followed decoded with
+   no bit error. The eight crossings were last run with the previous level detector. Expect ``wake`` to ignore the field for the hold time
    after any such event, and start data no earlier than 1 ms after the supply ramp begins.
 
 Load on wake
-   The guard's last inverter drives 10 pF with 10 to 90 % edges of 0.42 to 0.51 us at the three
-   corners (comparator bench, which loads the comparator with the guard). Only the inner stages
-   are starved, so a larger load slows the edges in proportion but costs no quiescent current.
+   The guard's last inverter drives 10 pF. Its edges are shorter than the comparator bench's
+   0.5 us time step, so no edge time is given. Only the inner stages are starved, so a larger
+   load slows the edges in proportion but costs no quiescent current.
 
 Static trim pins
    Tie each trim pin to ``vdd`` or ``vss``, for example from fuses or a register of the host

@@ -716,8 +716,10 @@ BENCH --corner CORNER`` at tt, slow_cold and fast_hot unless stated otherwise.
      - A dip inside a keyed-on bit left a runt of 4.4 to 94 us on ``wake``.
      - serious
      - The guard lets go only while ``data`` is low.
-     - Supply-events bench with a 20 us dip to 0.8 V inside a carrier burst: ``runts`` 0 at the
-       three corners, row ``runts``.
+     - Supply-events bench with a 20 us dip to 0.8 V 550 us into a 1.2 ms carrier burst:
+       ``runts`` 0 at the three corners, row ``runts``. A dip just after ``wake`` rises still
+       leaves a runt, which no circuit can avoid, because the guard resets on the supply whatever
+       ``data`` does and a pin driven from a supply at 0.8 V cannot stay high.
    * - Z13
      - Trapezoidal integration rang ``wake`` 235 mV past the rails, and one mismatch sample's
        resistor copy sat on the false root.

@@ -1,6 +1,6 @@
 # lfwake
 
-lfwake is a 125 kHz on-off-keyed wake-up receiver for a wearable patch chip on SKY130. It slices the field of a reader into data on the `wake` pin, from a weak field of 300 mV carrier peak at the pin to a reader against the skin at 0.8 V, and draws about 0.47 uA from a 1.8 V supply. A parallel LC tank (2 mH, Q 20, 810 pF) sits between `rfin` and the mid-supply return `vcm`, which the part holds itself, so the board needs only the tank and a 10 nF capacitor. An input limiter keeps `rfin` within reach of the rails for fields up to 3 V. A MOS envelope detector turns the carrier into a baseband level, a second-order gm-C low-pass of wide-linear-range subthreshold OTAs cleans it, and a hysteresis comparator slices it against a threshold taken from a replica of the detector. A wake guard holds `wake` low from power-up and after any supply event until the supply has been back in range for 300 to 700 us, so a patch on a body never wakes its host on a supply dip. A PTAT beta-multiplier reference biases every block, and a 5-bit current DAC trims the filter corner once at 27 C.
+lfwake is a 125 kHz on-off-keyed wake-up receiver for a wearable patch chip on SKY130. It slices the field of a reader into data on the `wake` pin, from a weak field of 300 mV carrier peak at the pin to a reader against the skin at 0.8 V, and draws about 0.47 uA from a 1.8 V supply. A parallel LC tank (2 mH, Q 20, 810 pF) sits between `rfin` and the mid-supply return `vcm`, which the part holds itself, so the board needs only the tank and a 10 nF capacitor. An input limiter keeps `rfin` within reach of the rails for fields up to 3 V. A MOS envelope detector turns the carrier into a baseband level, a second-order gm-C low-pass of wide-linear-range subthreshold OTAs cleans it, and a hysteresis comparator slices it against a threshold taken from a replica of the detector. A wake guard holds `wake` low from power-up and after any supply event until its level detector has let go and a hold of 300 to 700 us has passed, so a patch on a body never wakes its host on a supply dip. A PTAT beta-multiplier reference biases every block, and a 5-bit current DAC trims the filter corner once at 27 C.
 
 The OTA is the design's core. Each input drives the n-well of a bulk-driven pfet_01v8_lvt in a pseudo-resistive divider of pfets, so a large input swing reaches a weak-inversion nfet pair as a few tens of millivolts, and gm stays within 10 % of its centre value over a 0.8 Vpp input range (5.6 % at worst, ota bench on the extracted OTA at the sf, 1.62 V, 0 C crossing, `signoff sim verify/crossings.toml ota --corner sf_1v62_0c`).
 
@@ -28,7 +28,7 @@ Every figure is from `signoff run signoff/lfwake.toml`, with the worst value ove
 | Supply current, 1.8 V, 27 C | at most 2.2 uA (stretch 1 uA) | 0.468 uA | tt | extracted OTA | `signoff sim signoff/lfwake.toml supply --corner tt` |
 | Supply current with the limiter, `vcm_bias` and the guard's level (project goal) | at most 0.48 uA | 0.468 uA | tt | extracted OTA | `signoff sim signoff/lfwake.toml supply --corner tt` |
 | Filter corner, trimmed at 27 C, held at 0 and 70 C, 1.62 and 1.98 V | 3.6 to 4.4 kHz | 3.909 to 4.182 kHz | slow_cold 0 C 1.62 V, tt 70 C 1.98 V | extracted OTA | `make trim CORNER=slow_cold TEMP=0 VDD=1.62` |
-| Filter THD, 0.8 Vpp, 500 Hz | at most -36 dB (stretch -42 dB) | -49.4 dB | slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml thd --corner slow_cold` |
+| Filter THD, 0.8 Vpp, 500 Hz, sine centred midway between 0.45 V and vdd - 0.3 V (0.885, 0.975 and 1.065 V at 1.62, 1.8 and 1.98 V) | at most -36 dB (stretch -42 dB) | -49.4 dB | slow_cold | extracted OTA | `signoff sim signoff/lfwake.toml thd --corner slow_cold` |
 | Decode 10110010 at 2 kb/s, 0.3 and 0.8 V, typical | 0 bit errors | 0 | tt | extracted OTA | `make sim CORNER=tt` |
 | Decode, every corner | 0 bit errors | 0 | all | extracted OTA | `make sim CORNER=slow_cold` |
 | Decode sample margin at 0.3, 0.8, 1.5 and 3 V, at the trimmed code (project goals) | at least 75 us, and 100 us | 120.7 us | slow_cold, 3 V | extracted OTA | `signoff sim signoff/lfwake.toml decode --corner slow_cold --at carrier=3` |
@@ -58,7 +58,7 @@ Every figure is from `signoff run signoff/lfwake.toml`, with the worst value ove
 | Wake guard hold under 10 mismatch samples a corner (outside CI, run before the limiter and `vcm_bias` were in) | 300 to 700 us | 344.9 to 655.3 us | fast_hot, slow_cold | extracted OTA | `signoff sim verify/mismatch.toml supply_events` |
 | `vcm` at the guard's release under 10 mismatch samples at tt (outside CI) | at most 5 mV | 0.077 mV | sample 8 | extracted OTA | `signoff sim verify/mismatch.toml supply_events --corner tt --samples 10` |
 
-The wake guard sits between the comparator and the pin. It times its hold on a 2.2 pF MIM from vdd against a copy of the reference resistor, so the hold goes as R C. A level detector resets it below 1.50 V, where 7/8 of the supply crosses a bandgap of the kit's pnp and four PTAT steps, and a drop detector that needs no bias resets it on a deep dip, when the reference has stopped. The guard lets go only while the comparator's output is low, so a bit cut by a supply event never reaches the pin in part. The supply-events bench runs the receiver on its own `vcm` and the board's 10 nF through supply ramps of 1 us, 100 us and 10 ms, dips to 0, 0.8 and 1.2 V for 20 us, 0.1 V steps, a brown-out to 1.40 V with a 2 ms return and a 20 us dip inside a carrier burst, in three records, and then decodes the pattern at 0.3 V ([doc/design_notes.rst](doc/design_notes.rst), Wake guard, and Guard level and release). The detector holds env under a ceiling 0.25 to 0.34 V above its carrier-off level: a cascode feeds the follower's drain from a level one low-density lvt diode above a replica of `thr` that reads the detector's own half of the supply, so env cannot rise past it, and a field above about 0.45 V no longer slows the release. An input limiter shunts the tank to `vcm` once `rfin` passes a rail, with knees set by replicas on the reference's 5 nA, so fields up to 3 V open-circuit leave `rfin` within 0.3 V of the rails and the pattern decodes with more than 100 us left before the sample ([doc/design_notes.rst](doc/design_notes.rst), Input limiter and Env ceiling). `vcm_bias` holds the tank's return at half the supply on the board's 10 nF with a few nA once settled, and a boost of 167 to 241 uA that switches itself off charges the capacitor within the guard's hold after power-up and after a supply event ([doc/design_notes.rst](doc/design_notes.rst), Tank return).
+The wake guard sits between the comparator and the pin. It times its hold on a 2.2 pF MIM from vdd against a copy of the reference resistor, so the hold goes as R C. A level detector resets it below 1.50 V, where 7/8 of the supply crosses a bandgap of the kit's pnp and four PTAT steps, and a drop detector that needs no bias resets it on a deep dip, when the reference has stopped. The level detector lets go after the supply is back above its level, so at slow_cold the guard releases 0.94 ms after the start of a 100 us supply ramp (`signoff sim signoff/lfwake.toml supply_events --corner slow_cold`, record ramp_100us). The guard lets go only while the comparator's output is low, so it never starts `wake` partway through a bit. An event that comes while `wake` is high cuts that pulse short, and a dip just after `wake` rises leaves a pulse shorter than 100 us. The supply-events bench runs the receiver on its own `vcm` and the board's 10 nF through supply ramps of 1 us, 100 us and 10 ms, dips to 0, 0.8 and 1.2 V for 20 us, 0.1 V steps, a brown-out to 1.40 V with a 2 ms return and a 20 us dip inside a carrier burst, in three records, and then decodes the pattern at 0.3 V ([doc/design_notes.rst](doc/design_notes.rst), Wake guard, and Guard level and release). The detector holds env under a ceiling 0.25 to 0.34 V above its carrier-off level: a cascode feeds the follower's drain from a level one low-density lvt diode above a replica of `thr` that reads the detector's own half of the supply, so env cannot rise past it, and a field above about 0.45 V no longer slows the release. An input limiter shunts the tank to `vcm` once `rfin` passes a rail, with knees set by replicas on the reference's 5 nA, so fields up to 3 V open-circuit leave `rfin` within 0.3 V of the rails and the pattern decodes with more than 100 us left before the sample ([doc/design_notes.rst](doc/design_notes.rst), Input limiter and Env ceiling). `vcm_bias` holds the tank's return at half the supply on the board's 10 nF with a few nA once settled, and a boost of 167 to 241 uA that switches itself off charges the capacitor within the guard's hold after power-up and after a supply event ([doc/design_notes.rst](doc/design_notes.rst), Tank return).
 
 The decode bench searches the trim code first with the AC search, and then runs the pattern at that code and at the corner's own supply and temperature. It counts each wake-up with no field between 0.5 ms and the first bit as a bit error, and prints the rise and fall delays of `wake` and the time left before the bit sample by the later of them.
 
