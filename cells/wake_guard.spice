@@ -69,8 +69,8 @@ XMFZ fire z vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 p
 
 * latch the hold node low
 * Once released, h sits at vss, so the gate below sees a full swing and draws no current.
-* The release waits for data to be low, so a bit cut by a supply event never reaches the pin in
-* part. Once h is low, en keeps it there whatever data does.
+* The release waits for data to be low, so wake never starts partway through a bit. Once h is
+* low, en keeps it there whatever data does.
 XMF h fire r vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ h falls in about 1 us
 XMFD r quiet q vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMFK h en q vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

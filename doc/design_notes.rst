@@ -1007,10 +1007,11 @@ Wake guard
 ----------
 
 The wake guard sits between the comparator and the ``wake`` pin. It holds the pin low from
-power-up and after every supply event until the supply has been back in range for t_hold, and
-then passes the comparator's output, which is high while the carrier is on, through a NAND gate
-to the pin driver. The driver moved from the comparator to the guard unchanged (W4 and W2, L0.5),
-and its edges into 10 pF read 0.42 to 0.51 us (comparator bench, all three corners).
+power-up and after every supply event until its level detector has let go and t_hold has
+passed, and then passes the comparator's output, which is high while the carrier is on, through
+a NAND gate to the pin driver. The driver moved from the comparator to the guard unchanged (W4
+and W2, L0.5). Its edges into 10 pF are shorter than the comparator bench's 0.5 us time step, so
+that bench gives no edge time.
 
 .. list-table::
    :header-rows: 1
